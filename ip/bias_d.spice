@@ -1,0 +1,22 @@
+.subckt bias_d IREF_D VBP VDD VSS
+* Junction areas and perimeters are left out, so the kit subcircuits compute them from w, l and ng.
+
+* INPUT MIRROR
+* The 10 um fingers are shared out 20 : 19 : 1.
+Xin IREF_D IREF_D VSS VSS sg13_hv_nmos w=200u l=2u ng=20  ; 1 uA/um keeps IREF_D at 0.88 V at ss_cold, long L against DIBL
+Xout drain IREF_D VSS VSS sg13_hv_nmos w=190u l=2u ng=19  ; 190 uA into the replica drain
+Xsink gate IREF_D VSS VSS sg13_hv_nmos w=10u l=2u ng=1    ; 10 uA through Xshift
+
+* PMOS REPLICA
+* At ss_cold the replica needs 1.18 V of gate drive, which leaves VBP at 0.17 V and Xout at the edge of saturation.
+* A plain diode there loses 8 % of the current, so the 10 uA sink drops 0.5 V across Xshift and lifts the replica drain above its gate.
+Xrep drain gate VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4    ; BPD load finger, 10 uA/um at 200 uA
+Xshift drain gate VSS rppd w=1u l=192u                    ; 50 kohm, replica keeps 0.26 V over its saturation voltage
+
+* OUTPUT FILTER
+* The BPD hangs about 10 pF of load gates and coupling capacitors on VBP behind its 5 kohm feeds.
+* The filter resistor is kept at 2 kohm so that the load current still settles within 1 us of power-up and of a RANGE edge.
+Xfilter gate VBP VSS rppd w=1u l=7.7u                     ; 2 kohm
+Xcap VBP VDD cap_cmim w=52u l=52u                         ; 4 pF to VDD holds the load gate drive at RF
+
+.ends bias_d
