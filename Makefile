@@ -10,13 +10,15 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
 
 # Whole amplifier at typical, one bench at a time: each bench's table and its
-# CPU time go to build/results.md.
+# CPU time go to build/results.md. signoff sim exits 1 when a row is missed,
+# which is a result here; only a run that could not be made stops the job.
 results: deps
 	@mkdir -p build
 	@echo "# Sutarc at tt (schematic)" > build/results.md
 	@for bench in $(BENCHES); do \
 	  start=$$(awk '{print $$14 + $$15 + $$16 + $$17}' /proc/$$$$/stat); \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/results.$$bench.log 2>&1 || { cat build/results.$$bench.log; exit 1; }; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/results.$$bench.log 2>&1; \
+	  status=$$?; [ $$status -le 1 ] || { cat build/results.$$bench.log; exit $$status; }; \
 	  end=$$(awk '{print $$14 + $$15 + $$16 + $$17}' /proc/$$$$/stat); \
 	  minutes=$$(awk -v a=$$start -v b=$$end -v t=$$(getconf CLK_TCK) 'BEGIN {printf "%.2f", (b - a) / t / 60}'); \
 	  printf '\n## %s (%s CPU minutes)\n\n' $$bench $$minutes >> build/results.md; \

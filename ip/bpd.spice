@@ -6,8 +6,17 @@
 * Eight 25-finger cells: the kit adds a fixed gate resistance to each
 * instance, so a wide device is split the way it is drawn.
 XMN OUT IN VSS VSS sg13_hv_nmos w=100u l=0.45u ng=25 m=8        ; 800 um, 22 uA/um at 18 mA
-XRF OUT FB VSS rppd w=2u l=2.6u                                 ; feedback and self-bias, about 360 ohm
+XRF OUT FB VSS rppd w=2u l=5.2u                                 ; feedback and self-bias, about 700 ohm
 XCF OUT FB cap_cmim w=6u l=6u                                   ; feedback zero, 60 fF
+
+* DRAIN LEVEL SHIFT
+* About 1 mA from VDD into the gate drops across the feedback resistor, so the
+* drain sits 0.3 to 0.4 V below the gate. Without it the drain rests at the
+* driver's own Vgs, near 1.1 V at ss_hot, and the load PMOS leaves saturation.
+* Switched off in the low range, where the driver runs at 7 mA and its Vgs is
+* lower.
+XRUP IN UP VSS rppd w=2u l=2.9u                                 ; about 400 ohm, also damps the input
+XSUP UP RANGE_B VDD VDD sg13_hv_pmos w=40u l=0.4u ng=4
 
 * LOAD PAIR
 * Each PMOS gate sits at VBP through its feed and follows the input through

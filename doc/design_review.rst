@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before circuit design by reviewers who had no part in
+it and worked concrete cases by hand. The plan was then fixed. A second
+reading of the plan and the specification added cases C1 to C4. This table
+keeps each finding, what was done about it and the test or run that covers
+it. Figures are from the schematic (``signoff run signoff/sutarc.toml`` on
+the first cut, 2026-12-20) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - A choke whose Q = 10 loss at 1.7 GHz is also its DC resistance must
+       stay near 3 nH for its DC drop, and then shunts the drain at 0.4 GHz
+       (gain about 1 dB there).
+     - blocker
+     - ind_q10 holds Q = 10 at the analysis frequency and takes its 0.4 GHz
+       loss as DC resistance. The choke is 9 nH (22.6 ohm at 0.4 GHz,
+       2.26 ohm DC, 0.15 V drop).
+     - sp_hi with exact points at 0.4 and 2.8 GHz at every corner. gain_hi
+       is unmet (pending); the shortfall is at 2.8 GHz, not at 0.4 GHz.
+   * - R2
+     - A quarter-width segment A cannot carry the low range's peak current on
+       the fixed load line.
+     - blocker
+     - Segment A is 44% of the width with a RANGE-switched mirror ratio
+       (replica at 200 uA high, 100 uA low). Sizing shows that A still needs
+       0.69 V of gate swing for 85 mA at ss_hot, which the driver does not
+       give.
+     - pin_lo at every corner, idle in mismatch. p1db_lo is unmet (pending).
+   * - R3
+     - The knee and the Q = 10 match loss leave the high-range P1dB near
+       11 to 12 dBm at ss_hot.
+     - blocker
+     - R_L of 9 ohm, a 3200 um array in 25-finger cells, and the P1dB chain
+       counts 1.5 dB of compression and the match loss (1.26 dB with the
+       choke in the sizing model, above the 0.8 dB budget).
+     - pin_hi at every corner. p1db_hi and pae_hi are unmet (pending).
+   * - R4
+     - A self-biased driver under a PMOS current source cannot swing the
+       main gate far enough, nor feed its capacitance on the up-swing.
+     - blocker
+     - The load PMOS gates follow the input through cap_cmim (push-pull),
+       and a switched resistor from VDD into the gate shifts the driver's
+       drain 0.3 to 0.4 V below its gate. Without the coupling, P1dB at tt
+       fell from 10.6 to 7.4 dBm in a shortened pin_hi (hand run).
+     - pin_hi at ss_hot and ss_cold, sp_hi at 2.8 GHz (pending).
+   * - R5
+     - With the only DC block at RFIN, the damping resistor and the feedback
+       resistor set the driver's drain near 1.7 V.
+     - major
+     - The damping rppd has its own cap_cmim and the DC block sits next to
+       the driver gate.
+     - idle (transient from zero) and func at every corner: least func gain
+       10.6 dB at ss_hot (met).
+   * - R6
+     - A reference diode at the main stage's density puts IREF_M above
+       VDD - 0.3 V at ss_cold.
+     - major
+     - Both reference pins go into 1 uA/um diodes (L = 2 um) and are mirrored
+       inside. Benches feed them from an hv PMOS mirror.
+     - iref_headroom_idle, iref_headroom_hi and iref_headroom_lo at every
+       corner: least 0.48 V at ss_cold (met).
+   * - R7
+     - The second harmonic sees about 3 R_L at 3.4 GHz and deepens the
+       drain trough.
+     - major
+     - A trap (6.5 nH, 0.358 pF, resonant at 3.3 GHz) holds the drain to
+       13.6 ohm at 2f0 at ff_cold. The 0.3 R_L rule was replaced, see C4.
+     - pin_hi at ss_hot (p1db_hi), vds_hi at ff_cold: 2.43 V (met).
+   * - R8
+     - An oscillation of the driver's loop, a spur under drive or a narrow
+       dip between sweep points fails no row.
+     - major
+     - Loop break at the driver gate (bpd_loop), own rows for the output
+       after a supply kick and for spurs, S-parameters at 100 points a
+       decade.
+     - bpd_loop_pm at every corner in both ranges (least 74.8 deg at
+       ff_cold), vout_rms (at most 0.028 mV against 1 mV), spur_hi and
+       spur_lo (at most -68 dBc), all met.
+   * - R9
+     - Long sweeps on an extracted array would take about 40 minutes a run.
+     - blocker from the layout step
+     - Gate-feed time constants of 18 ns, 22 steps of 100 ns, faults aimed
+       at func and idle, and the main stage kept to 32 cell instances.
+     - CPU minutes of each bench at tt in the README. The extracted core is
+       not built yet (pending).
+   * - R10
+     - The PAE line did not follow from the plan's own efficiency.
+     - minor
+     - The line was recomputed by the plan (109 mW at 1.35 V, 22%).
+     - pin_hi (pae_hi), unmet (pending).
+   * - C1
+     - The driver cannot swing the main gate 0.6 V from a 1.35 V supply,
+       and the gain lines disagree with that drive.
+     - blocker
+     - Held. At tt the first cut's driver drain moved 0.33 V at P1dB. The
+       drain level shift of R4 and the push-pull load are the first fixes
+       (P1dB at ss_hot from 7.5 to 9.2 dBm); the main stage still needs
+       0.56 V of swing at ss_hot for its peak current.
+     - pin_hi at ss_hot (pending).
+   * - C2
+     - The low range cannot reach 8 dBm with a current-source driver load
+       inside 30 mW.
+     - blocker
+     - Held. The push-pull load is in both ranges, but the low-range gain
+       is under 3 dB at tt and P1dB is -3.5 dBm at ss_hot (1.8 at best).
+     - pin_lo at ss_hot (pending).
+   * - C3
+     - Leaves that are each clean in DRC and LVS can still be joined wrongly
+       in the core, and the decks would not see it.
+     - major
+     - Not built yet. signoff/core.toml will list sutarc_core as a drawn
+       cell with its own DRC, LVS and extraction, and the binding rows will
+       run on its extracted netlist.
+     - Pending (core.toml, layout).
+   * - C4
+     - A trap of 0.3 R_L at 3.4 GHz shunts the drain at 2.8 GHz.
+     - major
+     - Held in the sizing model: that trap takes 14.5 dB off the 2.8 GHz
+       transfer at ss_hot. The trap now gives the drain the highest 2f0
+       impedance whose in-phase bound keeps the peak drain voltage at
+       3.3 V at ff_cold (13.6 ohm, 3.27 V), and costs 0.9 dB at 2.8 GHz.
+     - vds_hi at ff_cold (met); gain_hi (pending).

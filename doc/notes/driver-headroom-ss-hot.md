@@ -2,25 +2,34 @@
 
 ## What happened
 
-The first cut gives 13.2 dB of small-signal gain at 1.7 GHz and 10.9 dBm of
+The first cut gave 13.2 dB of small-signal gain at 1.7 GHz and 10.9 dBm of
 output P1dB at tt (pin_hi, schematic). A shortened copy of pin_hi (steps of
-30 ns instead of 100 ns, hand runs) gives 8.6 dB and 6.4 dBm at ss_hot
-against 13.2 dB and 10.6 dBm at tt on the same deck.
+30 ns instead of 100 ns, hand runs) gave 8.6 dB and 6.4 dBm at ss_hot on the
+same deck, and the first whole sign-off run gave 7.5 dBm at ss_hot and a
+func gain of 8.8 dB there.
 
 ## Cause
 
-At ss_hot the driver's self-bias puts its drain at the driver's own Vgs,
-near 1.1 V at 22 uA/um, under a 1.35 V supply. The load PMOS then has about
-0.25 V across it and leaves saturation, which takes the driver's gain and its
-up-swing together. At tt the drive at P1dB is already split between the
-driver (0.45 dB of compression at P1dB) and the main stage (0.85 dB, from
-cut-off on the gate's down-swing).
+The driver's self-bias put its drain at the driver's own Vgs, near 1.1 V at
+22 uA/um at ss_hot, under a 1.35 V supply. The load PMOS then had about
+0.25 V across it and left saturation, which took the driver's gain and its
+up-swing together. Behind it, the main stage compresses from cut-off on the
+gate's down-swing well before the knee (drain minimum 0.69 V at P1dB), since
+3200 um needs 0.56 V of gate swing at ss_hot for its 185 mA peak
+(sutarc/sizing.py).
 
 ## Fix
 
-Not yet. In the same hand runs a wider driver (1200 to 2000 um) gained only
-0.8 dB of gain and 0.5 to 1 dB of P1dB at ss_hot, and a main stage of twice
-the width (the width that a 0.35 V drive would need) lost gain at tt without
-raising P1dB. Removing the RF coupling to the load PMOS gates dropped P1dB at
-tt from 10.6 to 7.4 dBm, so the push-pull load stays. The rows stay on the
-pending list with their figures.
+A switched resistor of about 400 ohm from VDD into the driver gate, with a
+700 ohm feedback resistor, holds the driver's drain 0.3 to 0.4 V below its
+gate in the high range (0.65 V at ss_hot in the shortened pin_hi). The second
+sign-off run gave 9.2 dBm at ss_hot and 12.3 dBm at tt, and func at ss_hot
+rose to 10.6 dB, so the function row now holds at every corner. The
+mid-band small-signal gain fell by about 1.7 dB at tt in a hand AC run.
+
+Tried in the shortened pin_hi and not kept: a wider driver (1200 to 2000 um,
+0.5 to 1 dB more P1dB at ss_hot before the level shift), a main stage of
+twice the width (less gain at tt, no more P1dB), and 25% more main-stage
+current (0.5 dB at ss_hot for 15 mW of quiescent power). Removing the RF
+coupling to the load PMOS gates dropped P1dB at tt from 10.6 to 7.4 dBm, so
+the push-pull load stays. p1db_hi stays on the pending list.
