@@ -6,7 +6,7 @@ The first cut gave 13.2 dB of small-signal gain at 1.7 GHz and 10.9 dBm of
 output P1dB at tt (pin_hi, schematic). A shortened copy of pin_hi (steps of
 30 ns instead of 100 ns, hand runs) gave 8.6 dB and 6.4 dBm at ss_hot on the
 same deck, and the first whole sign-off run gave 7.5 dBm at ss_hot and a
-func gain of 8.8 dB there.
+func gain of 8.8 dB there (all schematic).
 
 ## Cause
 
@@ -23,7 +23,7 @@ gate's down-swing well before the knee (drain minimum 0.69 V at P1dB), since
 A switched resistor of about 400 ohm from VDD into the driver gate, with a
 700 ohm feedback resistor, holds the driver's drain 0.3 to 0.4 V below its
 gate in the high range (0.65 V at ss_hot in the shortened pin_hi). The second
-sign-off run gave 9.2 dBm at ss_hot and 12.3 dBm at tt, and func at ss_hot
+sign-off run (schematic) gave 9.2 dBm at ss_hot and 12.3 dBm at tt, and func at ss_hot
 rose to 10.6 dB, so the function row now holds at every corner. The
 mid-band small-signal gain fell by about 1.7 dB at tt in a hand AC run.
 

@@ -2,13 +2,15 @@
 
 ## What happened
 
-sp_hi at tt gives S11 of -11 dB at 0.4 GHz rising to -1.6 dB at 2.8 GHz, and
-S21 falls from 29 dB at 0.4 GHz to 2.6 dB at 2.8 GHz (schematic).
+sp_hi at tt on the first cut gave S11 of -11 dB at 0.4 GHz rising to -1.6 dB
+at 2.8 GHz, and S21 falling from 29 dB at 0.4 GHz to 2.6 dB at 2.8 GHz
+(signoff sim, schematic).
 
 ## Cause
 
 Seen from its gate, the driver is about 72 ohm in parallel with 3.3 pF from
-1.6 to 2.8 GHz (hand AC run at tt with the input match removed). The driver
+1.6 to 2.8 GHz (hand AC run at tt on the first cut, before the drain level
+shift added about 400 ohm in parallel, with the input match removed). The driver
 NMOS and, through their coupling capacitors, the load PMOS gates make up most
 of it. For a load of R parallel to C the Bode-Fano limit over 0.4 to 2.8 GHz
 gives a mean reflection of at least 0.41 (-7.7 dB) even with a lossless

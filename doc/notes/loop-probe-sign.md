@@ -2,7 +2,7 @@
 
 ## What happened
 
-The first bpd_loop run at tt printed a phase margin of 251.7 degrees. The
+The first bpd_loop run at tt (signoff sim, schematic) printed a phase margin of 251.7 degrees. The
 loop gain it wrote had a phase that rose from 0 to +72 degrees while its
 magnitude fell, which no minimum-phase loop does.
 
@@ -20,4 +20,4 @@ The sign was corrected in the bench. The probe was first checked on a
 closed-form loop (an inverting gain of 10 with 100 ohm and 1 nF at its output,
 1 kohm of feedback into 1 kohm and 10 pF), where the bench's T agreed with
 the hand formula to every printed digit from 10 kHz to 1 GHz (hand ngspice
-run). The tt figure became 72 degrees.
+run). The tt figure of the same schematic became 72 degrees.

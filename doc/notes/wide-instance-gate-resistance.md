@@ -7,7 +7,8 @@ with hundreds of fingers (w=3200u, ng=800). Driven from an ideal gate source
 at ss_hot with a 9 ohm load, it gave a voltage gain of 0.78 at 1.7 GHz where
 its 0.2 S transconductance promised 1.8. The short-circuit transconductance
 y21 of that instance fell from 0.23 S at 0.1 GHz to 0.11 S at 1.9 GHz, with
-69 degrees of phase lag (hand ngspice runs, ss, 1.35 V, 85 C).
+69 degrees of phase lag (hand ngspice runs of the kit device alone, ss,
+1.35 V, 85 C).
 
 ## Cause
 
@@ -22,4 +23,4 @@ connection, so a single instance misstates the layout as well.
 Every wide device is written as copies of 25-finger cells of 4 um fingers
 (w=100u ng=25 m=N), the way the array will be drawn. With 32 copies the
 main stage keeps 0.23 S to 2.8 GHz with 12 degrees of lag at 2.8 GHz, and
-the 1.7 GHz gain into 9 ohm went from 0.78 to 1.9 (same runs).
+the 1.7 GHz gain into 9 ohm went from 0.78 to 1.9 (same hand runs).
