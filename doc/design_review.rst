@@ -50,7 +50,8 @@ the first cut, 2026-12-20) unless a row says otherwise.
      - blocker
      - The load PMOS gates follow the input through cap_cmim (push-pull),
        and a switched resistor from VDD into the gate shifts the driver's
-       drain 0.3 to 0.4 V below its gate. Without the coupling, P1dB at tt
+       drain below its gate (0.25 V at ss_hot, 0.48 V at tt, operating
+       point of the schematic). Without the coupling, P1dB at tt
        fell from 10.6 to 7.4 dBm in a shortened pin_hi (hand run).
      - pin_hi at ss_hot and ss_cold, sp_hi at 2.8 GHz (pending).
    * - R5

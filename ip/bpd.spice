@@ -10,13 +10,14 @@ XRF OUT FB VSS rppd w=2u l=5.2u                                 ; feedback and s
 XCF OUT FB cap_cmim w=6u l=6u                                   ; feedback zero, 60 fF
 
 * DRAIN LEVEL SHIFT
-* About 1 mA from VDD into the gate drops across the feedback resistor, so the
-* drain sits 0.3 to 0.4 V below the gate. Without it the drain rests at the
-* driver's own Vgs, near 1.1 V at ss_hot, and the load PMOS leaves saturation.
-* Switched off in the low range, where the driver runs at 7 mA and its Vgs is
-* lower.
+* Current from VDD into the gate drops across the feedback resistor, so the
+* drain sits below the gate: 0.48 V at tt (0.7 mA) and 0.25 V at ss_hot
+* (0.3 mA). Without it the drain rests at the driver's own Vgs, near 1.1 V at
+* ss_hot, and the load PMOS leaves saturation. The shift grows with VDD - Vgs,
+* so it is largest at the fast, high-supply corner. Switched off in the low
+* range, where the driver runs at 7 mA and its Vgs is lower.
 XRUP IN UP VSS rppd w=2u l=2.9u                                 ; about 400 ohm, also damps the input
-XSUP UP RANGE_B VDD VDD sg13_hv_pmos w=40u l=0.4u ng=4
+XSUP UP RANGE_B VDD VDD sg13_hv_pmos w=40u l=0.4u ng=4          ; about 300 ohm on, part of the shift
 
 * LOAD PAIR
 * Each PMOS gate sits at VBP through its feed and follows the input through

@@ -21,9 +21,14 @@ gate's down-swing well before the knee (drain minimum 0.69 V at P1dB), since
 ## Fix
 
 A switched resistor of about 400 ohm from VDD into the driver gate, with a
-700 ohm feedback resistor, holds the driver's drain 0.3 to 0.4 V below its
-gate in the high range (0.65 V at ss_hot in the shortened pin_hi). The second
-sign-off run (schematic) gave 9.2 dBm at ss_hot and 12.3 dBm at tt, and func at ss_hot
+700 ohm feedback resistor, holds the driver's drain below its gate in the
+high range: 0.25 V below at ss_hot (drain at 0.83 V) and 0.48 V at tt, from
+the operating point of the func deck (schematic). The PMOS switch, 40 um
+wide, adds about 300 ohm in series; in the shortened pin_hi, which had the
+resistor without the switch, the drain sat at 0.65 V at ss_hot and P1dB was
+9.4 dBm. The shift grows with VDD - Vgs, so a wider switch would push the
+driver toward triode at the fast, high-supply corner; that trade is still
+open. The second sign-off run (schematic) gave 9.2 dBm at ss_hot and 12.3 dBm at tt, and func at ss_hot
 rose to 10.6 dB, so the function row now holds at every corner. The
 mid-band small-signal gain fell by about 1.7 dB at tt in a hand AC run.
 
