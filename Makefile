@@ -3,6 +3,8 @@ BENCHES := func idle sp_hi sp_lo bpd_loop pin_hi pin_lo
 BENCH   ?= func
 CORNER  ?= tt
 PYTHON  ?= python3
+DESIGN  := benches/design.toml
+SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
 .PHONY: deps results test sim sizing clean
 
