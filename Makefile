@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 DESIGN  := benches/design.toml
 SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: deps results test sim sizing clean
+.PHONY: deps results test sim sizing clean crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -32,6 +32,47 @@ build/results/%.md:
 	printf '\n## %s (%s CPU minutes)\n\n' $* $$minutes > $@.part; \
 	cat build/results/$*/spec/table.md >> $@.part; \
 	mv $@.part $@
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings, outside CI. The
+# overdrive level is the available input at P1dB from pin_hi at ff_cold,
+# plus 3 dB. signoff sim exits 1 on a missed row, which is a result here.
+CROSS_CORNERS := x_ss_bcs,x_ff_wcs,x_ff_hot_low,x_sf,x_fs
+CROSS_RUNS := short power range_mid range_switch overdrive
+
+crossings: deps
+	@rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j $(JOBS) $(CROSS_RUNS:%=build/crossings/%.log)
+	@for run in $(CROSS_RUNS); do echo "## $$run"; grep -v '^row ' build/crossings/$$run.log; echo; done
+
+build/crossings/short.log:
+	@mkdir -p build/crossings
+	signoff sim $(DESIGN) func idle sp_hi sp_lo bpd_loop --corner $(CROSS_CORNERS) -j 4 --samples 0 --out build/crossings/short > $@.part 2>&1 || [ $$? -le 1 ]
+	@mv $@.part $@
+
+build/crossings/power.log:
+	@mkdir -p build/crossings
+	signoff sim $(DESIGN) pin_hi pin_lo --corner x_ss_bcs,x_ff_wcs -j 4 --out build/crossings/power > $@.part 2>&1 || [ $$? -le 1 ]
+	@mv $@.part $@
+
+build/crossings/range_mid.log:
+	@mkdir -p build/crossings
+	signoff sim $(DESIGN) range_mid --corner tt,ss_cold,ff_cold -j 1 --out build/crossings/range_mid > $@.part 2>&1
+	@mv $@.part $@
+
+build/crossings/range_switch.log:
+	@mkdir -p build/crossings
+	signoff sim $(DESIGN) range_switch --corner ss_cold,ff_cold -j 2 --out build/crossings/range_switch > $@.part 2>&1
+	@mv $@.part $@
+
+build/crossings/overdrive.log:
+	@mkdir -p build/crossings
+	signoff sim $(CONFIG) pin_hi --corner ff_cold -j 1 --out build/crossings/pin_ff > build/crossings/pin_ff.log 2>&1 || [ $$? -le 1 ]
+	level=$$($(PYTHON) -c 'import re, sys; text = open(sys.argv[1]).read(); \
+	  fig = lambda n: float(re.search(n + r"=([-0-9.e+]+)", text).group(1)); \
+	  print(round(fig("op1db_dbm") - fig("gain_ss_db") + 1 + 3, 2))' build/crossings/pin_ff.log); \
+	signoff sim $(DESIGN) overdrive --corner ff_cold,x_ff_wcs --at pav_dbm=$$level -j 2 --out build/crossings/overdrive > $@.part 2>&1
+	@mv $@.part $@
 
 test: deps
 	$(PYTHON) -m pytest -q tests
