@@ -6,7 +6,7 @@ PYTHON  ?= python3
 DESIGN  := benches/design.toml
 SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: deps results test sim sizing clean
+.PHONY: deps results test sim sizing stages clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -37,6 +37,11 @@ sim:
 
 sizing:
 	$(PYTHON) -m sutarc.sizing
+
+# Voltage gain of each stage at 0.4, 1.7 and 2.8 GHz, one column a corner
+stages:
+	signoff sim $(DESIGN) stages --corner $(SWEEP_CORNERS) -j 2
+	$(PYTHON) -m sutarc.stages build/signoff/design.sim.stages/spec/stages $(SWEEP_CORNERS)
 
 clean:
 	rm -rf build
