@@ -8,6 +8,6 @@
 .subckt sutarc RFIN RFOUT VDD VSS IREF_D IREF_M RANGE fa=1.7e9
 XIN RFIN IN VSS in_match fa=fa
 XCORE IN D IREF_D IREF_M RANGE VDD VSS sutarc_core
-XCH VDD D ind_q10 l=9n fa=fa                                     ; choke, 22.6 ohm at 0.4 GHz, 2.26 ohm DC
+XCH VDD D ind_q10 l=6n fa=fa                                     ; choke, 15 ohm at 0.4 GHz, 1.5 ohm DC
 XOUT D RFOUT VSS out_match fa=fa
 .ends sutarc
