@@ -3,16 +3,17 @@
 * PI LADDER
 * The driver's own input capacitance, about 3.3 pF at 2.8 GHz, is the last
 * shunt arm behind XL.
-XRS RFIN SH VSS rppd w=24u l=0.5u                                ; 8 ohm, keeps |S11 S22| off 1 near 10 GHz
-XCS SH VSS cap_cmim w=25.2u l=25.2u                              ; 0.96 pF
-XL RFIN MID ind_q10 l=3.37n fa=fa
+XRS RFIN SH VSS rppd w=80u l=0.5u                                ; 2 ohm, keeps |S11 S22 - S12 S21| below 0.9 near 10 GHz
+XCS SH VSS cap_cmim w=28.3u l=28.3u                              ; 1.21 pF
+XL RFIN MID ind_q10 l=2.83n fa=fa
 
 * DAMPING
-* The resistor sits beside the driver and takes the input power that the
-* driver's capacitance would reflect. Its own capacitor keeps it off the
-* driver's DC self-bias.
-XRD MID DMP VSS rppd w=4u l=1.3u                                 ; 102 ohm
-XCD DMP VSS cap_cmim w=73u l=73u                                 ; 8 pF
+* The series inductor confines the damping to the bottom of the band, where
+* the gain is in surplus and the driver's input is high. At 2.8 GHz the arm
+* is 105 ohm of reactance and takes little of the driver's drive.
+XRD MID DMP VSS rppd w=6u l=0.6u                                 ; 31 ohm
+XLD DMP DMPL ind_q10 l=5.96n fa=fa
+XCD DMPL VSS cap_cmim w=73u l=73u m=2                            ; 16 pF, keeps the damping off the driver's DC self-bias
 
 * DC BLOCK
 XCB MID OUT cap_cmim w=73u l=73u                                 ; 8 pF, next to the driver gate
