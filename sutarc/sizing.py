@@ -20,7 +20,7 @@ IPK_LOW = 85e-3
 
 # DESIGN CHOICES
 R_LOAD = 9.0
-L_CHOKE = 9e-9
+L_CHOKE = 6e-9         # 1.5 ohm DC; 15 ohm at 0.4 GHz, where the gain is in surplus
 CELL_UM = 100.0         # one 25-finger cell of 4 um fingers
 CELLS_A = 14            # segment A, 44% of the width
 CELLS_B = 18
@@ -179,33 +179,45 @@ def even_fingers(width_um):
 
 
 # OUTPUT NETWORK
+# The ladder is fitted at ss_hot, where the load line is set. At 1.7 GHz the
+# drain sees the load line, with the small capacitive part that the
+# whole-amplifier fit of gain and S11 left. At 2.8 GHz it sees 24.7 ohm, so
+# the transfer rises toward the band edge, where the driver gives least.
+LADDER_CORNER = "ss_hot"
+LADDER_TARGETS = {1.7e9: 9.15 - 1.0j, 2.8e9: 24.7 + 0.0j}
+
+
 def shunt_branches(f, parts, corner):
-    scale = CORNERS[corner]["cap_scale"]
-    inside = []
-    if parts.get("trap"):
-        lt, ct = parts["trap"]
-        inside.append(ind_q10(lt, f) + cmim(ct * scale, f))
-    if parts.get("shunt_c"):
-        inside.append(cmim(parts["shunt_c"] * scale, f))
     cd = CORNERS[corner]["cd_per_um"] * parts["width_um"]
-    outside = [ind_q10(L_CHOKE, f), 1 / (2j * np.pi * f * cd)]
-    return inside, outside
+    return [ind_q10(parts["choke"], f), 1 / (2j * np.pi * f * cd)]
+
+
+def ladder_impedances(f, parts, corner):
+    # from the 50 ohm side back to the drain: the impedance into each series arm
+    scale = CORNERS[corner]["cap_scale"]
+    z = R_OUT + cmim(parts["cb"] * scale, f, C_BLOCK_COUNT)
+    arms = []
+    for ls, cp in reversed(list(zip(parts["ls"], parts["cp"]))):
+        z = parallel(z, cmim(cp * scale, f))
+        z = ind_q10(ls, f) + z
+        arms.append(z)
+    return arms[::-1]
 
 
 def network(f, parts, corner):
-    scale = CORNERS[corner]["cap_scale"]
-    z_out = R_OUT + cmim(parts["cb"] * scale, f, C_BLOCK_COUNT)
-    z_node = parallel(z_out, cmim(parts["cp"] * scale, f))
-    z_series = ind_q10(parts["ls"], f) + z_node
-    inside, outside = shunt_branches(f, parts, corner)
-    z_drain = parallel(z_series, *inside, *outside)
+    arms = ladder_impedances(f, parts, corner)
+    outside = shunt_branches(f, parts, corner)
+    z_drain = parallel(arms[0], *outside)
 
-    # fixed 1 A fundamental drain current
-    v_drain = z_drain
-    v_node = v_drain - v_drain / z_series * ind_q10(parts["ls"], f)
-    p_load = 0.5 * abs(v_node / z_out) ** 2 * R_OUT
-    p_match = 0.5 * abs(v_drain) ** 2 * sum(np.real(1 / z) for z in [z_series] + inside)
-    p_choke = 0.5 * abs(v_drain) ** 2 * np.real(1 / outside[0])
+    # fixed 1 A fundamental drain current, carried down the ladder
+    v = z_drain
+    p_match = 0.5 * abs(v) ** 2 * np.real(1 / arms[0])
+    p_choke = 0.5 * abs(v) ** 2 * np.real(1 / outside[0])
+    scale = CORNERS[corner]["cap_scale"]
+    for k, ls in enumerate(parts["ls"]):
+        v = v - v / arms[k] * ind_q10(ls, f)
+    z_out = R_OUT + cmim(parts["cb"] * scale, f, C_BLOCK_COUNT)
+    p_load = 0.5 * abs(v / z_out) ** 2 * R_OUT
     return {
         "z_drain": z_drain,
         "transfer_db": db(2 * p_load / R_LOAD),
@@ -214,16 +226,56 @@ def network(f, parts, corner):
     }
 
 
-def fit_match(parts, corner="tt"):
-    # start from the lossless L-match onto what the shunt branches leave
-    inside, outside = shunt_branches(F0, parts, corner)
-    z_wanted = 1 / (1 / R_LOAD - sum(1 / z for z in inside + outside))
+def l_sections(r_low, sections, f):
+    # lossless cascade with equal ratios: the starting point of the fit
+    ratio = (R_OUT / r_low) ** (1 / sections)
+    ls, cp, r = [], [], r_low
+    for _ in range(sections):
+        q, l_arm, c_arm = l_match(r, r * ratio, f)
+        ls.append(l_arm)
+        cp.append(c_arm)
+        r *= ratio
+    return ls, cp
+
+
+def fit_ladder(parts, targets, corner=LADDER_CORNER):
+    ls, cp = l_sections(R_LOAD, 2, F0)
+    x = np.log(np.array(ls + cp))
+
+    def trial(values):
+        v = np.exp(values)
+        return dict(parts, ls=list(v[:2]), cp=list(v[2:]))
+
+    def error(values):
+        e = []
+        for f, z_wanted in targets.items():
+            z = network(f, trial(values), corner)["z_drain"]
+            e += [z.real - z_wanted.real, z.imag - z_wanted.imag]
+        return np.array(e)
+
+    for _ in range(60):
+        e = error(x)
+        jacobian = np.empty((4, 4))
+        for k in range(4):
+            step = x.copy()
+            step[k] += 1e-5
+            jacobian[:, k] = (error(step) - e) / 1e-5
+        x = x - np.clip(np.linalg.solve(jacobian, e), -0.3, 0.3)
+    if np.max(np.abs(error(x))) > 1e-3:
+        raise RuntimeError("ladder fit did not converge")
+    return trial(x)
+
+
+def fit_l_match(parts, corner="tt"):
+    # the first cut's one-section L-match onto 9 ohm, for comparison
+    outside = shunt_branches(F0, parts, corner)
+    z_wanted = 1 / (1 / R_LOAD - sum(1 / z for z in outside))
     q, _, c_start = l_match(z_wanted.real, R_OUT, F0)
     l_start = (q * z_wanted.real + z_wanted.imag) / (2 * np.pi * F0)
     x = np.array([l_start, c_start])
 
     def error(values):
-        trial = dict(parts, ls=values[0], cp=values[1])
+        trial = dict(parts, ls=[values[0]], cp=[values[1]])
         z = network(F0, trial, corner)["z_drain"]
         return np.array([z.real - R_LOAD, z.imag])
 
@@ -235,7 +287,7 @@ def fit_match(parts, corner="tt"):
             step[k] *= 1.0001
             jacobian[:, k] = (error(step) - e) / (x[k] * 1e-4)
         x = x - np.linalg.solve(jacobian, e)
-    return dict(parts, ls=x[0], cp=x[1])
+    return dict(parts, ls=[x[0]], cp=[x[1]])
 
 
 def vds_peak(parts, harmonics, v1, vdd, corner="ff_cold"):
@@ -251,31 +303,12 @@ def vds_peak(parts, harmonics, v1, vdd, corner="ff_cold"):
     return z2, bound, wave.max()
 
 
-def trap_for(inductance, f_trap):
-    return inductance, 1 / ((2 * np.pi * f_trap) ** 2 * inductance)
-
-
 def evaluate(parts, harmonics_ff):
     z2, bound, waveform = vds_peak(parts, harmonics_ff, SWING_FF, VDD_FF)
     result = {"z2": z2, "vds_bound": bound, "vds_waveform": waveform}
     for f in F_BAND:
         result[f] = network(f, parts, "ss_hot")
     return result
-
-
-def choose_trap(base, harmonics_ff):
-    # trap inductors up to the size of the choke
-    best = None
-    for lt in np.arange(1.0, 10.01, 0.5) * 1e-9:
-        for f_trap in np.arange(3.3, 4.01, 0.05) * 1e9:
-            parts = fit_match(dict(base, trap=trap_for(lt, f_trap)))
-            result = evaluate(parts, harmonics_ff)
-            if result["vds_bound"] > VDS_LIMIT:
-                continue
-            score = result[2.8e9]["transfer_db"]
-            if best is None or score > best[0]:
-                best = (score, lt, f_trap, parts, result)
-    return best[1:]
 
 
 # REPORT
@@ -347,28 +380,18 @@ def main():
     show("i2_ff_cold_ma", ff["i2"] * 1e3)
     show("z2_limit_ohm", (VDS_LIMIT - VDD_FF - SWING_FF) / ff["i2"])
 
-    base = {"width_um": width_total, "cb": C_BLOCK_COUNT * cmim_value(C_BLOCK_SIDE_UM)}
-    # 0.3 R_L of loss at 2f0 needs 3 R_L of reactance with Q = 10
-    resonant = fit_match(dict(base, trap=trap_for(3 * R_LOAD / (2 * np.pi * 2 * F0), 2 * F0)))
-    options = {
-        "no_trap": fit_match(base),
-        "trap_0p3_rl": resonant,
-        "shunt_17pf": fit_match(dict(base, shunt_c=17e-12)),
-    }
-    for name, parts in options.items():
-        show_option(name, evaluate(parts, ff))
-    lt, f_trap, chosen, result = choose_trap(base, ff)
-    show_option("chosen_trap", result)
-    show("trap_nh", lt * 1e9)
-    show("trap_resonance_ghz", f_trap / 1e9)
-    show("trap_pf", chosen["trap"][1] * 1e12, 4)
-    show("trap_side_um", cmim_side(chosen["trap"][1]), 4)
-    show("ls_nh", chosen["ls"] * 1e9, 4)
-    show("cp_pf", chosen["cp"] * 1e12, 4)
-    show("cp_side_um", cmim_side(chosen["cp"]), 4)
+    base = {"width_um": width_total, "choke": L_CHOKE,
+            "cb": C_BLOCK_COUNT * cmim_value(C_BLOCK_SIDE_UM)}
+    show_option("one_section", evaluate(fit_l_match(base), ff))
+    chosen = fit_ladder(base, LADDER_TARGETS)
+    show_option("ladder", evaluate(chosen, ff))
+    for k, (ls, cp) in enumerate(zip(chosen["ls"], chosen["cp"]), start=1):
+        show(f"ls{k}_nh", ls * 1e9, 4)
+        show(f"cp{k}_pf", cp * 1e12, 4)
+        show(f"cp{k}_side_um", cmim_side(cp), 4)
     show("cb_pf", chosen["cb"] * 1e12)
     for corner in CORNERS:
-        for f in (F0, 2 * F0, 3 * F0):
+        for f in (F0, F_BAND[2], 2 * F0, 3 * F0):
             z = network(f, chosen, corner)["z_drain"]
             show(f"z_drain_{corner}_{f / 1e9:.1f}ghz_ohm", complex(z))
     loss = network(F0, chosen, "ss_hot")["loss_choke_db"]
