@@ -10,7 +10,7 @@ XL RFIN MID ind_q10 l=2.83n fa=fa
 * DAMPING
 * The series inductor confines the damping to the bottom of the band, where
 * the gain is in surplus and the driver's input is high. At 2.8 GHz the arm
-* is 105 ohm of reactance and takes little of the driver's drive.
+* is about 100 ohm of reactance and takes little of the driver's drive.
 XRD MID DMP VSS rppd w=6u l=0.6u                                 ; 31 ohm
 XLD DMP DMPL ind_q10 l=5.96n fa=fa
 XCD DMPL VSS cap_cmim w=73u l=73u m=2                            ; 16 pF, keeps the damping off the driver's DC self-bias

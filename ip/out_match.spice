@@ -5,7 +5,7 @@
 * inductance. Fitted by sutarc/sizing.py at ss_hot, so the drain sees
 * 9.15 - j1.0 ohm at 1.7 GHz and 24.7 ohm at 2.8 GHz, where the main stage
 * needs the extra transfer. No trap: the ladder leaves 23 ohm at 3.4 GHz at
-* ff_cold, and the first cut's trap cost 3.5 dB at 2.8 GHz.
+* ff_cold, and the first cut's trap cost 2.4 dB at 2.8 GHz.
 XLS1 D M1 ind_q10 l=0.912n fa={fa}
 XCP1 M1 VSS cap_cmim w=46.3u l=46.3u         $ 3.22 pF
 XLS2 M1 M2 ind_q10 l=1.489n fa={fa}

@@ -1,0 +1,105 @@
+# gain_hi: least high-range S21 from 0.4 to 2.8 GHz
+
+The row asks for at least 10 dB at every corner. We aim at 11 dB on the
+schematic at ss_hot and ff_cold. Every figure below is from the schematic.
+The stage figures are voltage ratios from the stages bench at 2.8 GHz,
+where the least gain sits at every corner.
+
+| Stage figure at 2.8 GHz | Meaning |
+|---|---|
+| input | driver gate against a matched source, \|v_gate / (V_s / 2)\| |
+| driver | main gate over driver gate |
+| main | RFOUT over main gate (pa_main with out_match) |
+
+## Before
+
+First cut, sp_hi at ss_hot: gain_min_db -0.83 dB. Stages at ss_hot at
+2.8 GHz: input 0.514, driver 0.580, main 3.05 (drain over main gate 5.67,
+RFOUT over drain 0.537). The input match and the output network lose most
+of the band edge.
+
+Runs: `signoff sim signoff/sutarc.toml sp_hi --corner ss_hot` and
+`signoff sim benches/design.toml stages --corner ss_hot`, schematic, on the
+first cut. The in_match change of s11_hi Attempt 1 came first and moved
+gain_min_db to -1.51 dB (input 0.475 at 2.8 GHz).
+
+## Attempt 1
+
+Change: out_match became a two-section low-pass ladder (0.936 nH, 3.15 pF,
+1.506 nH, 2.17 pF, DC block 19.6 pF on the 50 ohm side) with the drain
+capacitance as its first shunt arm and the choke as its shunt inductance.
+The first cut's 2f0 trap was removed and the choke went from 9 to 6 nH.
+The ladder gives the drain about 9.5 ohm at 1.7 GHz and a resistance that
+rises to about 24 ohm at 2.8 GHz.
+
+| Figure (ss_hot) | Before | After |
+|---|---|---|
+| sp_hi.gain_min_db | -1.51 dB | 3.80 dB |
+| sp_hi.s11_max_db | -7.67 dB | -7.62 dB |
+| main at 2.8 GHz | 3.05 | 5.02 |
+| RFOUT over drain at 2.8 GHz | 0.537 | 1.19 |
+
+Runs: as above, schematic. A third section gave 0.13 dB more in the design
+fit (Python, on the core's own S-parameters at three corners), so two
+sections were kept.
+
+## Attempt 2
+
+Change: the damping arm of in_match got a series inductor (31 ohm rppd,
+5.96 nH, 16 pF to VSS), and the ladder around it was refitted (1.21 pF with
+2 ohm at RFIN, 2.83 nH). At 0.4 GHz the arm damps the driver's high input
+resistance. At 2.8 GHz it is about 100 ohm of reactance and leaves the
+drive to the driver.
+
+| Figure (ss_hot) | Before | After |
+|---|---|---|
+| sp_hi.gain_min_db | 3.80 dB | 7.23 dB |
+| sp_hi.s11_max_db | -7.62 dB | -7.98 dB |
+| input at 2.8 GHz | 0.478 | 0.709 |
+| S21 at 0.4 GHz | 24.5 dB | 21.3 dB |
+
+Runs: as above, schematic. The input now reaches 0.71 of a matched source's
+voltage, near the 0.76 that the driver's Miller input conductance allows
+(finding R11). The output ladder was then refitted in sutarc/sizing.py to
+9.15 - j1.0 ohm at 1.7 GHz (P1dB) and 24.7 ohm at 2.8 GHz, which gave
+7.16 dB.
+
+## Attempt 3
+
+Change: an hv NMOS cascode (800 um, gate at VDD) on the driver, the driver
+NMOS and everything else unchanged.
+
+| Figure (ss_hot) | Before | After |
+|---|---|---|
+| sp_hi.gain_min_db | 7.16 dB | 2.68 dB |
+| sp_hi.s11_max_db | -7.99 dB | -6.70 dB |
+| driver gate to driver drain at 2.8 GHz | 0.737 | 0.464 |
+
+Runs: as above, schematic. Not kept. With the cascode the driver's self-biased gate sits at 1.14 V at
+ss_hot, and a cascode gate at 1.35 V leaves the node below it at 0.23 V
+(operating point of a hand AC run of the core at ss_hot). The
+driver NMOS goes into triode and loses more gain than the cascode removes
+from its Miller input conductance. The core's maximum available gain at
+2.8 GHz fell from 13.9 to 10.3 dB in the same hand run.
+
+## Where it stands
+
+| Corner | sp_hi.gain_min_db | At 0.4 GHz | At 1.7 GHz |
+|---|---|---|---|
+| ss_hot | 7.16 dB | 21.4 dB | 11.3 dB |
+| tt | 9.67 dB | 24.1 dB | 14.3 dB |
+| ss_cold | 10.40 dB | 26.0 dB | 15.2 dB |
+| ff_cold | 9.46 dB | 17.7 dB | 13.9 dB |
+
+The least gain sits at 2.8 GHz at every corner. The row stays unmet. At
+ss_hot the 2.8 GHz line is input 0.71, driver 0.64 and main 5.04. The input
+is near its bound and the output ladder is near what its order gives with
+the load line held at 1.7 GHz, so what is left is the driver's gain into
+the main gate. That node carries 7.5 pF of pa_main's input at 2.8 GHz
+(with 22 mS of Miller conductance), most of it Cgd multiplied by the drain
+gain. In a hand AC probe at ss_hot that took an ideal negative capacitor
+off the main gate, 30% less of that capacitance gave 9.2 dB and 50% less
+gave 10.7 dB, with the networks unchanged. The next attempt is therefore in
+pa_main: a main stage whose gate presents about half the capacitance at
+2.8 GHz for the same transconductance (a cascode on the main stage, or
+a narrower array at a higher current density, each weighed against P1dB).
