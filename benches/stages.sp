@@ -16,7 +16,8 @@ XDUT RFIN RFOUT VDD 0 IRD IRM RANGE sutarc fa=0
 
 * Every figure is a voltage ratio. The driver gate is taken against half of
 * the source EMF, which is what a matched load would see, so the product of
-* input, driver and main is |S21|.
+* input, driver and main is |S21|. Segment A's gate stands for both main
+* gates, whose coupling ratios are about equal.
 .control
 set num_threads=1
 op

@@ -103,3 +103,29 @@ gave 10.7 dB, with the networks unchanged. The next attempt is therefore in
 pa_main: a main stage whose gate presents about half the capacitance at
 2.8 GHz for the same transconductance (a cascode on the main stage, or
 a narrower array at a higher current density, each weighed against P1dB).
+
+## Effect on the power rows
+
+The output ladder also sets the 1.7 GHz load line, so pin_hi was run with
+the final networks.
+
+| Figure | First cut | Final networks | Corner |
+|---|---|---|---|
+| pin_hi.op1db_dbm | 9.2 dBm | 10.04 dBm | ss_hot |
+| pin_hi.pae_p1db_pct | 8.3 % | 10.2 % | ss_hot |
+| pin_hi.gain_ss_db | | 11.46 dB | ss_hot |
+| pin_hi.vds_peak_v | 2.43 V | 2.38 V | ff_cold |
+| pin_hi.ampm_dev_deg | 3.0 deg | 3.49 deg | ff_cold |
+| pin_lo.vds_peak_v | 1.83 V | 1.81 V | ff_cold |
+
+Runs: `signoff sim signoff/sutarc.toml pin_hi --corner ss_hot,ff_cold -j 2`
+and `signoff sim signoff/sutarc.toml pin_lo --corner ff_cold,ss_hot -j 2`,
+schematic. The first cut's figures are from its sign-off run.
+
+In the sizing model the ladder loses 0.97 dB at 1.7 GHz with the choke at
+ss_hot, against 1.26 dB for the first cut's L-match and trap, and the 6 nH
+choke drops about 0.04 V less at the P1dB drive. The drain sees 9.15 ohm at
+ss_hot instead of 8.4 ohm. Together they gave 0.8 dB more P1dB and 1.9
+points of PAE. The 2f0 impedance at ff_cold rose from 13.6 to 23 ohm, and
+the peak drain voltage still fell slightly, because the sizing model's
+in-phase bound (3.65 V) overstates the waveform.
