@@ -1,7 +1,20 @@
 .subckt in_match RFIN OUT VSS fa=1.7e9
-XRD RFIN DMP VSS rppd w=2u l=1.1u                                ; damping, about 150 ohm
-XCD DMP VSS cap_cmim w=60u l=60u                                 ; keeps the damping off the gate bias
-XL RFIN MID ind_q10 l=1n fa=fa
-XCS MID VSS cap_cmim w=14u l=14u                                 ; 0.3 pF
-XCB MID OUT cap_cmim w=70u l=70u                                 ; DC block next to the driver gate
+
+* PI LADDER
+* The driver's own input capacitance, about 3.3 pF at 2.8 GHz, is the last
+* shunt arm behind XL.
+XRS RFIN SH VSS rppd w=80u l=0.5u                                ; 2 ohm, keeps |S11 S22 - S12 S21| below 0.9 near 10 GHz
+XCS SH VSS cap_cmim w=28.3u l=28.3u                              ; 1.21 pF
+XL RFIN MID ind_q10 l=2.83n fa=fa
+
+* DAMPING
+* The series inductor confines the damping to the bottom of the band, where
+* the gain is in surplus and the driver's input is high. At 2.8 GHz the arm
+* is about 100 ohm of reactance and takes little of the driver's drive.
+XRD MID DMP VSS rppd w=6u l=0.6u                                 ; 31 ohm
+XLD DMP DMPL ind_q10 l=5.96n fa=fa
+XCD DMPL VSS cap_cmim w=73u l=73u m=2                            ; 16 pF, keeps the damping off the driver's DC self-bias
+
+* DC BLOCK
+XCB MID OUT cap_cmim w=73u l=73u                                 ; 8 pF, next to the driver gate
 .ends in_match
