@@ -19,9 +19,9 @@ VRN RANGE_N 0 dc 0
 
 RS RFIN 0 50
 XIN RFIN IN 0 in_match fa=0
-XBD IRD VBP VDD 0 bias_d
+XBD IRD VBP VBS VDD 0 bias_d
 XBM IRM RANGE RANGE_B VBA VBB VDD 0 bias_m
-XBPD IN FB X VBP RANGE RANGE_B VDD 0 bpd
+XBPD IN FB X VBP VBS RANGE RANGE_B VDD 0 bpd
 XPA X D VBA VBB 0 pa_main
 XCH VDD D ind_q10 l=9n fa=0
 XOUT D RFOUT 0 out_match fa=0

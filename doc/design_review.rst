@@ -49,9 +49,10 @@ the first cut, 2026-12-20) unless a row says otherwise.
        main gate far enough, nor feed its capacitance on the up-swing.
      - blocker
      - The load PMOS gates follow the input through cap_cmim (push-pull),
-       and a switched resistor from VDD into the gate shifts the driver's
-       drain below its gate (0.25 V at ss_hot, 0.48 V at tt, operating
-       point of the schematic). Without the coupling, P1dB at tt
+       and a current mirrored from IREF_D into the gate shifts the driver's
+       drain below its gate by I x R_F (0.41 V at ss_hot, tt and 0.38 V at
+       ff_cold in the high range, operating point of the schematic).
+       Without the coupling, P1dB at tt
        fell from 10.6 to 7.4 dBm in a shortened pin_hi (hand run).
      - pin_hi at ss_hot and ss_cold, sp_hi at 2.8 GHz (pending).
    * - R5
@@ -112,8 +113,11 @@ the first cut, 2026-12-20) unless a row says otherwise.
      - The low range cannot reach 8 dBm with a current-source driver load
        inside 30 mW.
      - blocker
-     - Held. The push-pull load is in both ranges, but the low-range gain
-       is under 3 dB at tt and P1dB is -3.5 dBm at ss_hot (1.8 at best).
+     - Held. The driver's level shift is taken from IREF_D in both ranges
+       and the low range runs the driver at 10 mA with segment A at 6 mA.
+       P1dB is +1.4 dBm at ss_hot (6.2 at best) with -0.4 dB of
+       small-signal gain; the attempts record for p1db_lo gives the budget
+       and what is left.
      - pin_lo at ss_hot (pending).
    * - C3
      - Leaves that are each clean in DRC and LVS can still be joined wrongly

@@ -1,11 +1,12 @@
-.subckt bias_d IREF_D VBP VDD VSS
+.subckt bias_d IREF_D VBP VBS VDD VSS
 * Junction areas and perimeters are left out, so the kit subcircuits compute them from w, l and ng.
 
 * INPUT MIRROR
-* The 10 um fingers are shared out 20 : 19 : 1.
+* The 10 um fingers are shared out 20 : 19 : 1 : 2.
 Xin IREF_D IREF_D VSS VSS sg13_hv_nmos w=200u l=2u ng=20  ; 1 uA/um keeps IREF_D at 0.88 V at ss_cold, long L against DIBL
 Xout drain IREF_D VSS VSS sg13_hv_nmos w=190u l=2u ng=19  ; 190 uA into the replica drain
 Xsink gate IREF_D VSS VSS sg13_hv_nmos w=10u l=2u ng=1    ; 10 uA through Xshift
+Xsink_shift VBS IREF_D VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 20 uA into the level-shift diode
 
 * PMOS REPLICA
 * At ss_cold the replica needs 1.18 V of gate drive, which leaves VBP at 0.17 V and Xout at the edge of saturation.
@@ -18,5 +19,12 @@ Xshift drain gate VSS rppd w=1u l=192u                    ; 50 kohm, replica kee
 * The filter resistor is kept at 2 kohm so that the load current still settles within 1 us of power-up and of a RANGE edge.
 Xfilter gate VBP VSS rppd w=1u l=7.7u                     ; 2 kohm
 Xcap VBP VDD cap_cmim w=52u l=52u                         ; 4 pF to VDD holds the load gate drive at RF
+
+* LEVEL-SHIFT DIODE
+* The BPD's shift sources sit between VDD and the driver gate, which leaves
+* them 0.27 V at ss_hot in the high range. The diode runs at 2 uA/um so that
+* its copies stay in saturation there.
+Xshift_diode VBS VBS VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1
+Xcap_shift VBS VDD cap_cmim w=36u l=36u                   ; 2 pF against the RF on the source gates
 
 .ends bias_d

@@ -4,9 +4,9 @@
 .include ip/pa_main.spice
 
 .subckt sutarc_core IN D IREF_D IREF_M RANGE VDD VSS
-XBD IREF_D VBP VDD VSS bias_d
+XBD IREF_D VBP VBS VDD VSS bias_d
 XBM IREF_M RANGE RANGE_B VBA VBB VDD VSS bias_m
-XBPD IN IN X VBP RANGE RANGE_B VDD VSS bpd
+XBPD IN IN X VBP VBS RANGE RANGE_B VDD VSS bpd
 XPA X D VBA VBB VSS pa_main
 
 * WIRE LOADS
@@ -16,6 +16,7 @@ XWIN IN VSS cparasitic c=40f                                     ; gate feed, 30
 XWX X VSS cparasitic c=120f                                      ; driver to both segments, 600 um
 XWD D VSS cparasitic c=250f                                      ; drain bus along the array
 XWBP VBP VSS cparasitic c=30f
+XWBS VBS VSS cparasitic c=30f
 XWBA VBA VSS cparasitic c=40f
 XWBB VBB VSS cparasitic c=40f
 XWRB RANGE_B VSS cparasitic c=30f

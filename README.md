@@ -118,3 +118,5 @@ list.
 - `doc/design_review.rst`: the review findings, their fixes and the runs
   that cover them.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
+- `doc/attempts/`: one record for each missed row, with its budget and each
+  attempt's figures before and after.

@@ -27,8 +27,9 @@ the operating point of the func deck (schematic). The PMOS switch, 40 um
 wide, adds about 300 ohm in series; in the shortened pin_hi, which had the
 resistor without the switch, the drain sat at 0.65 V at ss_hot and P1dB was
 9.4 dBm. The shift grows with VDD - Vgs, so a wider switch would push the
-driver toward triode at the fast, high-supply corner; that trade is still
-open. The second sign-off run (schematic) gave 9.2 dBm at ss_hot and 12.3 dBm at tt, and func at ss_hot
+driver toward triode at the fast, high-supply corner. The resistor has
+since been replaced by a shift current mirrored from IREF_D (design note
+"Driver drain in triode at ff_cold"). The second sign-off run (schematic) gave 9.2 dBm at ss_hot and 12.3 dBm at tt, and func at ss_hot
 rose to 10.6 dB, so the function row now holds at every corner. The
 mid-band small-signal gain fell by about 1.7 dB at tt in a hand AC run.
 

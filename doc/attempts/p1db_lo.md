@@ -1,0 +1,220 @@
+# p1db_lo: low-range output P1dB at 1.7 GHz
+
+The row asks for at least 8 dBm of output P1dB in the low range at every
+corner, and ss_hot binds. The low range must also stay within 30 mW of
+quiescent power at tt, in each of the 10 mismatch samples. All figures below
+are from the schematic.
+
+## Budget
+
+We wrote the budget before the first attempt, at ss_hot with the first cut's
+output network (the L-match to 9 ohm with its trap, from the sizing model)
+and the first cut's operating point (hand op and AC runs of the func deck at
+ss_hot with RANGE low).
+
+| Line | Value |
+|---|---|
+| Output power at RFOUT | 8 dBm (6.3 mW) |
+| Output network loss, choke included | 1.2 dB, so 9.2 dBm (8.4 mW) at the drain |
+| Load line at the drain | 8.4 + j1.3 ohm |
+| Fundamental drain voltage and current | 0.38 V pk, 45 mA pk |
+| Peak drain current | 87 mA, from a truncated cosine with 9 mA of idle |
+| Segment A | 1400 um, 9.0 mA idle (6.4 uA/um); 62 uA/um at the peak |
+| Segment A gate swing for the peak | 0.53 V pk with the drain at its 0.97 V minimum, 0.70 V pk at the knee density |
+| Driver output load | 5.5 pF at 1.7 GHz, of which 1.7 pF is segment B's cut-off gate through its coupling capacitors |
+| Driver swing and current | 0.58 to 0.77 V pk at its drain (coupling ratio 0.91), so 34 to 45 mA pk into 5.5 pF |
+| Driver current | 7 mA idle, drain at 0.90 V, 0.45 V below VDD |
+| Quiescent power at tt | 7.0 mA driver, 10.1 mA segment A, 0.4 mA bias cells, 0.4 mA references: 28.0 mW at 1.55 V, worst mismatch sample 29.3 mW |
+
+The idle bench takes pq_lo with its 50 mV supply kick still applied, at
+1.55 V. With the 1.3 mW spread of the mismatch samples, the nominal figure
+must stay at or below 28.7 mW, which is 18.5 mA in all. The first cut uses
+18.0 mA, so the low range has about 0.5 mA to give to any change.
+
+The small-signal chain at ss_hot shows where the gain goes (AC at 1.7 GHz,
+ratios of voltage amplitudes):
+
+| Stage | Gain |
+|---|---|
+| Matched source to driver gate | 0.78 |
+| Driver, gate to drain | 1.04 |
+| Coupling to segment A's gate | 0.91 |
+| Segment A into the drain load | 0.60 |
+| Drain to RFOUT | 2.09 |
+| Source to RFOUT | 0.93 (-0.7 dB) |
+
+Two facts follow. The pin_lo sweep stops at +8 dBm of available power, so
+the output P1dB can only be found if the small-signal gain is at least 1 dB,
+and in practice a few dB more, because the gain falls gradually from the
+first step. The first cut's chain has
+-0.7 dB. Second, the 7 mA driver sits with its drain 0.45 V below VDD and
+its PMOS load near the edge of saturation, so its up-swing stops near
+1.08 V (pin_lo at ss_hot, step at +8 dBm), and the array's gate cannot get
+the 0.53 to 0.70 V it needs.
+
+## Options
+
+- Driver current (RANGE switches the second PMOS load). About 10 mA in the
+  low range costs 4.7 mW at 1.55 V, which must come out of segment A.
+  With the driver at 10 mA and segment A at 70 % of its present idle, the
+  small-signal chain stays at 0.94 (AC at ss_hot, with the level shift of
+  attempt 1): the driver gains 1.9 dB and segment A loses 1.6 dB.
+- Opening segment B's coupling path. With B's coupling removed outright,
+  the driver's gain rises from 1.04 to 1.55 and the chain by 3.0 dB (AC at
+  ss_hot). In the high range B's gate is about 14 ohm at 1.7 GHz, so a
+  series switch needs 1 to 1.5 ohm. The hv NMOS gives 5.0 kohm um at
+  ss_hot with the gate at VDD (hand op run of one 100 um cell), so the
+  switch is 3300 to 5000 um wide and puts 1.3 to 1.9 pF of junction on
+  each side of its island (0.38 fF/um). That loads the driver in the high
+  range, where gain_hi is already short at 2.8 GHz.
+- Raising the load line with a switched shunt capacitor. In the L-match a
+  shunt capacitor on the 50 ohm side only lowers the drain's resistance,
+  so the switch must hold part of the shunt arm in the high range and
+  release it in the low range. Moving the arm from 4.45 to 2.0 pF gives the
+  drain 15.3 - j10.1 ohm and 3.4 dB more output for the same drain current
+  at ss_hot (sizing model). The peak drain current for 8 dBm falls from 87
+  to 58 mA and segment A's gate swing from 0.53 to about 0.4 V. The
+  switch's on-resistance sits in series with the arm in the high range:
+  with the arm at RFOUT and out_match's arms refitted to 9 ohm, a 1500
+  to 5000 um switch costs 0.15 to 0.6 dB at 1.7 GHz and 1.3 to 2.5 dB at
+  2.8 GHz in the high range at ss_hot (sizing model with the switch's
+  simulated on-resistance and off capacitance), and the off switch's capacitance
+  leaves part of the arm in the low range.
+- Segment B biased near cut-off in the low range. At the same total
+  current this would raise the chain by 2.4 dB (AC at ss_hot, both
+  segments at 3.4 uA/um), but the architecture keeps segment B idle in the
+  low range, and finding R12 of the design review shows the driver's swing
+  short for it.
+
+We took the driver's level shift first, because the driver's drain sat
+0.45 V below VDD, then the current split between the driver and segment A,
+then the switched shunt. Each attempt below was run with
+`signoff sim signoff/sutarc.toml pin_lo --corner ss_hot` on the schematic.
+The stage figures come from a shortened hand copy of that deck (30 ns
+steps, with the driver gate and segment A's gate saved), read as
+fundamental ratios at each step.
+
+## Attempt 1
+
+Change: the driver's drain level shift is taken from IREF_D instead of a
+resistor to VDD, and it is on in both ranges (0.48 mA, plus 0.12 mA in the
+high range, through the 700 ohm feedback resistor). The first PMOS load was
+narrowed from 700 to 650 um so that the driver still draws 7 mA in the low
+range. The driver's drain at ss_hot in the low range moved from 0.90 to
+0.57 V (hand op run of the func deck).
+
+| Figure | Before (first cut) | After |
+|---|---|---|
+| op1db_dbm | -3.50 | -2.63 |
+| gain_ss_db | -0.72 | -0.31 |
+| vds_peak_v | 1.47 | 1.48 |
+| spur_dbc | -68.5 | -73.9 |
+
+The up-swing is no longer the limit. At 0 dBm of available power the
+driver's drain swings only 0.24 V pk, but the driver's gain has already
+fallen from 1.09 to 0.96, and its drain's mean has dropped from 0.574 to
+0.532 V. This is the self-bias compressing: as the swing grows, the NMOS's
+mean current rises and the feedback lowers its gate until the mean matches
+the load again. Segment A's own gain falls from 0.60 to 0.54 by +4 dBm and
+recovers to 0.61 only at +8 dBm, so nothing cancels the driver's
+compression in the low range.
+
+## Attempt 2
+
+Change: the low range's current is moved from segment A to the driver. The
+first PMOS load goes to 950 um (10 mA with the shift) and the second to
+800 um, so that the high range keeps its 18 mA; the load gates' coupling
+capacitors follow the widths. Segment A's low-range replica current
+(`ilo` in bias_m) goes from 100 to 65 uA, which takes segment A from 9.0 to
+6.1 mA at ss_hot. The low range draws 17.4 mA at tt, as the first cut did.
+
+| Figure | Before (attempt 1) | After |
+|---|---|---|
+| op1db_dbm | -2.63 | +1.44 |
+| gain_ss_db | -0.31 | -0.43 |
+| vds_peak_v | 1.48 | 1.63 |
+| spur_dbc | -73.9 | -72.2 |
+
+The driver's small-signal gain rose from 1.09 to 1.39 and segment A's fell
+from 0.60 to 0.49, so the small-signal chain hardly moved. The driver now
+compresses more slowly (1.28 at 0 dBm) while segment A expands from
++1 dBm on (0.57 at +8 dBm). At the P1dB step the driver's drain swings from
+0.16 to 0.97 V, which is the whole room between the NMOS's triode edge and
+the PMOS load's at 1.35 V. Segment A's gate gets about 0.36 V pk of that,
+against the 0.53 to 0.70 V that 87 mA at 9 ohm needs.
+
+## Attempt 3
+
+Change: the switched shunt of the options above, as its own block at RFOUT
+(after out_match's DC block), with out_match refitted around it so that
+the high range still sees 9 ohm at tt.
+
+| Part | Value |
+|---|---|
+| out_match shunt arm | 4.45 pF to 2.0 pF |
+| out_match series arm | 1.755 nH to 1.933 nH |
+| Switched arm | 2.45 pF cap_cmim to an hv NMOS of 3000 um (30 cells of 100 um), source at VSS |
+| Off-state bias | 100 kohm rppd from the switch's drain to VDD, so that the RF on the arm never forward-biases the junction |
+| Gate drive | its own two hv inverters from RANGE, on in the high range |
+
+| Figure | Before (attempt 2) | After |
+|---|---|---|
+| op1db_dbm | +1.44 | +2.76 |
+| gain_ss_db | -0.43 | +1.61 |
+| vds_peak_v | 1.63 | 1.74 |
+| spur_dbc | -72.2 | -72.2 |
+
+The low range gained 2.0 dB of small-signal gain, and the output reached
+7.2 dBm at +8 dBm of available power. The gain still falls steadily from the
+first step, as the driver's self-bias compresses. The high range paid for
+it: func at ss_hot fell from 10.87 to 10.55 dB, and sp_hi's least gain from
+0.4 to 2.8 GHz fell from -0.76 to -2.10 dB at ss_hot and from 3.10 to
+1.99 dB at tt (signoff sim func and sp_hi, schematic). The sizing model
+places most of that 2.8 GHz loss on the arm's position behind the DC
+block, not on the switch. With the same switch at out_match's own shunt
+node it costs 0.05 dB at 1.7 GHz and 0.65 dB at 2.8 GHz in the high range, for
+2.9 dB in the low range (3000 um, 1.5 pF fixed and 2.95 pF switched, at
+ss_hot).
+
+We did not keep attempt 3. Its cost at 2.8 GHz falls on gain_hi, and its
+values are tied to the present L-match. The circuit
+stands as after attempt 2.
+
+## Where it stands
+
+p1db_lo stays unmet. The best figure kept is +1.44 dBm at ss_hot (attempt
+2); attempt 3 reached +2.76 dBm. The row is lost in two places:
+
+- Small-signal gain. The pin_lo sweep ends at +8 dBm of available power,
+  so 8 dBm of output P1dB needs at least 1 dB of small-signal gain, and a
+  few dB more in practice. Within 30 mW the low range has -0.4 dB with the present
+  output network, and a raised load line is the only change we found that
+  adds gain at no current.
+- The driver's swing. At 1.35 V the driver's drain has about 0.4 V pk
+  each way, so segment A's gate gets about 0.36 V pk. At 9 ohm segment A
+  needs 0.53 V or more for the peak current. A load line near 15 ohm
+  brings that to about 0.4 V.
+
+The next attempt would put the switched part of the shunt arm at the
+output ladder's own shunt node on the 50 ohm side, refitted with the new
+ladder, and then set segment A's low-range bias from the low range's own
+block sweep so that its expansion cancels the driver's compression, as the
+high range does.
+
+## Figures of the circuit as it stands
+
+Schematic, `signoff sim signoff/sutarc.toml BENCH --corner CORNER`, with
+the circuit after attempt 2.
+
+| Bench | Corner | Figures |
+|---|---|---|
+| pin_lo | ss_hot | P1dB +1.44 dBm, small-signal gain -0.43 dB, peak Vds 1.63 V, spur -72.2 dBc |
+| pin_lo | tt | P1dB +4.66 dBm, small-signal gain 2.90 dB, peak Vds 1.85 V, spur -73.8 dBc |
+| pin_lo | ff_cold | P1dB +6.21 dBm, small-signal gain 6.27 dB, peak Vds 1.91 V, spur -76.2 dBc |
+| sp_lo | tt | K at least 5.98, delta at most 0.754 |
+| sp_lo | ff_cold | K at least 5.50, delta at most 0.803 |
+| idle | tt | pq_lo 27.85 mW (worst of 10 mismatch samples 28.96 mW), pq_hi 94.09 mW (97.91 mW), reference headroom 0.709 V |
+| idle | ss_cold | pq_lo 23.43 mW, pq_hi 79.84 mW, reference headroom 0.477 V |
+
+The first cut gave -3.5, -0.3 and 1.8 dBm of P1dB at ss_hot, tt and
+ff_cold, and 28.0 mW (29.3 mW worst sample) of pq_lo at tt.
