@@ -196,7 +196,7 @@ p1db_lo stays unmet. The best figure kept is +1.44 dBm at ss_hot (attempt
   brings that to about 0.4 V.
 
 The next attempt would put the switched part of the shunt arm at the
-output ladder's own shunt node on the 50 ohm side, refitted with the new
+output ladder's own shunt node on the 50 ohm side, refitted with the
 ladder, and then set segment A's low-range bias from the low range's own
 block sweep so that its expansion cancels the driver's compression, as the
 high range does.
