@@ -52,3 +52,8 @@ tt and 13.13 to 16.35 dB at ff_cold (signoff sim func, schematic). The
 sources put about 0.2 pF on the driver gate (estimated from their widths),
 where the old resistor put 400 ohm of damping. sp_hi's S11 moved from
 -1.6 to -1.5 dB at ss_hot and tt (signoff sim sp_hi, schematic).
+
+With the low range's current split also in place, pin_hi gave 9.9 dBm of
+P1dB and 9.3 % of PAE at ss_hot, against 9.2 dBm and 8.3 % on the first
+cut, and 12.3 dBm and 13.6 % at tt, against 12.3 dBm and 13.3 % (signoff
+sim pin_hi, schematic).
