@@ -1,16 +1,10 @@
 Sutarc bpd_loop: pre-distorter feedback loop broken at the driver gate
 .include benches/board.spice
-.include ip/ind_q10.spice
-.include ip/in_match.spice
-.include ip/out_match.spice
-.include ip/bias_d.spice
-.include ip/bias_m.spice
-.include ip/bpd.spice
-.include ip/pa_main.spice
+.include ip/sutarc.spice
 
-* The core wiring, with the feedback return FB brought out to the probe
-* instead of tied to the gate. Source, match, main stage and load stay in
-* place, so the loop sees its real impedances.
+* The macro's parts wired as in sutarc, with the core's feedback return FB
+* brought out to the probe instead of joined to the gate. Source, match,
+* main stage and load stay in place, so the loop sees its real impedances.
 VDD VDD 0 {vdd}
 XIRD IRD VDD 0 iref_mirror
 XIRM IRM VDD 0 iref_mirror
@@ -19,16 +13,10 @@ VRN RANGE_N 0 dc 0
 
 RS RFIN 0 50
 XIN RFIN IN 0 in_match fa=0
-XBD IRD VBP VBS VDD 0 bias_d
-XBM IRM RANGE RANGE_B VBA VBB VDD 0 bias_m
-XBPD IN FB X VBP VBS RANGE RANGE_B VDD 0 bpd
-XPA X D VBA VBB 0 pa_main
-XCH VDD D ind_q10 l=9n fa=0
+XCORE IN FB D IRD IRM RANGE VDD 0 sutarc_core
+XCH VDD D ind_q10 l=6n fa=0                                      ; as in sutarc
 XOUT D RFOUT 0 out_match fa=0
 RL RFOUT 0 50
-XWIN IN 0 cparasitic c=40f
-XWX X 0 cparasitic c=120f
-XWD D 0 cparasitic c=250f
 
 * Double injection at the break: T = (Tv Ti - 1) / (Tv + Ti + 2), with
 * Tv = -v(FB)/v(IN) and Ti = i(into FB side)/i(into IN side).

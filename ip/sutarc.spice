@@ -7,7 +7,7 @@
 * every point of an AC or S-parameter sweep.
 .subckt sutarc RFIN RFOUT VDD VSS IREF_D IREF_M RANGE fa=1.7e9
 XIN RFIN IN VSS in_match fa=fa
-XCORE IN D IREF_D IREF_M RANGE VDD VSS sutarc_core
+XCORE IN IN D IREF_D IREF_M RANGE VDD VSS sutarc_core
 XCH VDD D ind_q10 l=6n fa=fa                                     ; choke, 15 ohm at 0.4 GHz, 1.5 ohm DC
 XOUT D RFOUT VSS out_match fa=fa
 .ends sutarc
