@@ -6,7 +6,7 @@ PYTHON  ?= python3
 DESIGN  := benches/design.toml
 SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: deps results test sim sizing clean
+.PHONY: deps results test sim sizing bpd_sweep main_sweep clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -37,6 +37,15 @@ sim:
 
 sizing:
 	$(PYTHON) -m sutarc.sizing
+
+# Block sweeps at the sweep corners, for the cancellation and the model. Each
+# corner's AM-AM and AM-PM tables are printed after the run.
+bpd_sweep main_sweep:
+	signoff sim $(DESIGN) $@ --corner $(SWEEP_CORNERS) -j 2
+	@for corner in $$(echo $(SWEEP_CORNERS) | tr ',' ' '); do \
+	  printf '\n## %s at %s (schematic)\n\n' $@ $$corner; \
+	  cat build/signoff/design.sim.$@/spec/$@/$$corner/sweep.md; \
+	done
 
 clean:
 	rm -rf build

@@ -69,6 +69,11 @@ CORNERS = {
     "ff_cold": {"cd_per_um": 0.6077e-15, "cap_scale": 0.9},
 }
 
+# Density in uA/um at which the third-order transconductance of the unit
+# finger (w=16u l=0.45u ng=4, Vds = 1.3 V) changes sign, from a DC sweep at
+# each corner. Below it the transfer curve expands with drive.
+GM3_ZERO_DENSITY = {"tt": 7.48, "ss_hot": 7.30, "ss_cold": 5.73, "ff_cold": 7.56}
+
 # Re(Y22) of the same run at ss_hot. The output conductance takes about 7% of
 # the fundamental current, so it is added to the current the width must carry.
 GDS_PER_UM_SS_HOT = 1.256e-6
@@ -338,6 +343,10 @@ def main():
     show("replica_high_ua", IQ_HIGH * REPLICA_UM / width_total * 1e6)
     show("replica_low_ua", IQ_LOW * REPLICA_UM / width_a * 1e6)
     show("mirror_ratio_high", width_total / REPLICA_UM, 4)
+    density_high = IQ_HIGH / width_total * 1e6
+    for corner, density in GM3_ZERO_DENSITY.items():
+        show(f"gm3_zero_{corner}_ua_per_um", density)
+        show(f"density_over_gm3_zero_{corner}", density_high / density)
     show("mirror_ratio_low", width_a / REPLICA_UM, 4)
     for corner in CORNERS:
         show(f"cd_{corner}_pf", CORNERS[corner]["cd_per_um"] * width_total * 1e12)

@@ -92,6 +92,16 @@ waveform and S-parameter measurements are in `sutarc/measure.py`.
 | bpd_loop | driver loop broken at its gate, both ranges | 0.33 |
 | pin_hi, pin_lo | 22 power steps of 100 ns at 1.7 GHz, -20 to +8 dBm available | 3.28, 2.96 |
 
+The block sweeps run each block alone at 1.7 GHz in the power steps of
+pin_hi, from `benches/design.toml`, and print one AM-AM and AM-PM table a
+block (gain and phase against the first step) with a fitted third-order
+term. bpd_sweep keeps the driver in the whole amplifier, from a 50 ohm source
+through in_match into pa_main's own input, and also prints the main stage in
+place (X to RFOUT) and the whole amplifier. main_sweep drives pa_main through
+37 ohm, the driver's output resistance at 1.7 GHz, once into the choke and
+out_match and once with its drain held at VDD, which parts the transfer
+curve from the knee. The measurement is `sutarc/sweep.py`.
+
 The CPU minutes are from `make results` (one thread a run, no mismatch
 samples). The whole `signoff run` took 4.9 minutes on 8 cores (35 CPU
 minutes).
@@ -109,6 +119,7 @@ signed off. It also needs ngspice 45 with the IHP SG13G2 kit under
 | `make results` | every bench at tt and its table, in `build/results.md` |
 | `make sim BENCH=pin_hi CORNER=ss_hot` | one bench at one corner |
 | `make sizing` | the load line, match, choke, trap, widths and mirror ratios |
+| `make bpd_sweep`, `make main_sweep` | the block sweeps at tt, ss_hot, ss_cold and ff_cold, with their AM-AM and AM-PM tables |
 
 `.ci/run` installs what it uses, runs `make test` and prints the pending
 list.
@@ -118,3 +129,5 @@ list.
 - `doc/design_review.rst`: the review findings, their fixes and the runs
   that cover them.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
+- `doc/attempts/`: the recorded attempts on each unmet row, with the runs
+  that made their figures.

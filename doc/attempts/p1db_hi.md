@@ -1,0 +1,100 @@
+# p1db_hi: high-range output P1dB at 1.7 GHz
+
+The specification's limit is at least 13 dBm at every corner, and ss_hot
+binds. Every figure below is from the schematic, made by `signoff sim
+signoff/sutarc.toml pin_hi --corner ss_hot` unless its attempt says
+otherwise. The starting point is the first cut, with pa_main at 12.5 uA/um
+(replica at 200 uA) and an 800 um driver on an 1800 um PMOS load.
+
+| Run | Gain (dB) | P1dB (dBm) | PAE (%) | AM-PM (deg) | Peak Vds (V) |
+|---|---|---|---|---|---|
+| First cut | 10.63 | 9.19 | 8.26 | 0.47 | 1.70 |
+| Attempt 1 | 7.68 | 7.66 | 6.75 | 1.60 | 1.86 |
+| Attempt 2 | 7.49 | 8.03 | 6.19 | 1.04 | 1.84 |
+| Attempt 3 | 10.68 | 9.07 | 8.12 | 0.55 | 1.71 |
+
+None of the attempts is kept. The branch holds the first cut's circuit.
+
+## Where the power is lost
+
+The block sweeps of the first cut at ss_hot (`signoff sim benches/design.toml
+bpd_sweep --corner ss_hot` and `main_sweep`, schematic) show that both stages
+compress, so their third-order terms add instead of cancelling as the
+condition A_v,bpd,3 = -A_v,main,3 asks ("An 0.4-2.8 GHz CMOS Power Amplifier
+With On-Chip Broadband-Pre-Distorter (BPD) Achieving 36.1-38.6% PAE and
+21 dBm Maximum Linear Output Power", Section II.B). Fitted as
+out/in = g1 (1 + c3 |v_in|^2) over the steps within 1 dB of small signal, the
+driver gives c3 = -0.67 + 0.66j per V^2 and the main stage in the amplifier
+gives -0.96 - 0.36j per V^2. The AM-PM cancels, the AM-AM does not.
+
+The main stage's compression is at its drain, not its gate (design note "The
+main stage compresses at its drain, not at its gate"). With its drain held
+at VDD the stage stays within 0.5 dB over the whole drive, while with the
+choke and out_match it is 1 dB down at 0.55 V pk of drain swing. The output
+P1dB of pa_main alone at 12.5 uA/um is about 11.3 dBm at RFOUT.
+
+## Attempt 1
+
+Change: bias_m sets pa_main below its third-order zero with a bias law. The
+replica takes a 72 uA share of IREF_M plus the current of a 45 kohm rppd from
+VDD, switched on in the high range, which puts the replica at 5.2 uA/um at
+ss_hot and ss_cold, 5.8 at tt and 6.6 at ff_cold (operating point of bias_m,
+schematic). The law follows the density that keeps the unit finger's
+third-order transconductance at the same value below its zero.
+
+Result: P1dB 9.19 to 7.66 dBm, gain 10.63 to 7.68 dB. The stage's own
+compression moved out as intended (a shortened main_sweep at 5 uA/um, hand
+run, reached its own 1 dB point at 14.1 dBm at RFOUT), but in the amplifier
+the stage from X to RFOUT was still 0.3 dB down at -5 dBm available and at
+most 0.66 dB down, and never expanded. It needs 0.73 V pk at its input for
+13.6 dBm, and the driver's output stopped near 0.57 V pk, 2.4 dB compressed,
+at +7 dBm available (DFT of the pin.txt of this run). The 3 dB of gain that
+the deeper bias gives up moves the 1 dB point down to where the driver is
+already compressing.
+
+## Attempt 2
+
+Change: on top of attempt 1, the current that the deeper bias frees is spent
+in the driver. The driver goes from 8 to 12 cells (1200 um), the switched
+PMOS load from 11 to 20 cells (2700 um in all), its coupling capacitor from
+3.7 to 6.7 pF and its feed from 5.2 to 1.3 kohm to keep the feed time
+constant near 13 ns. This run was made with the same command on a copy of
+the branch with both changes applied.
+
+Result: P1dB 7.66 to 8.03 dBm, gain 7.68 to 7.49 dB. The driver's output
+swing at each step was the same as in attempt 1 within 0.01 V (0.57 V pk at
++7 dBm available), so the driver is limited by the voltage room around its
+0.80 V drain and not by its current. The larger input capacitance took the
+small-signal gain that the extra current gave.
+
+## Attempt 3
+
+Change: from the first cut, pa_main's coupling capacitors go from 22 to
+37 pF (segment A) and from 30 to 52 pF (segment B), with the gate feeds cut
+to 450 and 330 ohm so that each feed stays at 18 ns. The aim was to take the
+15 % of the driver's swing that the coupling divider loses.
+
+Result: P1dB 9.19 to 9.07 dBm, gain 10.63 to 10.68 dB. The node X is driven
+by a current into the main gate's capacitance, so the divider does not cost
+swing, and the larger capacitors show the gate's nonlinear capacitance more
+fully: the main stage's c3 in the amplifier went from -0.96 to -1.13 per V^2
+(`signoff sim benches/design.toml bpd_sweep --corner ss_hot` with this
+change, schematic).
+
+## Status
+
+The row stays unmet, with 9.19 dBm at ss_hot as its best figure. The
+cancellation cannot be set in this topology as it stands, for three reasons:
+
+- pa_main compresses at its drain from the soft knee of the hv device, so it
+  expands only when biased near 5 uA/um, where its gain falls by about 3.7 dB.
+- The driver's output is voltage limited near 0.55 V pk at ss_hot, where a
+  deeply biased main stage needs 0.73 V pk.
+- The choke's DC resistance moves the drain's mean down by about 0.1 V at the
+  P1dB drive, which is about 1 dB of saturated power.
+
+The next attempt would lower the load line at the drain (from 9 toward
+7 ohm, in out_match) with a lower DC resistance in the choke, so that the
+stage at 12.5 uA/um reaches 13 dBm with its drain above 0.7 V. On the driver
+side, more swing needs its drain held near VDD / 2 at ss_hot, which is the
+drain level shift's job.

@@ -1,0 +1,58 @@
+# pae_hi: high-range PAE at output P1dB, 1.7 GHz
+
+The specification's limit is at least 15 % at every corner, counting the
+driver and bias currents, and ss_hot binds. Every figure below is from the
+schematic, made by `signoff sim signoff/sutarc.toml pin_hi --corner ss_hot`
+unless its attempt says otherwise.
+
+| Run | PAE (%) | P1dB (dBm) | DC power at P1dB drive (mW) |
+|---|---|---|---|
+| First cut | 8.26 | 9.19 | 90 |
+| Attempt 1 | 6.75 | 7.66 | 68 |
+| Attempt 2 | 6.19 | 8.03 | 80 |
+| Attempt 3 | 8.12 | 9.07 | 89 |
+
+The DC power is the one that the PAE implies, (Pout - Pav) / PAE. None of
+the attempts is kept.
+
+## Where the efficiency is lost
+
+PAE is taken at the output P1dB, so it follows p1db_hi. At the first cut's
+9.2 dBm the output is 8.3 mW for about 90 mW of DC power, of which the driver
+and bias cells take about 22 mW at ss_hot. The plan's 17 % assumed 13.2 to
+13.7 dBm of P1dB from the same supply current. Reaching 15 % at 9.2 dBm would
+need the DC power below 50 mW, less than the main stage alone draws at the
+P1dB drive, so this row cannot be closed apart from p1db_hi.
+
+## Attempt 1
+
+Change: pa_main biased below its third-order zero by the bias law of
+p1db_hi's attempt 1 (replica at 5.2 uA/um at ss_hot instead of 12.5), which
+cuts the main stage's idle current from 40.7 to about 18 mA.
+
+Result: PAE 8.26 to 6.75 %. The DC power at the P1dB drive fell by about
+22 mW, but the output P1dB fell by 1.5 dB with the 3 dB of gain that the
+deeper bias gives up.
+
+## Attempt 2
+
+Change: on top of attempt 1, the driver and its switched PMOS load are
+enlarged to spend the freed current (p1db_hi's attempt 2, run on a copy of
+the branch with the change applied).
+
+Result: PAE 6.75 to 6.19 %. The amplifier drew about 12 mW more for 0.4 dB more
+output power, because its swing is limited by voltage room, not current.
+
+## Attempt 3
+
+Change: from the first cut, larger coupling capacitors in pa_main (p1db_hi's
+attempt 3).
+
+Result: PAE 8.26 to 8.12 %, following the 0.12 dB loss of P1dB.
+
+## Status
+
+The row stays unmet, with 8.26 % at ss_hot as its best figure. The next
+attempt is the one on p1db_hi: a lower load line with less DC resistance in
+the choke, after which the main stage's idle current can be lowered again
+once the driver has the swing to drive a deeper bias.
