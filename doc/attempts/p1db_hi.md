@@ -25,7 +25,19 @@ With On-Chip Broadband-Pre-Distorter (BPD) Achieving 36.1-38.6% PAE and
 21 dBm Maximum Linear Output Power", Section II.B). Fitted as
 out/in = g1 (1 + c3 |v_in|^2) over the steps within 1 dB of small signal, the
 driver gives c3 = -0.67 + 0.66j per V^2 and the main stage in the amplifier
-gives -0.96 - 0.36j per V^2. The AM-PM cancels, the AM-AM does not.
+gives -0.96 - 0.36j per V^2. The AM-PM cancels, the AM-AM does not. The same
+holds at every sweep corner (`make bpd_sweep`, schematic, first cut):
+
+| Corner | Driver c3 (1/V^2) | Main stage in place c3 (1/V^2) | Amplifier c3 (1/V^2 at the EMF) |
+|---|---|---|---|
+| tt | -1.17 + 1.46j | -0.57 - 0.39j | -0.31 + 0.02j |
+| ss_hot | -0.67 + 0.66j | -0.96 - 0.36j | -0.31 - 0.02j |
+| ss_cold | -0.81 + 1.41j | -1.59 - 0.56j | -0.59 - 0.08j |
+| ff_cold | -0.74 + 0.73j | -0.28 - 0.11j | -0.09 + 0.05j |
+
+The main stage's term varies by a factor of 5.7 over the corners and the
+driver's by 1.7, so a balance set at one corner would not hold at the others
+even with opposite signs.
 
 The main stage's compression is at its drain, not its gate (design note "The
 main stage compresses at its drain, not at its gate"). With its drain held

@@ -30,6 +30,12 @@ conductance rises through the whole lower half of the drain swing. That is a
 gradual, largely third-order compression, which a compressing driver can
 only add to.
 
+The four sweep corners agree (`make main_sweep`, schematic, first cut). With
+out/in fitted as g1 (1 + c3 |v_in|^2) over the steps within 1 dB of small
+signal, the loaded stage's c3 is -0.79, -0.80, -1.49 and -0.96 per V^2 at
+tt, ss_hot, ss_cold and ff_cold, and the stiff-drain stage's stays within
+0.03 per V^2 of zero at each of them.
+
 The choke's DC resistance moves the drain's mean from 1.26 V at idle to
 1.20 V at 0.54 V pk of input in the same run, which takes about 0.06 V more
 off the swing at the knee.
