@@ -135,3 +135,69 @@ the first cut, 2026-12-20) unless a row says otherwise.
        impedance whose in-phase bound keeps the peak drain voltage at
        3.3 V at ff_cold (13.6 ohm, 3.27 V), and costs 0.9 dB at 2.8 GHz.
      - vds_hi at ff_cold (met); gain_hi (pending).
+   * - R11
+     - With its load capacitive, the driver's Cgd puts w Cgd |Av| of input
+       conductance on its gate, so a matched source reaches the gate with
+       at most -2.4 dB at 2.8 GHz and the chain falls short of 10 dB.
+     - blocker
+     - Held. in_match is a pi ladder whose last shunt arm is the driver's
+       input, with its damping behind a series inductor so that it acts
+       only at the bottom of the band. The stages bench shows the driver
+       gate at 0.71 of a matched source's voltage at 2.8 GHz at ss_hot,
+       against about 0.76 that the input conductance allows. The output
+       ladder rises to 24.7 ohm at 2.8 GHz. An hv cascode on the driver
+       pushed the driver into triode at ss_hot and was not kept (design
+       note "A cascode on the driver has no headroom at ss_hot"). What is
+       left is the main gate's Miller capacitance, 7.5 pF at 2.8 GHz.
+     - stages and sp_hi at ss_hot. gain_hi is unmet (pending, attempts
+       record for gain_hi).
+   * - R12
+     - The driver is not switched by RANGE, and a 10 mA driver cannot swing
+       the whole array's gate in the low range.
+     - major
+     - The driver's PMOS load is split (950 um always on, 800 um switched
+       off by RANGE) and its level shift is a current from IREF_D with a
+       RANGE-switched share, so the driver runs at 10 mA in the low range
+       and segment A at 6.1 mA. The low range's budget opens the attempts
+       record for p1db_lo. Segment B's coupling switch on a DC island was
+       not built, because 3300 to 5000 um of switch puts 1.3 to 1.9 pF on
+       the driver's output in the high range. A switched shunt capacitor
+       behind the output DC block gave 1.3 dB more P1dB and cost 1.1 dB of
+       gain_hi, and was not kept.
+     - pin_lo at ss_hot (pending), idle at tt with 10 mismatch samples
+       (pq_lo met).
+   * - R13
+     - A cancellation set at ss_hot does not hold at tt or ff_cold, because
+       the main stage's third-order term grows with falling temperature.
+     - major
+     - Held. The block sweeps at four corners show that both stages
+       compress at every corner, so no balance is set yet. The main stage
+       compresses at its drain (the hv device's soft knee): with its drain
+       held at VDD its transfer curve stays within 0.5 dB. The unit
+       finger's third-order zero lies at 7.3 uA/um at ss_hot, 7.5 at tt,
+       5.7 at ss_cold and 7.6 at ff_cold. A bias law below that zero was
+       built and run, and lowered P1dB because the driver cannot give the
+       0.73 V pk that it needs (design note "The main stage compresses at
+       its drain, not at its gate"). The main stage stays at a fixed
+       12.5 uA/um.
+     - bpd_sweep and main_sweep at four corners (make targets); ampm_hi at
+       every corner (met); p1db_hi (pending).
+   * - R14
+     - An extracted array of one device a finger would hold about 1,600
+       instances and take about 17 minutes a pin run.
+     - major
+     - Carried into the pending row for the layout: the extracted core
+       stays within 400 MOS instances, and one 25-finger cell is extracted
+       and timed before the array is drawn.
+     - signoff extract instance count and each bench's CPU minutes on the
+       extracted core (layout step, pending).
+   * - R15
+     - One L-section from 9.5 to 50 ohm loses about 1 dB and covers only
+       1.4 to 2.0 GHz.
+     - minor
+     - out_match is a two-section low-pass ladder with the drain
+       capacitance as its first shunt arm and the 6 nH choke as its shunt
+       inductance. The sizing model gives 0.92 dB of loss at 1.7 GHz at
+       ss_hot with the choke, and carries a 1.3 dB loss budget into the
+       P1dB line.
+     - stages at 1.7 GHz, pin_hi at ss_hot (pending).

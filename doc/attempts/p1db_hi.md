@@ -93,6 +93,32 @@ fully: the main stage's c3 in the amplifier went from -0.96 to -1.13 per V^2
 (`signoff sim benches/design.toml bpd_sweep --corner ss_hot` with this
 change, schematic).
 
+## With the broadband networks and the level shift from IREF_D
+
+The output ladder, the 6 nH choke (gain_hi's attempts) and the driver's level
+shift from IREF_D (p1db_lo's attempt 1) were then merged. With nothing else
+changed, pin_hi at ss_hot gave 10.83 dBm of P1dB, 11.74 dB of gain, 11.7 %
+of PAE, 0.83 deg of AM-PM and 1.78 V of peak Vds (same command, schematic).
+That is the starting point of the next attempt.
+
+## Attempt 4
+
+Change: the load line at the drain lowered from 9.15 to 8 and then 7 ohm at
+1.7 GHz, with 24.7 ohm kept at 2.8 GHz (the ladder refitted by the sizing
+model: 0.788 nH, 3.38 pF, 1.389 nH, 2.69 pF for 8 ohm; 0.678 nH, 3.55 pF,
+1.299 nH, 3.06 pF for 7 ohm). The aim was to keep the drain above the soft
+knee at the same output power.
+
+| Load line | Gain (dB) | P1dB (dBm) | PAE (%) | AM-PM (deg) | Peak Vds (V) |
+|---|---|---|---|---|---|
+| 9.15 ohm (before) | 11.74 | 10.83 | 11.73 | 0.83 | 1.78 |
+| 8 ohm | 11.37 | 10.47 | 10.59 | 0.97 | 1.73 |
+| 7 ohm | 10.98 | 10.08 | 9.51 | 1.09 | 1.67 |
+
+Not kept. A lower load line needs more drain current for the same power, so
+more gate swing, and the driver is already the limit. The knee is not the
+only cause, and P1dB falls with the load line.
+
 ## Status
 
 The row stays unmet, with 9.19 dBm at ss_hot as its best figure. The
