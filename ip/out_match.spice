@@ -5,8 +5,9 @@
 * inductance. Fitted by sutarc/sizing.py at ss_hot, so the drain sees
 * 14.0 - j1.0 ohm at 1.7 GHz and 24.7 ohm at 2.8 GHz, where the main stage
 * needs the extra transfer. The load line is above the 9 ohm of the plan
-* because the driver's swing, not the knee, limits the output power. No trap: the ladder leaves 25 ohm at 3.4 GHz at
-* ff_cold, and the first cut's trap cost 2.4 dB at 2.8 GHz.
+* because the driver's swing, not the knee, limits the output power.
+* No trap: the ladder leaves 25 ohm at 3.4 GHz at ff_cold, and the first
+* cut's trap cost 2.4 dB at 2.8 GHz.
 XLS1 D M1 ind_q10 l=1.412n fa={fa}
 XCP1 M1 VSS cap_cmim w=43.8u l=43.8u         $ 2.88 pF
 XLS2 M1 M2 ind_q10 l=1.974n fa={fa}
