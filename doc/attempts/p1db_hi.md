@@ -119,7 +119,45 @@ Not kept. A lower load line needs more drain current for the same power, so
 more gate swing, and the driver is already the limit. The knee is not the
 only cause, and P1dB falls with the load line.
 
+## Attempt 5
+
+Change: the load line at the drain raised from 9.15 to 10.5, 12 and 14 ohm
+at 1.7 GHz, with 24.7 ohm kept at 2.8 GHz (the ladder refitted by the sizing
+model each time; 14 ohm gives 1.412 nH, 2.88 pF, 1.974 nH and 1.43 pF).
+With the driver's swing as the limit, a higher load line gives the same
+output power for less drain current and so less gate swing.
+
+| Load line | Gain (dB) | P1dB (dBm) | PAE (%) | AM-PM (deg) | Peak Vds (V) |
+|---|---|---|---|---|---|
+| 9.15 ohm (before) | 11.74 | 10.83 | 11.73 | 0.83 | 1.78 |
+| 10.5 ohm | 12.08 | 11.15 | 12.88 | 0.68 | 1.83 |
+| 12 ohm | 12.38 | 11.40 | 13.89 | 0.53 | 1.88 |
+| 14 ohm | 12.65 | 11.56 | 14.75 | 0.38 | 1.87 |
+
+Kept at 14 ohm. The step from 12 to 14 ohm gave only 0.16 dB, and S11 at
+ss_hot moved from -7.63 to -7.47 dB over the same runs (sp_hi at ss_hot), so
+the load line was not raised further.
+
 ## Status
+
+The row stays unmet, with 11.56 dBm at ss_hot as its best figure (attempt 5,
+schematic). The loss is now on the driver's side:
+
+- The driver's output is voltage limited near 0.55 V pk at ss_hot, and the
+  main stage at 12.5 uA/um needs more than that for 13 dBm at any load line
+  that the ladder gives.
+- pa_main compresses at its drain from the soft knee of the hv device, so it
+  expands only when biased near 5 uA/um, where its gain falls by about
+  3.7 dB and it needs 0.73 V pk of gate swing.
+- Both stages compress, so the cancellation adds their AM-AM instead of
+  cancelling it (block sweeps at four corners).
+
+The next attempt would give the driver more swing at ss_hot: a driver drain
+held near VDD / 2 with the PMOS load in saturation over 0.3 to 1.1 V, or a
+main stage of less width at a higher density, so that the same gate swing
+gives more current with less gate capacitance (which also helps gain_hi).
+
+### As it stood after attempt 3
 
 The row stays unmet, with 9.19 dBm at ss_hot as its best figure. The
 cancellation cannot be set in this topology as it stands, for three reasons:
