@@ -6,7 +6,8 @@ it and worked concrete cases by hand. The plan was then fixed. A second
 reading of the plan and the specification added cases C1 to C4. This table
 keeps each finding, what was done about it and the test or run that covers
 it. Figures are from the schematic (``signoff run signoff/sutarc.toml`` on
-the first cut, 2026-12-20) unless a row says otherwise.
+2026-12-20, on the circuit that the README's results table describes) unless
+a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +24,11 @@ the first cut, 2026-12-20) unless a row says otherwise.
        (gain about 1 dB there).
      - blocker
      - ind_q10 holds Q = 10 at the analysis frequency and takes its 0.4 GHz
-       loss as DC resistance. The choke is 9 nH (22.6 ohm at 0.4 GHz,
-       2.26 ohm DC, 0.15 V drop).
+       loss as DC resistance. The choke is 6 nH (15 ohm at 0.4 GHz,
+       1.5 ohm DC) and is the output ladder's shunt inductance.
      - sp_hi with exact points at 0.4 and 2.8 GHz at every corner. gain_hi
-       is unmet (pending); the shortfall is at 2.8 GHz, not at 0.4 GHz.
+       is unmet (pending, 7.5 dB at ss_hot); the shortfall is at 2.8 GHz,
+       and 0.4 GHz has 21.7 dB at ss_hot (stages bench).
    * - R2
      - A quarter-width segment A cannot carry the low range's peak current on
        the fixed load line.
@@ -40,10 +42,14 @@ the first cut, 2026-12-20) unless a row says otherwise.
      - The knee and the Q = 10 match loss leave the high-range P1dB near
        11 to 12 dBm at ss_hot.
      - blocker
-     - R_L of 9 ohm, a 3200 um array in 25-finger cells, and the P1dB chain
-       counts 1.5 dB of compression and the match loss (1.26 dB with the
-       choke in the sizing model, above the 0.8 dB budget).
-     - pin_hi at every corner. p1db_hi and pae_hi are unmet (pending).
+     - A 3200 um array in 25-finger cells, and the P1dB chain counts
+       1.5 dB of compression and the output ladder's loss (0.92 dB with the
+       choke in the sizing model). The load line ended at 14 ohm, not
+       9 ohm: pin_hi at ss_hot gave 10.1, 10.5, 10.8, 11.2, 11.4 and
+       11.6 dBm at 7, 8, 9.15, 10.5, 12 and 14 ohm, because the driver's
+       swing limits before the knee (attempts record for p1db_hi).
+     - pin_hi at every corner. p1db_hi (11.6 dBm at ss_hot) and pae_hi
+       (14.7 %) are unmet (pending).
    * - R4
      - A self-biased driver under a PMOS current source cannot swing the
        main gate far enough, nor feed its capacitance on the up-swing.
@@ -75,9 +81,11 @@ the first cut, 2026-12-20) unless a row says otherwise.
      - The second harmonic sees about 3 R_L at 3.4 GHz and deepens the
        drain trough.
      - major
-     - A trap (6.5 nH, 0.358 pF, resonant at 3.3 GHz) holds the drain to
-       13.6 ohm at 2f0 at ff_cold. The 0.3 R_L rule was replaced, see C4.
-     - pin_hi at ss_hot (p1db_hi), vds_hi at ff_cold: 2.43 V (met).
+     - The first cut's trap was replaced by the output ladder, which leaves
+       25 ohm at 3.4 GHz at ff_cold (sizing model) and bounds the peak
+       drain voltage without a trap. See C4.
+     - pin_hi at ss_hot (p1db_hi), vds_hi at ff_cold: 2.49 V (met), and
+       2.75 V at 3 dB of overdrive (crossings).
    * - R8
      - An oscillation of the driver's loop, a spur under drive or a narrow
        dip between sweep points fails no row.
@@ -131,9 +139,9 @@ the first cut, 2026-12-20) unless a row says otherwise.
      - A trap of 0.3 R_L at 3.4 GHz shunts the drain at 2.8 GHz.
      - major
      - Held in the sizing model: that trap takes 14.5 dB off the 2.8 GHz
-       transfer at ss_hot. The trap now gives the drain the highest 2f0
-       impedance whose in-phase bound keeps the peak drain voltage at
-       3.3 V at ff_cold (13.6 ohm, 3.27 V), and costs 0.9 dB at 2.8 GHz.
+       transfer at ss_hot, and the first cut's milder trap still cost
+       2.4 dB there. The two-section ladder has no trap; its own 2f0
+       impedance keeps the peak drain voltage at 2.49 V at ff_cold.
      - vds_hi at ff_cold (met); gain_hi (pending).
    * - R11
      - With its load capacitive, the driver's Cgd puts w Cgd |Av| of input

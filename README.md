@@ -6,28 +6,32 @@ supply (1.35 to 1.65 V, -40 to 85 C). An inductor-less broadband
 pre-distorter (BPD) drives a class-AB common-source main stage whose output
 devices are split in two segments, so that the RANGE pin selects a high
 range for full-power bands and a low range with less quiescent current. The
-BPD compresses and leads in phase where the main stage expands and lags,
-which cancels third-order distortion. Only sg13_hv MOS, rppd resistors and
+BPD compresses and leads in phase, and is set against a main stage that
+lags, so that their third-order terms cancel. In the present circuit the
+main stage still compresses at its drain, so the AM-PM cancels and the AM-AM
+does not (block sweeps below). Only sg13_hv MOS, rppd resistors and
 cap_cmim capacitors are used. The inductors are lumped Q = 10 models outside
 the core.
 
 ```
                    VDD              VDD                  VDD
                     |                |                    |
- IREF_D ------> bias_d   IREF_M -> bias_m <- RANGE      choke 9 nH
-                    | VBP            | VBA, VBB, RANGE_B   |
+ IREF_D ------> bias_d   IREF_M -> bias_m <- RANGE      choke 6 nH
+                    | VBP, VBS       | VBA, VBB, RANGE_B   |
                     v                v                    |
  RFIN --[in_match]--+-> bpd ----------> pa_main (A | B) --+--[out_match]-- RFOUT
-                        (RC feedback,   (3200 um,          (L-match to 9 ohm,
-                         push-pull       25-finger cells)   2f0 trap, DC block)
-                         P/N load)
+   (pi ladder,          (RC feedback,   (3200 um,          (two-section
+    inductive damping)   push-pull       25-finger cells)   low-pass ladder,
+                         P/N load)                          14 ohm, DC block)
           |<------------------- sutarc_core ------------------>|
 ```
 
-This is the first cut at transistor level. It works at the typical corner
-in both ranges. Most rows at the slow corner and the band-edge rows are not
-met yet, and the layout, the behavioural model and the datasheet are not
-built (see `signoff/pending`).
+The circuit stands at transistor level in both ranges. It meets the function,
+stability, quiescent, AM-PM, peak-voltage and input-match rows at every
+corner. The high range's output P1dB, PAE and band-edge gain and the low
+range's output P1dB are not met at the slow, hot corner, and each stands on
+`signoff/pending` with its recorded attempts (`doc/attempts/`). The layout,
+the behavioural model and the datasheet are not built yet.
 
 ## Pins
 
@@ -46,37 +50,57 @@ Power figures count the reference currents: P = VDD (I_VDD + I_IREF_D + I_IREF_M
 ## Results
 
 All figures are from the schematic (transistor level, with estimated wire
-loads), made by `signoff run signoff/sutarc.toml` on 2026-12-20 at the
-corners tt (1.5 V, 27 C), ss_hot (1.35 V, 85 C), ss_cold (1.35 V, -40 C) and
-ff_cold (1.65 V, -40 C). Worst is the worst corner's figure.
+loads), made by `signoff run signoff/sutarc.toml` on 2026-12-20 on the
+circuit of this commit, at the corners tt (1.5 V, 27 C), ss_hot (1.35 V,
+85 C), ss_cold (1.35 V, -40 C) and ff_cold (1.65 V, -40 C). Worst is the
+worst corner's figure.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Function, 1.7 GHz gain at -15 dBm, high range (func) | at least 10 dB | 13.7 dB | 10.6 dB | ss_hot | met |
-| High-range output P1dB, 1.7 GHz | at least 13 dBm | 12.3 dBm | 9.2 dBm | ss_hot | not met (pending) |
-| Low-range output P1dB, 1.7 GHz | at least 8 dBm | -0.3 dBm | -3.5 dBm | ss_hot | not met (pending) |
-| High-range gain, least from 0.4 to 2.8 GHz | at least 10 dB | 3.2 dB | -0.8 dB | ss_hot | not met (pending) |
-| High-range S11, greatest from 0.4 to 2.8 GHz | at most -7 dB | -1.6 dB | -1.6 dB | ss_hot | not met (pending) |
-| High-range AM-PM deviation to P1dB | at most 5 deg | 0.5 deg | 3.0 deg | ff_cold | met |
-| High-range PAE at P1dB | at least 15% | 13.3% | 8.3% | ss_hot | not met (pending) |
-| K, high range, 0.1 to 10 GHz | above 1 | 4.9 | 4.4 | ss_cold | met |
-| Delta, high range, 0.1 to 10 GHz | below 1 | 0.79 | 0.80 | ss_cold | met |
-| K, low range | above 1 | 6.5 | 5.4 | ff_cold | met |
-| Delta, low range | below 1 | 0.79 | 0.82 | ss_cold | met |
-| Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.03 V | 2.43 V | ff_cold | met |
-| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.66 V | 1.83 V | ff_cold | met |
-| Quiescent power, high range | at most 120 mW | 95.2 mW | 99.6 mW | tt, 10 mismatch samples | met |
-| Quiescent power, low range | at most 30 mW | 28.0 mW | 29.3 mW | tt, 10 mismatch samples | met |
-| BPD loop phase margin, worse range | at least 45 deg | 77.8 deg | 74.8 deg | ff_cold | met |
-| Spurs up to the step past P1dB, high / low range | at most -40 dBc | -72.4 / -71.1 dBc | -72.3 / -68.5 dBc | ss_cold / ss_hot | met |
-| Output RMS after a 50 mV supply kick | at most 1 mV | 0.027 mV | 0.028 mV | ss_cold | met |
+| Function, 1.7 GHz gain at -15 dBm, high range (func) | at least 10 dB | 15.3 dB | 12.6 dB | ss_hot | met |
+| High-range output P1dB, 1.7 GHz | at least 13 dBm | 13.3 dBm | 11.6 dBm | ss_hot | not met (pending) |
+| Low-range output P1dB, 1.7 GHz | at least 8 dBm | 4.6 dBm | 2.1 dBm | ss_hot | not met (pending) |
+| High-range gain, least from 0.4 to 2.8 GHz | at least 10 dB | 9.8 dB | 7.5 dB | ss_hot | not met (pending) |
+| High-range S11, greatest from 0.4 to 2.8 GHz | at most -7 dB | -7.8 dB | -7.5 dB | ss_hot | met |
+| High-range AM-PM deviation to P1dB | at most 5 deg | 0.8 deg | 1.0 deg | ff_cold | met |
+| High-range PAE at P1dB | at least 15% | 18.5% | 14.7% | ss_hot | not met (pending) |
+| K, high range, 0.1 to 10 GHz | above 1 | 9.9 | 9.2 | ff_cold | met |
+| Delta, high range, 0.1 to 10 GHz | below 1 | 0.885 | 0.887 | ff_cold | met |
+| K, low range | above 1 | 11.4 | 9.7 | ff_cold | met |
+| Delta, low range | below 1 | 0.885 | 0.887 | ff_cold | met |
+| Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.23 V | 2.49 V | ff_cold | met |
+| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.83 V | 2.04 V | ff_cold | met |
+| Quiescent power, high range | at most 120 mW | 94.4 mW | 98.1 mW | tt, 10 mismatch samples | met |
+| Quiescent power, low range | at most 30 mW | 27.9 mW | 29.1 mW | tt, 10 mismatch samples | met |
+| BPD loop phase margin, worse range | at least 45 deg | 78.0 deg | 74.3 deg | ff_cold | met |
+| Spurs up to the step past P1dB, high / low range | at most -40 dBc | -80.4 / -71.0 dBc | -71.4 / -70.6 dBc | ss_hot / ff_cold | met |
+| Output RMS after a 50 mV supply kick | at most 1 mV | 0.011 mV | 0.012 mV | ss_cold | met |
 | VDD minus reference pin (idle, pin_hi, pin_lo) | at least 0.3 V | 0.71 V | 0.48 V | ss_cold | met |
 | Model P1dB against transistors | at most 1 dB | | | | not built (pending) |
 | IMD3, two tones 6 dB below P1dB (model, stretch) | at most -30 dBc | | | | not built |
 
 The last three rows are our own: spurs, output after a supply kick, and the
 reference-pin headroom. The reasons for each unmet row are in
-`signoff/pending` and in `doc/notes/`.
+`signoff/pending`, and its attempts with their figures in `doc/attempts/`.
+The crossings are in `doc/crossings.md`.
+
+### Stage gains
+
+Voltage ratios from `make stages` (AC, high range, schematic, 2026-12-20).
+Input is the driver gate against a matched source's voltage, driver is the
+main gate over the driver gate, and main is RFOUT over the main gate, so
+their product is |S21|.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Input at 0.4 / 1.7 / 2.8 GHz | 0.60 / 0.74 / 0.71 | 0.61 / 0.75 / 0.72 | 0.63 / 0.73 / 0.70 | 0.58 / 0.72 / 0.69 |
+| Driver at 0.4 / 1.7 / 2.8 GHz | 5.27 / 1.25 / 0.70 | 4.72 / 1.16 / 0.64 | 5.64 / 1.36 / 0.74 | 5.69 / 1.31 / 0.74 |
+| Main at 0.4 / 1.7 / 2.8 GHz | 5.14 / 6.16 / 6.28 | 4.25 / 4.87 / 5.14 | 5.67 / 6.38 / 6.57 | 6.31 / 7.88 / 7.72 |
+| S21 at 0.4 / 1.7 / 2.8 GHz (dB) | 24.2 / 15.1 / 9.8 | 21.7 / 12.5 / 7.5 | 26.1 / 16.1 / 10.6 | 26.4 / 17.5 / 11.9 |
+
+The driver's gain into the main gate's Miller capacitance is what falls
+across the band. The input ladder is within 0.05 of the bound that the
+driver's input conductance sets at 2.8 GHz.
 
 ## Benches
 
@@ -86,11 +110,27 @@ waveform and S-parameter measurements are in `sutarc/measure.py`.
 
 | Bench | What it runs | CPU minutes at tt |
 |---|---|---|
-| func | 1.7 GHz at -15 dBm available, high range, 40 ns | 0.07 |
-| idle | start-up from zero, both ranges, supply kicks, 4.5 us | 0.35 |
-| sp_hi, sp_lo | S-parameters 0.1 to 10 GHz, 100 points a decade plus 0.4 and 2.8 GHz | 0.11, 0.11 |
-| bpd_loop | driver loop broken at its gate, both ranges | 0.33 |
-| pin_hi, pin_lo | 22 power steps of 100 ns at 1.7 GHz, -20 to +8 dBm available | 3.28, 2.96 |
+| func | 1.7 GHz at -15 dBm available, high range, 40 ns | 0.19 |
+| idle | start-up from zero, both ranges, supply kicks, 4.5 us | 1.12 |
+| sp_hi, sp_lo | S-parameters 0.1 to 10 GHz, 100 points a decade plus 0.4 and 2.8 GHz | 0.30, 0.33 |
+| bpd_loop | driver loop broken at its gate, both ranges | 1.11 |
+| pin_hi, pin_lo | 22 power steps of 100 ns at 1.7 GHz, -20 to +8 dBm available | 8.98, 7.94 |
+
+The CPU minutes are from `make results` on 2026-12-20 (every bench at once,
+one thread a run, no mismatch samples). That run shared the 8 cores with a
+whole `signoff run` and `make crossings` (load average about 20), so the
+figures are about three times those of an idle machine: the first cut's
+pin_hi took 3.3 CPU minutes alone.
+
+Design runs that gate nothing are make targets on the design configuration
+`benches/design.toml`, which includes the sign-off configuration and adds
+the crossing corners.
+
+| Target | What it runs |
+|---|---|
+| `make stages` | AC at 0.4, 1.7 and 2.8 GHz at tt, ss_hot, ss_cold and ff_cold: input, driver and main-stage voltage gains (table above) |
+| `make bpd_sweep`, `make main_sweep` | the block sweeps at the same corners, with their AM-AM and AM-PM tables |
+| `make crossings` | each block's shortest bench at the crossings, RANGE at VDD/2, RANGE switched under RF, and 3 dB of overdrive at ff_cold (`doc/crossings.md`) |
 
 The block sweeps run each block alone at 1.7 GHz in the power steps of
 pin_hi, from `benches/design.toml`, and print one AM-AM and AM-PM table a
@@ -102,9 +142,8 @@ place (X to RFOUT) and the whole amplifier. main_sweep drives pa_main through
 out_match and once with its drain held at VDD, which parts the transfer
 curve from the knee. The measurement is `sutarc/sweep.py`.
 
-The CPU minutes are from `make results` (one thread a run, no mismatch
-samples). The whole `signoff run` took 4.9 minutes on 8 cores (35 CPU
-minutes).
+The whole `signoff run`, run by `.ci/run`, prints its wall and CPU minutes
+at the end; see the CI figure below.
 
 ## Tools and use
 
@@ -118,11 +157,11 @@ signed off. It also needs ngspice 45 with the IHP SG13G2 kit under
 | `make test` | the measurement tests, then `signoff run signoff/sutarc.toml` (the test command) |
 | `make results` | every bench at tt and its table, in `build/results.md` |
 | `make sim BENCH=pin_hi CORNER=ss_hot` | one bench at one corner |
-| `make sizing` | the load line, match, choke, trap, widths and mirror ratios |
-| `make bpd_sweep`, `make main_sweep` | the block sweeps at tt, ss_hot, ss_cold and ff_cold, with their AM-AM and AM-PM tables |
+| `make sizing` | the load line, output ladder, choke, widths and mirror ratios |
+| `make stages`, `make bpd_sweep`, `make main_sweep`, `make crossings` | the design runs above |
 
-`.ci/run` installs what it uses, runs `make test` and prints the pending
-list.
+`.ci/run` installs what it uses, runs `make test`, prints the pending list
+and ends with its own wall and CPU minutes. CI_FIGURE
 
 ## Documents
 
@@ -131,3 +170,4 @@ list.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
 - `doc/attempts/`: one record for each missed row, with its budget and each
   attempt's figures before and after.
+- `doc/crossings.md`: the crossing runs outside CI.

@@ -129,3 +129,11 @@ ss_hot instead of 8.4 ohm. Together they gave 0.8 dB more P1dB and 1.9
 points of PAE. The 2f0 impedance at ff_cold rose from 13.6 to 23 ohm, and
 the peak drain voltage still fell slightly, because the sizing model's
 in-phase bound (3.65 V) overstates the waveform.
+
+## After the load line was raised
+
+p1db_hi's attempt 5 refitted the output ladder to 14 ohm at 1.7 GHz with
+24.7 ohm kept at 2.8 GHz. The whole sign-off run on that circuit
+(`signoff run signoff/sutarc.toml`, schematic, 2026-12-20) gave gain_hi of
+7.49 dB at ss_hot, 9.82 at tt, 10.64 at ss_cold and 11.94 at ff_cold, so
+the row stays unmet with 7.49 dB at ss_hot as its best figure.

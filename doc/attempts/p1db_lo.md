@@ -218,3 +218,11 @@ the circuit after attempt 2.
 
 The first cut gave -3.5, -0.3 and 1.8 dBm of P1dB at ss_hot, tt and
 ff_cold, and 28.0 mW (29.3 mW worst sample) of pq_lo at tt.
+
+## After the broadband networks and the 14 ohm load line
+
+The output ladder and p1db_hi's attempt 5 raised the load line for both
+ranges. The whole sign-off run on that circuit (`signoff run
+signoff/sutarc.toml`, schematic, 2026-12-20) gave p1db_lo of 2.13 dBm at
+ss_hot, 4.55 at tt, 4.33 at ss_cold and 5.78 at ff_cold, so the row stays
+unmet with 2.13 dBm at ss_hot as its best figure.

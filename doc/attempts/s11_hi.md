@@ -54,3 +54,11 @@ short of the -8 dB aim, so the extracted core has about 1 dB of margin
 there. The driver's input capacitance and a Bode-Fano bound near -8 dB for
 this band still set the limit (design note "S11 cannot reach -7 dB across
 the band with this driver input").
+
+## After the load line was raised
+
+With the output ladder at 14 ohm (p1db_hi's attempt 5), the whole sign-off
+run (`signoff run signoff/sutarc.toml`, schematic, 2026-12-20) gave s11_hi
+of -7.47 dB at ss_hot, -7.78 at tt, -7.74 at ss_cold and -8.13 at ff_cold.
+The row is met at every corner with 0.47 dB of margin at ss_hot, less than
+the 1 dB that the extracted core was meant to have.
