@@ -20,6 +20,7 @@ of the two is the suspect.
 
 ## Fix
 
-Not fixed. The loop gains were read against their phase at 1 MHz and look
-like those of the first cut, but until the operating point converges
-directly, a node of the loop may be unsettled in the AC run.
+Not fixed. The phase margins (74.3 to 81.2 deg over the corners and
+crossings) are close to the first cut's (74.8 to 77.8 deg), but until the
+operating point converges directly, a node of the loop may be unsettled in
+the AC run.
