@@ -142,6 +142,22 @@ place (X to RFOUT) and the whole amplifier. main_sweep drives pa_main through
 out_match and once with its drain held at VDD, which parts the transfer
 curve from the knee. The measurement is `sutarc/sweep.py`.
 
+At ss_hot on this circuit (`make bpd_sweep SWEEP_CORNERS=ss_hot` and
+`make main_sweep SWEEP_CORNERS=ss_hot`, schematic, 2026-12-20) the fitted
+third-order terms, out/in = g1 (1 + c3 |v_in|^2), are:
+
+| Block | c3 (1/V^2) |
+|---|---|
+| Driver, gate to X | -0.80 + 0.40j |
+| Main stage in place, X to RFOUT | -0.79 - 0.13j |
+| Whole amplifier | -0.28 + 0.01j |
+| Main stage alone into the choke and out_match | -0.91 - 0.10j |
+| Main stage alone on a stiff drain | +0.01 - 0.03j |
+
+Both stages compress (negative real parts), so their AM-PM cancels and their
+AM-AM adds. The main stage's transfer curve alone is almost linear; its
+compression comes from the drain side.
+
 The whole `signoff run`, run by `.ci/run`, prints its wall and CPU minutes
 at the end; see the CI figure below.
 
@@ -161,7 +177,10 @@ signed off. It also needs ngspice 45 with the IHP SG13G2 kit under
 | `make stages`, `make bpd_sweep`, `make main_sweep`, `make crossings` | the design runs above |
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
-and ends with its own wall and CPU minutes. CI_FIGURE
+and ends with its own wall and CPU minutes. On a clean clone of commit
+55af90c with an empty HOME it ended SIGNOFF OPEN with exit 0 and took
+15.2 minutes of wall time and 86.8 CPU minutes on 8 cores, while `make
+crossings` and two block sweeps shared the machine. CI_FIGURE
 
 ## Documents
 
