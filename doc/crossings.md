@@ -81,3 +81,22 @@ less than its low-range figure at tt (27.9 mW) and 3.6 mW more at ff_cold
 (32.5 mW), far below the high range's 110 mW there. The extra power at
 ff_cold includes the current of the RANGE inverters with their inputs at
 mid-supply, which this bench does not separate. The output stays quiet.
+
+## RANGE switched under RF
+
+1.7 GHz at -10 dBm available throughout, RANGE driven by the bench's hv
+inverter from high to low at 1.5 us and back at 3.5 us. Each edge is judged
+by the output RMS in the 50 ns window 1 us after it, against the last 50 ns
+of the same range. Repeat compares the high range after its return with the
+high range before the first edge.
+
+| Corner | Settled 1 us after high to low (dB) | Settled 1 us after low to high (dB) | Repeat (dB) | High over low (dB) | Drain maximum (V) |
+|---|---|---|---|---|---|
+| ss_cold | 0.002 | 0.007 | 0.006 | 9.88 | 1.71 |
+| ff_cold | 0.0003 | 0.0008 | 0.0005 | 9.24 | 2.26 |
+
+Both ranges settle within 0.01 dB of their final output within 1 us at the
+slowest (ss_cold) and fastest (ff_cold) corners, and the high range comes
+back to within 0.006 dB of where it started. This bench measures the
+output's RMS, not its spectrum. The spur rows of pin_hi and pin_lo cover
+oscillation under steady drive in each range.
