@@ -178,9 +178,9 @@ signed off. It also needs ngspice 45 with the IHP SG13G2 kit under
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
 and ends with its own wall and CPU minutes. On a clean clone of commit
-55af90c with an empty HOME it ended SIGNOFF OPEN with exit 0 and took
-15.2 minutes of wall time and 86.8 CPU minutes on 8 cores, while `make
-crossings` and two block sweeps shared the machine. CI_FIGURE
+5125d18 with an empty HOME, on an otherwise idle machine, it ended SIGNOFF
+OPEN with exit 0 and took 12.8 minutes of wall time and 84.4 CPU minutes on
+8 cores. CI_FIGURE
 
 ## Documents
 

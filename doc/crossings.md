@@ -98,5 +98,5 @@ high range before the first edge.
 Both ranges settle within 0.01 dB of their final output within 1 us at the
 slowest (ss_cold) and fastest (ff_cold) corners, and the high range comes
 back to within 0.006 dB of where it started. This bench measures the
-output's RMS, not its spectrum. The spur rows of pin_hi and pin_lo cover
-oscillation under steady drive in each range.
+output's RMS, not its spectrum. Oscillation under steady drive is judged
+by the spur rows of pin_hi and pin_lo at every corner.
