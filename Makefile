@@ -70,7 +70,7 @@ build/crossings/overdrive.log:
 	signoff sim $(CONFIG) pin_hi --corner ff_cold -j 1 --out build/crossings/pin_ff > build/crossings/pin_ff.log 2>&1 || [ $$? -le 1 ]
 	level=$$($(PYTHON) -c 'import re, sys; text = open(sys.argv[1]).read(); \
 	  fig = lambda n: float(re.search(n + r"=([-0-9.e+]+)", text).group(1)); \
-	  print(round(fig("op1db_dbm") - fig("gain_ss_db") + 1 + 3, 2))' build/crossings/pin_ff.log); \
+	  print(round(fig("op1db_dbm") - fig("gain_ss_db") + 1 + 3, 2))' build/crossings/pin_ff.log) && \
 	signoff sim $(DESIGN) overdrive --corner ff_cold,x_ff_wcs --at pav_dbm=$$level -j 2 --out build/crossings/overdrive > $@.part 2>&1
 	@mv $@.part $@
 

@@ -14,7 +14,7 @@ VRN RANGE_N 0 dc 0
 RS RFIN 0 50
 XIN RFIN IN 0 in_match fa=0
 XCORE IN FB D IRD IRM RANGE VDD 0 sutarc_core
-XCH VDD D ind_q10 l=6n fa=0                                      ; as in sutarc
+XCH VDD D choke fa=0
 XOUT D RFOUT 0 out_match fa=0
 RL RFOUT 0 50
 

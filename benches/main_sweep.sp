@@ -7,6 +7,7 @@ Sutarc main_sweep: main-stage AM-AM and AM-PM at 1.7 GHz in the steps of pin_hi
 .include benches/board.spice
 .include ip/ind_q10.spice
 .include ip/out_match.spice
+.include ip/choke.spice
 
 * The driver's output at 1.7 GHz is 37 ohm in parallel with 1.8 pF at ss_hot
 * and 36 ohm with 1.9 pF at tt (AC current into X, main stage removed,
@@ -30,7 +31,7 @@ RDRV EMF X {rdrv}
 XPA X D VBA VBB 0 pa_main
 XWX X 0 cparasitic c=120f
 XWD D 0 cparasitic c=250f
-XCH VDD D ind_q10 l=6n fa={f0}                                   ; as in sutarc
+XCH VDD D choke fa={f0}
 XOUT D RFOUT 0 out_match fa={f0}
 RL RFOUT 0 50
 

@@ -1,5 +1,6 @@
 .include ip/ind_q10.spice
 .include ip/in_match.spice
+.include ip/choke.spice
 .include ip/out_match.spice
 .include ip/sutarc_core.spice
 
@@ -8,6 +9,6 @@
 .subckt sutarc RFIN RFOUT VDD VSS IREF_D IREF_M RANGE fa=1.7e9
 XIN RFIN IN VSS in_match fa=fa
 XCORE IN IN D IREF_D IREF_M RANGE VDD VSS sutarc_core
-XCH VDD D ind_q10 l=6n fa=fa                                     ; choke, 15 ohm at 0.4 GHz, 1.5 ohm DC
+XCH VDD D choke fa=fa
 XOUT D RFOUT VSS out_match fa=fa
 .ends sutarc

@@ -1,9 +1,9 @@
-import argparse
 import math
 import os
 import sys
 
 from sutarc import measure
+from sutarc.command import Parser, guarded, print_figures, run_folder
 from sutarc.measure import MeasureError
 
 DEFAULT_FILES = {
@@ -11,11 +11,6 @@ DEFAULT_FILES = {
     "func": ["func.meta", "func.txt"],
     "sp": ["sp.s2p"],
 }
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise MeasureError(message)
 
 
 def about(path, compute, *arguments):
@@ -56,11 +51,7 @@ def figures(argv):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_intermixed_args(argv)
 
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-    if not os.path.isdir(folder):
-        raise MeasureError(f"run folder {folder} does not exist")
+    folder = run_folder(arguments.dir)
 
     names = arguments.files or DEFAULT_FILES.get(arguments.kind, [])
     if not names:
@@ -78,18 +69,10 @@ def figures(argv):
 
 
 def main(argv=None):
-    try:
-        results = figures(sys.argv[1:] if argv is None else argv)
-    except MeasureError as error:
-        print(f"sutarc.post: {error}", file=sys.stderr)
+    results = guarded("sutarc.post", lambda: figures(sys.argv[1:] if argv is None else argv))
+    if results is None:
         return 2
-    except Exception as error:
-        # Every failure must end in status 2 with one line, never a traceback
-        detail = str(error).splitlines()[0] if str(error) else ""
-        print(f"sutarc.post: {type(error).__name__}: {detail}", file=sys.stderr)
-        return 2
-    for name, value in results.items():
-        print(f"{name} = {float(value):.6g}")
+    print_figures(results)
     return 0
 
 

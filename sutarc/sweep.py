@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -7,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from sutarc import measure
+from sutarc.command import Parser, guarded, print_figures, run_folder
 from sutarc.measure import PERIODS, MeasureError
 
 META_KEYS = ["f0", "r0", "step", "steps"]
@@ -128,11 +128,6 @@ def format_table(sweep, label):
 
 # COMMAND
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise MeasureError(message)
-
-
 def run(argv):
     parser = Parser(prog="python3 -m sutarc.sweep")
     parser.add_argument("meta")
@@ -142,11 +137,7 @@ def run(argv):
     parser.add_argument("--tables", help="file in the run folder that takes the tables")
     arguments = parser.parse_intermixed_args(argv)
 
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-    if not os.path.isdir(folder):
-        raise MeasureError(f"run folder {folder} does not exist")
+    folder = run_folder(arguments.dir)
     blocks = [parse_block(text) for text in arguments.blocks]
 
     meta_path = os.path.join(folder, arguments.meta)
@@ -174,18 +165,12 @@ def run(argv):
 
 
 def main(argv=None):
-    try:
-        results, text = run(sys.argv[1:] if argv is None else argv)
-    except MeasureError as error:
-        print(f"sutarc.sweep: {error}", file=sys.stderr)
+    outcome = guarded("sutarc.sweep", lambda: run(sys.argv[1:] if argv is None else argv))
+    if outcome is None:
         return 2
-    except Exception as error:
-        detail = str(error).splitlines()[0] if str(error) else ""
-        print(f"sutarc.sweep: {type(error).__name__}: {detail}", file=sys.stderr)
-        return 2
+    results, text = outcome
     print(text)
-    for name, value in results.items():
-        print(f"{name} = {float(value):.6g}")
+    print_figures(results)
     return 0
 
 

@@ -1,0 +1,36 @@
+import argparse
+import os
+import sys
+
+from sutarc.measure import MeasureError
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def run_folder(given):
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"run folder {folder} does not exist")
+    return folder
+
+
+def guarded(prog, work):
+    # Every failure must end in status 2 with one line, never a traceback
+    try:
+        return work()
+    except MeasureError as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+    except Exception as error:
+        detail = str(error).splitlines()[0] if str(error) else ""
+        print(f"{prog}: {type(error).__name__}: {detail}", file=sys.stderr)
+    return None
+
+
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {float(value):.6g}")

@@ -57,24 +57,34 @@ attempt is the one on p1db_hi: a lower load line with less DC resistance in
 the choke, after which the main stage's idle current can be lowered again
 once the driver has the swing to drive a deeper bias.
 
-## Attempts 4 and 5
+## Attempt 4
 
-These are p1db_hi's attempts 4 and 5 (the load line at the drain lowered
-to 8 and 7 ohm, then raised to 10.5, 12 and 14 ohm), run with the same
-command at ss_hot on the circuit with the broadband networks and the level
-shift from IREF_D, where PAE was 11.73 %.
+Change: p1db_hi's attempt 4, the load line at the drain lowered from 9.15 to
+8 and then 7 ohm at 1.7 GHz. It was run with the same command at ss_hot on
+the circuit with the broadband networks and the level shift from IREF_D,
+where PAE was 11.73 %.
 
 | Load line | PAE (%) | P1dB (dBm) |
 |---|---|---|
-| 7 ohm | 9.51 | 10.08 |
+| 9.15 ohm (before) | 11.73 | 10.83 |
 | 8 ohm | 10.59 | 10.47 |
+| 7 ohm | 9.51 | 10.08 |
+
+Not kept.
+
+## Attempt 5
+
+Change: p1db_hi's attempt 5, the load line raised from 9.15 to 10.5, 12 and
+14 ohm, same command at ss_hot.
+
+| Load line | PAE (%) | P1dB (dBm) |
+|---|---|---|
 | 9.15 ohm (before) | 11.73 | 10.83 |
 | 10.5 ohm | 12.88 | 11.15 |
 | 12 ohm | 13.89 | 11.40 |
 | 14 ohm (kept) | 14.75 | 11.56 |
 
-The row stays unmet, with 14.75 % at ss_hot as its best figure. A higher
-load line cuts the drain current at the P1dB drive faster than it cuts the
-output power, which is where most of the gain in PAE comes from. The rest
-follows p1db_hi.
-
+The row stays unmet, with 14.75 % at ss_hot as its best figure (14.74 % in
+the whole sign-off run of 2026-12-20). A higher load line cuts the drain
+current at the P1dB drive faster than it cuts the output power, which is
+where most of the gain in PAE comes from. The rest follows p1db_hi.
