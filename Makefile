@@ -7,7 +7,10 @@ JOBS    ?= $(shell nproc)
 DESIGN  := benches/design.toml
 SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep
+.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep drawing layout
+CORE    := signoff/core.toml
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -74,9 +77,22 @@ build/crossings/overdrive.log:
 	signoff sim $(DESIGN) overdrive --corner ff_cold,x_ff_wcs --at pav_dbm=$$level -j 2 --out build/crossings/overdrive > $@.part 2>&1
 	@mv $@.part $@
 
-test: deps
+test: deps layout
 	$(PYTHON) -m pytest -q tests
+	signoff run $(CORE)
 	signoff run $(CONFIG)
+
+# LAYOUT
+# The core is drawn, then Magic's netlist of it (one transistor a finger) is
+# joined back into the drawn cells for simulation. The layout fault rebuilds
+# the drawing alone, because extraction stops where LVS does not match.
+drawing:
+	@mkdir -p build/layout
+	klayout -zz -r layout/sutarc_core.py -rd out=build/layout -rd png=doc/layout.png
+
+layout: drawing
+	signoff extract $(CORE) sutarc_core
+	$(PYTHON) -m sutarc.merge build/extracted/sutarc_core.spice ip/sutarc_core.spice sutarc_core build/layout/sutarc_core.spice
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,4 +1,4 @@
-.subckt bias_m IREF_M RANGE RANGE_B VBA VBB VDD VSS ihi=200u ilo=65u
+.subckt bias_m IREF_M RANGE RANGE_B VBA VBB VDD VSS
 * Junction areas and perimeters are left out, so the kit subcircuits compute them from w, l and ng.
 
 * RANGE INVERTER
@@ -18,10 +18,12 @@ Xdiode diode_drain mirror_gate VDD VDD sg13_hv_pmos w=80u l=1u ng=16     ; 100 u
 Xshift diode_drain mirror_gate VSS rppd w=1u l=134u                      ; 35 kohm
 Xbypass diode_drain mirror_gate cap_cmim w=36u l=36u                     ; 2 pF lifts the diode loop phase margin above 90 degrees
 
-* Fingers are 5 um per 100 uA, so ilo and ihi - ilo must stay at or below 200 uA.
-* ilo of 65 uA idles segment A at 6 mA in the low range (ss_hot), which leaves room for a 10 mA driver within the low range's quiescent power.
-Xlow replica mirror_gate VDD VDD sg13_hv_pmos w={80u*ilo/100u} l=1u ng=16
-Xhigh replica high_gate VDD VDD sg13_hv_pmos w={80u*(ihi-ilo)/100u} l=1u ng=16
+* Widths are 80 um per 100 uA of Xdiode's current: 65 uA (Xlow) in the low range,
+* 200 uA with Xhigh in the high range. The low range's 65 uA idles segment A at
+* 6 mA (ss_hot), which leaves room for a 10 mA driver within the low range's
+* quiescent power. Literal widths, so that LVS reads them as drawn.
+Xlow replica mirror_gate VDD VDD sg13_hv_pmos w=52u l=1u ng=16
+Xhigh replica high_gate VDD VDD sg13_hv_pmos w=108u l=1u ng=16
 
 * Xhigh is switched at its gate, so no switch sits in its current path and takes its drain headroom.
 Xpass_n high_gate RANGE mirror_gate VSS sg13_hv_nmos w=2u l=0.45u ng=1   ; gate charge only

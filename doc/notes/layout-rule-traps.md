@@ -1,0 +1,20 @@
+# Rule and kit traps met in the drawn core
+
+Each of these broke a group's DRC or LVS while the core was drawn
+(`signoff run` with `--only drc,lvs` on each group alone, 2026-12-21), and
+the layout script keeps the fix.
+
+| Trap | Seen as | Fix in the script |
+|---|---|---|
+| KLayout's batch mode exits with status 0 on `SystemExit` | a run without `KLAYOUT_PATH` wrote no GDS and `make` went on | errors raise `LayoutError`, which exits 1 |
+| ThickGateOx space of 0.86 um (TGO.e) | driver cells 0.4 um apart, the load row against the control row | driver cells abut; the control row sits 0.86 um clear |
+| Metal2 area of 0.144 um2 (M2.d) | the gate strap of a one-finger device | that strap is widened 0.3 um each side |
+| TopMetal1 over 30 um wide needs slits (Slt.c.TM1) | the main stage's first 63 um VSS arms | two arms 24 um wide |
+| A bent rppd is counted as ps + 2w a bend by LVS and ps + 2w/1.85 by the model | 206 um in LVS for the 192 um shift resistor with five bends | stripe lengths that put the schematic's length within 1 % of both, three bends and one |
+| The rppd PCell fails for ps of about 0.36 to 0.67 um with two or more bends | a NameError and a broken cell | ps = 0.8 um with an odd bend count |
+| PMOS farther than 20 um from an ntap (LU.a) | bias rows below a tall PMOS | PMOS rows directly under the VDD rail and its ntap |
+| Via1 cuts at the side of a rail | two bias groups abutted | rail cuts stay 0.2 um in from each side |
+
+Magic also reports one floating poly piece at the end of most rppd, tied to
+ground through 1e15 ohm in the extracted netlist, with at most 29 fF to
+VSS. LVS matches with them, and they carry no current.
