@@ -137,3 +137,42 @@ p1db_hi's attempt 5 refitted the output ladder to 14 ohm at 1.7 GHz with
 (`signoff run signoff/sutarc.toml`, schematic, 2026-12-20) gave gain_hi of
 7.49 dB at ss_hot, 9.82 at tt, 10.64 at ss_cold and 11.94 at ff_cold, so
 the row stays unmet with 7.49 dB at ss_hot as its best figure.
+
+## On the drawn core
+
+With the core drawn and every bench on its extracted netlist, gain_hi at
+ss_hot fell from 7.49 dB (schematic with estimated wire loads) to 6.99 dB
+(`signoff sim signoff/sutarc.toml sp_hi --corner ss_hot`, extracted,
+2026-12-21). To find where, the same deck was run by hand with groups of
+Magic's wiring capacitors taken out of the extracted netlist (S21 at
+2.8 GHz, high range, ss_hot, extracted):
+
+| Wiring left out | S21 at 2.8 GHz |
+|---|---|
+| none | 6.88 dB |
+| every wiring capacitor | 10.23 dB |
+| those on the main gates (GA, GB) | 8.54 dB |
+| those on the driver output (X) | 7.82 dB |
+| drain to gate only (274 fF) | 7.95 dB |
+
+The drain-to-gate part is multiplied by the main stage's gain at the gate,
+and most of it was the main cells' drain strap lying 0.27 um below the gate
+strap across every cell.
+
+## Attempt 4
+
+The one change: pa_main's cells (and the replica and dummies in the same
+rows) are drawn with the source strap in the upper half, next to the gate
+strap, and the drain strap in the lower half. The replica's diode join moves
+to Metal3 over its source strap. DRC and LVS stayed clean
+(`signoff run signoff/core.toml --only drc,lvs`).
+
+| Figure | Before | After |
+|---|---|---|
+| Drain to GA and GB wiring | 274 fF | 138 fF |
+| GA and GB to VSS wiring | 758 fF | 895 fF |
+| sp_hi.gain_min_db, ss_hot | 6.99 dB | 7.42 dB |
+| sp_hi.s11_max_db, ss_hot | -7.18 dB | -7.25 dB |
+
+Runs: `make layout`, then `signoff sim signoff/sutarc.toml sp_hi --corner
+ss_hot -j 1`, extracted, 2026-12-21. The change is kept.
