@@ -232,8 +232,9 @@ def _join_sources(d, m, neighbours):
 
 
 def _tie_dummy(d, m, neighbours):
-    d.rect("Metal2", m.S.left, m.S.bottom, m.S.right, m.D.top)
-    d.rect("Metal2", m.G.left, m.D.top, m.G.right, m.G.top)
+    low = min(m.S.bottom, m.D.bottom)
+    d.rect("Metal2", m.S.left, low, m.S.right, m.G.bottom)
+    d.rect("Metal2", m.G.left, low, m.G.right, m.G.top)
     _join_sources(d, m, neighbours)
 
 
@@ -281,9 +282,9 @@ def pa_main(d, x, y):
         row = {}
         for k, cx in columns:
             if isinstance(k, int):
-                row[k] = (pattern[k], Mos(d, "nmosHV", *PA_CELL, cx, yb))
+                row[k] = (pattern[k], Mos(d, "nmosHV", *PA_CELL, cx, yb, flip_sd=True))
             else:
-                m = Mos(d, "nmosHV", *PA_SMALL, cx, yb)
+                m = Mos(d, "nmosHV", *PA_SMALL, cx, yb, flip_sd=True)
                 if k == "mid":
                     row["mid"] = m
                 elif cx < ax + 1:
@@ -300,9 +301,12 @@ def pa_main(d, x, y):
 
     # REPLICA
     rep = rows[PA_REPLICA_ROW]["mid"]
-    d.rect("Metal2", rep.G.left, rep.D.top, rep.G.right, rep.G.bottom)
     _join_sources(d, rep, [rows[PA_REPLICA_ROW][3][1], rows[PA_REPLICA_ROW][4][1]])
     d.via(rep.D.left, rep.D.bottom, rep.D.right, rep.D.top, "Metal2", "Metal3")
+
+    # diode join on Metal3, over the source strap that lies between
+    d.via(rep.G.left, rep.G.bottom, rep.G.right, rep.G.top, "Metal2", "Metal3")
+    d.rect("Metal3", rep.D.left, rep.D.bottom, rep.D.right, rep.G.top)
     rep_x0 = x + width / 2 - 1.0
     rep_x1 = rep_x0 + 2.0
     d.rect("Metal3", rep_x0, y, rep_x1, rep.D.top)
