@@ -86,9 +86,12 @@ test: deps layout
 # The core is drawn, then Magic's netlist of it (one transistor a finger) is
 # joined back into the drawn cells for simulation. The layout fault rebuilds
 # the drawing alone, because extraction stops where LVS does not match.
+# The kit's PCell library writes its preprocessed modules under the temporary
+# folder by name and deletes them after loading, so two KLayout runs at once
+# (the faults' builds) each get a folder of their own.
 drawing:
-	@mkdir -p build/layout
-	klayout -zz -r layout/sutarc_core.py -rd out=build/layout -rd png=doc/layout.png
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz -r layout/sutarc_core.py -rd out=build/layout -rd png=doc/layout.png
 
 layout: drawing
 	signoff extract $(CORE) sutarc_core

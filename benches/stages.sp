@@ -25,7 +25,7 @@ foreach freq 0.4e9 1.7e9 2.8e9
   ac lin 1 $freq $freq
   let gate = v(xdut.in)
   let x = v(xdut.xcore.x)
-  let main_gate = v(xdut.xcore.xpa.ga)
+  let main_gate = v(xdut.xcore.xpa_ga)                ; the extracted core's flat name of pa_main's GA
   let drain = v(xdut.d)
   let out = v(rfout)
   let input = mag(gate / 0.5)

@@ -6,8 +6,8 @@ it and worked concrete cases by hand. The plan was then fixed. A second
 reading of the plan and the specification added cases C1 to C4. This table
 keeps each finding, what was done about it and the test or run that covers
 it. Figures are from the schematic (``signoff run signoff/sutarc.toml`` on
-2026-12-20, on the circuit that the README's results table describes) unless
-a row says otherwise.
+2026-12-20) unless a row says otherwise; the README's results table gives
+the same rows on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -100,9 +100,13 @@ a row says otherwise.
      - Long sweeps on an extracted array would take about 40 minutes a run.
      - blocker from the layout step
      - Gate-feed time constants of 18 ns, 22 steps of 100 ns, faults aimed
-       at func and idle, and the main stage kept to 32 cell instances.
-     - CPU minutes of each bench at tt in the README. The extracted core is
-       not built yet (pending).
+       at func, idle and LVS, and the extracted core simulated as its 35
+       drawn devices with Magic's wiring capacitance (README, section
+       Layout).
+     - CPU minutes of each bench at tt on the extracted core in the README.
+       pin_hi and pin_lo take about 9 minutes against the plan's 6, on the
+       schematic too (design note "The power sweeps take 9 CPU minutes
+       against a budget of 6"; pending). CI stays within 30 minutes.
    * - R10
      - The PAE line did not follow from the plan's own efficiency.
      - minor
@@ -131,10 +135,13 @@ a row says otherwise.
      - Leaves that are each clean in DRC and LVS can still be joined wrongly
        in the core, and the decks would not see it.
      - major
-     - Not built yet. signoff/core.toml will list sutarc_core as a drawn
-       cell with its own DRC, LVS and extraction, and the binding rows will
-       run on its extracted netlist.
-     - Pending (core.toml, layout).
+     - signoff/core.toml signs off sutarc_core as one drawn cell with its
+       own DRC, LVS and extraction, and every binding row runs on the
+       extracted core. The first joined core failed LVS three times on such
+       joins (design note "The first joined core failed LVS").
+     - LVS in signoff/core.toml (matched), and its planted fault
+       gate_feeds_swapped (bias lines of segments A and B swapped between
+       bias_m and the array in the drawing), caught by LVS.
    * - C4
      - A trap of 0.3 R_L at 3.4 GHz shunts the drain at 2.8 GHz.
      - major
@@ -194,11 +201,15 @@ a row says otherwise.
      - An extracted array of one device a finger would hold about 1,600
        instances and take about 17 minutes a pin run.
      - major
-     - Carried into the pending row for the layout: the extracted core
-       stays within 400 MOS instances, and one 25-finger cell is extracted
-       and timed before the array is drawn.
-     - signoff extract instance count and each bench's CPU minutes on the
-       extracted core (layout step, pending).
+     - One 25-finger cell was drawn and extracted first: Magic gave 25
+       instances, and the func deck with pa_main as 800 single-finger
+       instances took 162 s against 6.5 s (design note "Magic extracts one
+       transistor a finger"). The fingers are drawn as in the schematic, and
+       `sutarc/merge.py` joins Magic's 1,589 fingers back into the 35 drawn
+       devices, each with its m cells, for `extracted =`.
+     - signoff extract (1,589 fingers), the merged netlist (35 devices)
+       matched by LVS in every run of signoff/sutarc.toml, and each bench's
+       CPU minutes on the extracted core in the README.
    * - R15
      - One L-section from 9.5 to 50 ohm loses about 1 dB and covers only
        1.4 to 2.0 GHz.

@@ -26,12 +26,13 @@ the core.
           |<------------------- sutarc_core ------------------>|
 ```
 
-The circuit stands at transistor level in both ranges. It meets the function,
-stability, quiescent, AM-PM, peak-voltage and input-match rows at every
-corner. The high range's output P1dB, PAE and band-edge gain and the low
-range's output P1dB are not met at the slow, hot corner, and each stands on
-`signoff/pending` with its recorded attempts (`doc/attempts/`). The layout,
-the behavioural model and the datasheet are not built yet.
+The core is drawn as one cell, clean in DRC and LVS, and every bench runs on
+its extracted netlist. The macro meets the function, stability, quiescent,
+AM-PM, peak-voltage and input-match rows at every corner. The high range's
+output P1dB, PAE and band-edge gain and the low range's output P1dB are not
+met at the slow, hot corner, and each stands on `signoff/pending` with its
+recorded attempts (`doc/attempts/`). The behavioural model and the datasheet
+are not built yet.
 
 ## Pins
 
@@ -49,35 +50,44 @@ Power figures count the reference currents: P = VDD (I_VDD + I_IREF_D + I_IREF_M
 
 ## Results
 
-All figures are from the schematic (transistor level, with estimated wire
-loads), made by `signoff run signoff/sutarc.toml` on 2026-12-20 on the
-circuit of this commit, at the corners tt (1.5 V, 27 C), ss_hot (1.35 V,
-85 C), ss_cold (1.35 V, -40 C) and ff_cold (1.65 V, -40 C). Worst is the
-worst corner's figure.
+All figures are from the extracted core (the drawn sutarc_core, Magic's
+netlist with its fingers joined back into the drawn cells, inside the
+macro's passives), made by `signoff run signoff/sutarc.toml` on 2026-12-21
+on the circuit and layout of this commit, at the corners tt (1.5 V, 27 C),
+ss_hot (1.35 V, 85 C), ss_cold (1.35 V, -40 C) and ff_cold (1.65 V,
+-40 C). Worst is the worst corner's figure.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Function, 1.7 GHz gain at -15 dBm, high range (func) | at least 10 dB | 15.3 dB | 12.6 dB | ss_hot | met |
-| High-range output P1dB, 1.7 GHz | at least 13 dBm | 13.3 dBm | 11.6 dBm | ss_hot | not met (pending) |
-| Low-range output P1dB, 1.7 GHz | at least 8 dBm | 4.6 dBm | 2.1 dBm | ss_hot | not met (pending) |
-| High-range gain, least from 0.4 to 2.8 GHz | at least 10 dB | 9.8 dB | 7.5 dB | ss_hot | not met (pending) |
-| High-range S11, greatest from 0.4 to 2.8 GHz | at most -7 dB | -7.8 dB | -7.5 dB | ss_hot | met |
+| Function, 1.7 GHz gain at -15 dBm, high range (func) | at least 10 dB | 15.0 dB | 12.3 dB | ss_hot | met |
+| High-range output P1dB, 1.7 GHz | at least 13 dBm | 13.2 dBm | 11.5 dBm | ss_hot | not met (pending) |
+| Low-range output P1dB, 1.7 GHz | at least 8 dBm | 3.3 dBm | 0.7 dBm | ss_hot | not met (pending) |
+| High-range gain, least from 0.4 to 2.8 GHz | at least 10 dB | 9.8 dB | 7.4 dB | ss_hot | not met (pending) |
+| High-range S11, greatest from 0.4 to 2.8 GHz | at most -7 dB | -7.6 dB | -7.2 dB | ss_hot | met |
 | High-range AM-PM deviation to P1dB | at most 5 deg | 0.8 deg | 1.0 deg | ff_cold | met |
-| High-range PAE at P1dB | at least 15% | 18.5% | 14.7% | ss_hot | not met (pending) |
-| K, high range, 0.1 to 10 GHz | above 1 | 9.9 | 9.2 | ff_cold | met |
+| High-range PAE at P1dB | at least 15% | 18.2% | 14.3% | ss_hot | not met (pending) |
+| K, high range, 0.1 to 10 GHz | above 1 | 11.3 | 10.4 | ff_cold | met |
 | Delta, high range, 0.1 to 10 GHz | below 1 | 0.885 | 0.887 | ff_cold | met |
-| K, low range | above 1 | 11.4 | 9.7 | ff_cold | met |
+| K, low range | above 1 | 14.2 | 12.0 | ff_cold | met |
 | Delta, low range | below 1 | 0.885 | 0.887 | ff_cold | met |
-| Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.23 V | 2.49 V | ff_cold | met |
-| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.83 V | 2.04 V | ff_cold | met |
-| Quiescent power, high range | at most 120 mW | 94.4 mW | 98.1 mW | tt, 10 mismatch samples | met |
-| Quiescent power, low range | at most 30 mW | 27.9 mW | 29.1 mW | tt, 10 mismatch samples | met |
-| BPD loop phase margin, worse range | at least 45 deg | 78.0 deg | 74.3 deg | ff_cold | met |
-| Spurs up to the step past P1dB, high / low range | at most -40 dBc | -80.4 / -71.0 dBc | -71.4 / -70.6 dBc | ss_hot / ff_cold | met |
+| Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.20 V | 2.53 V | ff_cold | met |
+| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.75 V | 1.98 V | ff_cold | met |
+| Quiescent power, high range | at most 120 mW | 94.4 mW | 97.4 mW | tt, 10 mismatch samples | met |
+| Quiescent power, low range | at most 30 mW | 27.9 mW | 28.8 mW | tt, 10 mismatch samples | met |
+| BPD loop phase margin, worse range | at least 45 deg | 73.6 deg | 69.3 deg | ff_cold | met |
+| Spurs up to the step past P1dB, high / low range | at most -40 dBc | -72.3 / -70.6 dBc | -72.3 / -67.8 dBc | tt / ss_cold | met |
 | Output RMS after a 50 mV supply kick | at most 1 mV | 0.011 mV | 0.012 mV | ss_cold | met |
 | VDD minus reference pin (idle, pin_hi, pin_lo) | at least 0.3 V | 0.71 V | 0.48 V | ss_cold | met |
 | Model P1dB against transistors | at most 1 dB | | | | not built (pending) |
 | IMD3, two tones 6 dB below P1dB (model, stretch) | at most -30 dBc | | | | not built |
+
+The same rows on the schematic with estimated wire loads (the sign-off run
+of 2026-12-20) gave 11.6 dBm, 2.1 dBm, 7.5 dB and 14.7 % for the four unmet
+rows at ss_hot. The drawn core's wiring costs 0.1 dB of high-range P1dB and
+1.4 dB of low-range P1dB there; `doc/attempts/gain_hi.md` shows where the
+band-edge gain goes. The planted faults (a BPD wiring slip and a RANGE-logic
+slip, each made in the schematic and drawn the same way) are caught by the
+function and low-range quiescent rows.
 
 The last three rows are our own: spurs, output after a supply kick, and the
 reference-pin headroom. The reasons for each unmet row are in
@@ -86,21 +96,88 @@ The crossings are in `doc/crossings.md`.
 
 ### Stage gains
 
-Voltage ratios from `make stages` (AC, high range, schematic, 2026-12-20).
-Input is the driver gate against a matched source's voltage, driver is the
-main gate over the driver gate, and main is RFOUT over the main gate, so
-their product is |S21|.
+Voltage ratios from `make stages` (AC, high range, extracted core,
+2026-12-21). Input is the driver gate against a matched source's voltage,
+driver is the main gate over the driver gate, and main is RFOUT over the
+main gate, so their product is |S21|.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Input at 0.4 / 1.7 / 2.8 GHz | 0.60 / 0.74 / 0.71 | 0.61 / 0.75 / 0.72 | 0.63 / 0.73 / 0.70 | 0.58 / 0.72 / 0.69 |
-| Driver at 0.4 / 1.7 / 2.8 GHz | 5.27 / 1.25 / 0.70 | 4.72 / 1.16 / 0.64 | 5.64 / 1.36 / 0.74 | 5.69 / 1.31 / 0.74 |
-| Main at 0.4 / 1.7 / 2.8 GHz | 5.14 / 6.16 / 6.28 | 4.25 / 4.87 / 5.14 | 5.67 / 6.38 / 6.57 | 6.31 / 7.88 / 7.72 |
-| S21 at 0.4 / 1.7 / 2.8 GHz (dB) | 24.2 / 15.1 / 9.8 | 21.7 / 12.5 / 7.5 | 26.1 / 16.1 / 10.6 | 26.4 / 17.5 / 11.9 |
+| Input at 0.4 / 1.7 / 2.8 GHz | 0.63 / 0.76 / 0.75 | 0.64 / 0.77 / 0.76 | 0.66 / 0.76 / 0.74 | 0.62 / 0.75 / 0.73 |
+| Driver at 0.4 / 1.7 / 2.8 GHz | 4.96 / 1.18 / 0.66 | 4.41 / 1.08 / 0.60 | 5.29 / 1.28 / 0.70 | 5.41 / 1.25 / 0.71 |
+| Main at 0.4 / 1.7 / 2.8 GHz | 5.19 / 6.13 / 6.28 | 4.29 / 4.86 / 5.15 | 5.72 / 6.37 / 6.57 | 6.37 / 7.82 / 7.68 |
+| S21 at 0.4 / 1.7 / 2.8 GHz (dB) | 24.2 / 14.8 / 9.8 | 21.6 / 12.1 / 7.4 | 26.1 / 15.8 / 10.7 | 26.7 / 17.3 / 12.0 |
+
+On the schematic with estimated wire loads (2026-12-20) the driver gave
+0.64 at 2.8 GHz at ss_hot; the drawn core's wiring on the main gates and the
+driver output takes it to 0.60.
 
 The driver's gain into the main gate's Miller capacitance is what falls
 across the band. The input ladder is within 0.05 of the bound that the
 driver's input conductance sets at 2.8 GHz.
+
+## Layout
+
+The core (`sutarc_core`: both bias cells, the pre-distorter and the main
+stage) is drawn as one cell by `layout/sutarc_core.py`, which places the
+kit's SG13_dev PCells (nmosHV, pmosHV, rppd, cmim, ptap1, ntap1) by name and
+draws the wiring between them. The inductors, the matching networks and the
+output DC block stay outside the core. `make layout` runs the script in
+KLayout's batch mode, writes `build/layout/sutarc_core.gds` and
+`doc/layout.png` (drawn by the same script, and marked as generated in the
+PNG's comment), extracts the core with `signoff extract` and joins Magic's
+fingers back into the drawn cells with `sutarc/merge.py`.
+
+![Layout of sutarc_core](doc/layout.png)
+
+| Figure | Value | Source |
+|---|---|---|
+| Core size | 351.3 x 400.5 um (0.141 mm2) | GDS bounding box; signoff's sutarc_core.area_um2 = 140,690 |
+| MOS fingers from Magic | 1,589 | `make layout` |
+| MOS devices simulated | 35, one per schematic device with its m cells | `sutarc/merge.py` |
+| Wiring capacitance | 4,359 fF in all | signoff's sutarc_core.wiring_fF (pex, before the drain-strap turn of gain_hi's attempt 4) |
+| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml` |
+| LVS (Magic and netgen) | matched | same run |
+
+The floorplan is a column. The main stage's 32 cells sit at the bottom in
+one array of four rows, with segments A and B interleaved point-symmetric
+about the centre, the replica finger of bias_m in the middle of the second
+row, and a dummy at both ends and in the middle of every row, all inside a
+substrate ring. The seven coupling capacitors sit above the array, the
+driver and its load pair right above them, so the driver's output lands on
+the capacitors' top plates. The two bias cells sit on top. Bias lines and
+RANGE run in the channel between the driver and the bias cells, the three
+lines to the array down the left side and under it. VSS comes down the left
+side, VDD down the right.
+
+The drain bus and the source return are TopMetal1, sized for the main
+stage's 200 mA design current at the kit's 15 mA/um (the sizing's 185 mA
+peak at the knee at ss_hot, rounded up), with 52 Via1 and 10 TopVia1 cuts
+on each cell's drain and source paths. The driver's buses take 60 mA on
+Metal3 columns and the supply trunks 60 mA on Metal3 to Metal5, at the
+kit's 2 mA/um.
+
+| Pin | Layer | Edge |
+|---|---|---|
+| IN, FB | Metal3 | left |
+| IREF_D, IREF_M, RANGE, VDD | Metal3 | top |
+| D, VSS | TopMetal1 | bottom |
+
+FB is the driver's feedback return, a pin of its own so that the loop bench
+can break the loop; the macro joins it to IN.
+
+`signoff/core.toml` signs off the core as one drawn cell: DRC, LVS,
+extraction and the function row at tt on Magic's own netlist inside the
+macro's passives (core_function_tt, 15.1 dB against 10 dB in the run of
+2026-12-21 before gain_hi's attempt 4; the CI figure below is on this commit). Its planted
+fault swaps the bias lines of segments A and B between bias_m and the array
+in the layout script; LVS catches it. `signoff/sutarc.toml` lists the core
+alone, with its layout and the merged netlist (`extracted =`), so every
+bench simulates the extracted core. Magic extracts one transistor a finger
+(1,589 in all); at that count a pin run would take far over the CPU budget
+(design note "Magic extracts one transistor a finger"), and the merged
+netlist keeps each drawn cell as one instance because the kit's model adds a
+gate resistance to each.
 
 ## Benches
 
@@ -110,17 +187,20 @@ waveform and S-parameter measurements are in `sutarc/measure.py`.
 
 | Bench | What it runs | CPU minutes at tt |
 |---|---|---|
-| func | 1.7 GHz at -15 dBm available, high range, 40 ns | 0.19 |
-| idle | start-up from zero, both ranges, supply kicks, 4.5 us | 1.12 |
-| sp_hi, sp_lo | S-parameters 0.1 to 10 GHz, 100 points a decade plus 0.4 and 2.8 GHz | 0.30, 0.33 |
-| bpd_loop | driver loop broken at its gate, both ranges | 1.11 |
-| pin_hi, pin_lo | 22 power steps of 100 ns at 1.7 GHz, -20 to +8 dBm available | 8.98, 7.94 |
+| func | 1.7 GHz at -15 dBm available, high range, 40 ns | 0.59 |
+| idle | start-up from zero, both ranges, supply kicks, 4.5 us | 1.43 |
+| sp_hi, sp_lo | S-parameters 0.1 to 10 GHz, 100 points a decade plus 0.4 and 2.8 GHz | 0.69, 0.71 |
+| bpd_loop | driver loop broken at its gate, both ranges | 1.64 |
+| pin_hi, pin_lo | 22 power steps of 100 ns at 1.7 GHz, -20 to +8 dBm available | 9.25, 8.52 |
 
-The CPU minutes are from `make results` on 2026-12-20 (every bench at once,
-one thread a run, no mismatch samples). That run shared the 8 cores with a
-whole `signoff run` and `make crossings` (load average about 20), so the
-figures are about three times those of an idle machine: the first cut's
-pin_hi took 3.3 CPU minutes alone.
+The CPU minutes are on the extracted core, from `make results` on
+2026-12-21 (the seven benches at once on the 8 cores, one thread a run, no
+mismatch samples, nothing else running). Run alone, pin_hi took 9.0 CPU
+minutes on the extracted core and 9.3 on the schematic, so the drawing does
+not slow it; the power sweeps are over the architecture plan's budget of 6
+minutes (design note "The power sweeps take 9 CPU minutes against a budget
+of 6", and `signoff/pending`). The func row of `signoff/core.toml` runs on
+Magic's own netlist of 1,589 transistors and takes about 7 CPU minutes.
 
 Design runs that gate nothing are make targets on the design configuration
 `benches/design.toml`, which includes the sign-off configuration and adds
@@ -166,11 +246,14 @@ at the end; see the CI figure below.
 The project needs the sign-off command `signoff`, which is installed on the
 design machines; its last line is the verdict, and only SIGNOFF PASS is
 signed off. It also needs ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
+`$PDK_ROOT`, KLayout with the kit's PCells (and Magic and netgen, which
+signoff runs), and Python 3 with the packages in `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make test` | the measurement tests, then `signoff run signoff/sutarc.toml` (the test command) |
+| `make test` | the test command: `make layout`, the Python tests, then `signoff run signoff/core.toml` and `signoff run signoff/sutarc.toml` |
+| `make layout` | the drawn core, its PNG, its extraction and the merged netlist |
+| `make drawing` | the drawn core and its PNG alone |
 | `make results` | every bench at tt and its table, in `build/results.md` |
 | `make sim BENCH=pin_hi CORNER=ss_hot` | one bench at one corner |
 | `make sizing` | the load line, output ladder, choke, widths and mirror ratios |
@@ -180,7 +263,7 @@ signed off. It also needs ngspice 45 with the IHP SG13G2 kit under
 and ends with its own wall and CPU minutes. On a clean clone of commit
 5125d18 with an empty HOME, on an otherwise idle machine, it ended SIGNOFF
 OPEN with exit 0 and took 12.8 minutes of wall time and 84.4 CPU minutes on
-8 cores. CI_FIGURE
+8 cores.
 
 ## Documents
 

@@ -176,3 +176,11 @@ to Metal3 over its source strap. DRC and LVS stayed clean
 
 Runs: `make layout`, then `signoff sim signoff/sutarc.toml sp_hi --corner
 ss_hot -j 1`, extracted, 2026-12-21. The change is kept.
+
+In the whole sign-off run on the drawn core after this attempt (`signoff
+run signoff/sutarc.toml`, extracted, 2026-12-21) gain_hi is 7.42 dB at
+ss_hot, 9.81 at tt, 10.65 at ss_cold and 12.00 at ff_cold. The row stays
+unmet, with 7.49 dB (schematic) as its best figure and 7.42 dB on the
+netlist that signs it. The next attempt on the drawing would take the gate
+wiring of the array down: the coupling capacitors' bottom plates and the
+gate lines in the channels.

@@ -174,3 +174,12 @@ The next attempt would lower the load line at the drain (from 9 toward
 stage at 12.5 uA/um reaches 13 dBm with its drain above 0.7 V. On the driver
 side, more swing needs its drain held near VDD / 2 at ss_hot, which is the
 drain level shift's job.
+
+## On the drawn core
+
+With the core drawn and every bench on its extracted netlist
+(`signoff run signoff/sutarc.toml`, 2026-12-21, after gain_hi's attempt 4),
+p1db_hi is 11.45 dBm at ss_hot, 13.23 at tt, 12.65 at ss_cold and 14.49 at
+ff_cold. The drawn core's wiring costs 0.11 dB at ss_hot against the
+schematic's 11.56 dBm, which stays the best figure; on the netlist that
+signs the row it is 11.45 dBm.

@@ -226,3 +226,28 @@ ranges. The whole sign-off run on that circuit (`signoff run
 signoff/sutarc.toml`, schematic, 2026-12-20) gave p1db_lo of 2.13 dBm at
 ss_hot, 4.55 at tt, 4.33 at ss_cold and 5.78 at ff_cold, so the row stays
 unmet with 2.13 dBm at ss_hot as its best figure.
+
+## On the drawn core
+
+With the core drawn and every bench on its extracted netlist
+(`signoff run signoff/sutarc.toml`, 2026-12-21, after gain_hi's attempt 4),
+p1db_lo is 0.75 dBm at ss_hot, 3.32 at tt, 2.77 at ss_cold and 4.85 at
+ff_cold. The low range lost more than the high range: at tt its 1.7 GHz
+S21 fell from 5.38 dB on the schematic without wire loads to 4.25 dB on the
+extracted core before the attempt, and hand runs of sp_lo with Magic's
+wiring capacitors taken out by group (tt, extracted) gave:
+
+| Wiring left out | S21 at 1.7 GHz |
+|---|---|
+| none | 4.25 dB |
+| every wiring capacitor | 7.53 dB |
+| those on the main gates (GA, GB) | 5.80 dB |
+| main gates to VSS only | 5.10 dB |
+| those on the driver output (X) | 5.40 dB |
+| drain to gate only | 4.88 dB |
+
+Segment B is off in the low range, but its gate line and coupling
+capacitors still hang on the driver's output, so the whole gate wiring of
+the array loads a driver that runs at 10 mA. The row stays unmet, with
+2.13 dBm (schematic) as its best figure and 0.75 dBm on the netlist that
+signs it.

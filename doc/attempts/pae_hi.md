@@ -88,3 +88,11 @@ The row stays unmet, with 14.75 % at ss_hot as its best figure (14.74 % in
 the whole sign-off run of 2026-12-20). A higher load line cuts the drain
 current at the P1dB drive faster than it cuts the output power, which is
 where most of the gain in PAE comes from. The rest follows p1db_hi.
+
+## On the drawn core
+
+With the core drawn and every bench on its extracted netlist
+(`signoff run signoff/sutarc.toml`, 2026-12-21, after gain_hi's attempt 4),
+pae_hi is 14.30 % at ss_hot, 18.19 at tt, 18.82 at ss_cold and 21.03 at
+ff_cold. It follows p1db_hi; the row stays unmet with 14.75 % (schematic)
+as its best figure and 14.30 % on the netlist that signs it.

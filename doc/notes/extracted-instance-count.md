@@ -48,3 +48,12 @@ as 35 devices (`make layout`, 2026-12-21), which is the schematic's count.
 `signoff/sutarc.toml` simulates this netlist through `extracted =`, which
 signoff holds to the schematic by LVS and to at least half of Magic's
 capacitance. `signoff/core.toml` runs Magic's own netlist.
+
+The two netlists do not give the same figure. At tt the function row read
+15.14 dB on Magic's own netlist (`signoff run signoff/core.toml`) and 14.58
+dB on the merged one (`signoff sim signoff/sutarc.toml func --corner tt`),
+both on the drawn core before the drain-strap turn of the main cells
+(2026-12-21). Magic's 1,589 instances each carry the model's gate
+resistance, so in parallel they have about a twenty-fifth of the gate
+resistance of the drawn cells. The merged netlist keeps the schematic's
+count of gate connections, and it is the one that signs the rows.

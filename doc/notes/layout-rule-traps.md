@@ -18,3 +18,10 @@ the layout script keeps the fix.
 Magic also reports one floating poly piece at the end of most rppd, tied to
 ground through 1e15 ohm in the extracted netlist, with at most 29 fF to
 VSS. LVS matches with them, and they carry no current.
+
+Two KLayout runs at once broke one of them: the kit's PCell library writes
+each preprocessed module to the temporary folder under a fixed name and
+deletes it after loading, so the second run found the file gone
+(FileNotFoundError, then no PCell; seen when signoff built two faults at
+once, 2026-12-21). `make drawing` gives KLayout a temporary folder inside
+the build, so each copy of the project has its own.
