@@ -135,8 +135,8 @@ fingers back into the drawn cells with `sutarc/merge.py`.
 | Core size | 351.3 x 400.5 um (0.141 mm2) | GDS bounding box; signoff's sutarc_core.area_um2 = 140,690 |
 | MOS fingers from Magic | 1,589 | `make layout` |
 | MOS devices simulated | 35, one per schematic device with its m cells | `sutarc/merge.py` |
-| Wiring capacitance | 4,359 fF in all | signoff's sutarc_core.wiring_fF (pex, before the drain-strap turn of gain_hi's attempt 4) |
-| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml` |
+| Wiring capacitance | 4,378 fF in all | signoff's sutarc_core.wiring_fF (pex) |
+| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml` in the CI run of commit 866b98e |
 | LVS (Magic and netgen) | matched | same run |
 
 The floorplan is a column. The main stage's 32 cells sit at the bottom in
@@ -168,10 +168,9 @@ can break the loop; the macro joins it to IN.
 
 `signoff/core.toml` signs off the core as one drawn cell: DRC, LVS,
 extraction and the function row at tt on Magic's own netlist inside the
-macro's passives (core_function_tt, 15.1 dB against 10 dB in the run of
-2026-12-21 before gain_hi's attempt 4; the CI figure below is on this commit). Its planted
-fault swaps the bias lines of segments A and B between bias_m and the array
-in the layout script; LVS catches it. `signoff/sutarc.toml` lists the core
+macro's passives (core_function_tt, 15.5 dB against 10 dB in the CI run of
+commit 866b98e). Its planted fault swaps the bias lines of segments A and B
+between bias_m and the array in the layout script; LVS catches it. `signoff/sutarc.toml` lists the core
 alone, with its layout and the merged netlist (`extracted =`), so every
 bench simulates the extracted core. Magic extracts one transistor a finger
 (1,589 in all); at that count a pin run would take far over the CPU budget
@@ -261,9 +260,10 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
 and ends with its own wall and CPU minutes. On a clean clone of commit
-5125d18 with an empty HOME, on an otherwise idle machine, it ended SIGNOFF
-OPEN with exit 0 and took 12.8 minutes of wall time and 84.4 CPU minutes on
-8 cores.
+866b98e with an empty HOME, on an otherwise idle machine, it ended with
+SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for
+`signoff/sutarc.toml`, exit 0, and took 23.1 minutes of wall time and
+103.1 CPU minutes on 8 cores.
 
 ## Documents
 
