@@ -4,25 +4,13 @@ import klayout.db as db
 # KIT RULES (um), from the kit's layout rules as its PCell library holds them
 GRID = 0.005
 CNT = 0.16            # Cnt.a contact size
-CNT_SPACE = 0.18      # Cnt.b
 CNT_POLY_ENC = 0.07   # Cnt.d poly around a contact
-CNT_ACT_SPACE = 0.14  # Cnt.e contact on poly to active
-GAT_ENDCAP = 0.18     # Gat.c poly past active
-GAT_ACT_SPACE = 0.07  # Gat.d field poly to active
-M1_W = 0.16           # M1.a
-M1_SPACE = 0.18       # M1.b
-MX_W = 0.20           # Mn.a, Metal2 to Metal5
-MX_SPACE = 0.21       # Mn.b
-WIDE_SPACE = 0.60     # M1.f / Mn.f, wires over 10 um wide
 VIA = 0.19            # V1.a and Vn.a
 VIA_SPACE = 0.29      # V1.b1 and Vn.b1, arrays of three or more
 VIA_ENC = 0.05        # V1.c1 and Vn.c1, the larger of the two enclosures
 TVIA = 0.42           # TV1.a TopVia1
 TVIA_SPACE = 0.42     # TV1.b
-TVIA_M5_ENC = 0.10    # TV1.c
 TVIA_TM1_ENC = 0.42   # TV1.d
-TM1_W = 1.64          # TM1.a
-TM1_SPACE = 1.64      # TM1.b
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -122,8 +110,9 @@ class Drawing:
 # The kit's MOS PCells draw bare fingers. Each device here gets a poly bar
 # over its gates with a Metal1/Metal2 gate strap, and two Metal2 straps over
 # its active area: sources in the lower half, drains in the upper half.
-GATE_BAR = (0.25, 0.55)     # poly bar above active: Gat.d and Cnt.e kept
-GATE_STRAP = (0.27, 0.57)   # Metal1 and Metal2 over the bar's contacts
+GATE_CONTACT = 0.32         # contact row above active: past Cnt.e (0.14) with room for the strap
+GATE_BAR = (GATE_CONTACT - CNT_POLY_ENC, GATE_CONTACT + CNT + CNT_POLY_ENC)  # past Gat.d (0.07)
+GATE_STRAP = (GATE_CONTACT - VIA_ENC, GATE_CONTACT - VIA_ENC + 0.30)  # 0.27 clear of the stripes (M1.b 0.18, Mn.e 0.24)
 SD_GAP = 0.40               # between the source and drain straps (Mn.e)
 STRIPE_PAD = 0.29           # Metal1 widened under each Via1 column: V1.a + 2 x V1.c1
 
@@ -151,7 +140,7 @@ class Mos:
         d.rect("GatPoly", polys[0].left, y1 + GATE_BAR[0], polys[-1].right, y1 + GATE_BAR[1])
         for p in polys:
             cx = (p.left + p.right) / 2
-            d.rect("Cont", cx - CNT / 2, y1 + 0.32, cx + CNT / 2, y1 + 0.32 + CNT)
+            d.rect("Cont", cx - CNT / 2, y1 + GATE_CONTACT, cx + CNT / 2, y1 + GATE_CONTACT + CNT)
         gx0, gx1 = polys[0].left, polys[-1].right
         d.rect("Metal1", gx0, y1 + GATE_STRAP[0], gx1, y1 + GATE_STRAP[1])
         d.via(gx0, y1 + GATE_STRAP[0], gx1, y1 + GATE_STRAP[1], "Metal1", "Metal2")

@@ -97,7 +97,7 @@ def flatten(subckts, cell, nets=None, prefix=""):
             devices.append({
                 "model": model, "nets": [name(n).lower() for n in nodes],
                 "w": value(params["w"]), "l": value(params["l"]),
-                "ng": int(value(params.get("ng", "1"))), "m": int(value(params.get("m", "1")))})
+                "ng": int(value(params.get("ng", "1")))})
         elif model in subckts:
             ports = subckts[model]["ports"]
             inner = {p: name(n) for p, n in zip(ports, nodes)}

@@ -47,7 +47,7 @@ def devices(tmp_path, monkeypatch):
 
 def test_schematic_is_flattened_with_extracted_names(devices):
     assert [d["nets"] for d in devices] == [["d", "g", "vss", "vss"], ["d", "xa_n", "vss", "vss"]]
-    assert (devices[0]["ng"], devices[0]["m"]) == (2, 2)
+    assert devices[0]["ng"] == 2
 
 
 def test_fingers_come_back_as_the_drawn_cells(devices):

@@ -16,7 +16,7 @@ the layout script keeps the fix.
 | Via1 cuts at the side of a rail | two bias groups abutted | rail cuts stay 0.2 um in from each side |
 
 Magic also reports one floating poly piece at the end of most rppd, tied to
-ground through 1e15 ohm in the extracted netlist, with at most 29 fF to
+ground through 1e15 ohm in the extracted netlist (`make layout`, 2026-12-21), with at most 29 fF to
 VSS. LVS matches with them, and they carry no current.
 
 Two KLayout runs at once broke one of them: the kit's PCell library writes
