@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 DESIGN  := benches/design.toml
 SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep drawing layout
+.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep drawing layout model_sweeps
 CORE    := signoff/core.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -115,6 +115,24 @@ bpd_sweep main_sweep:
 	@for corner in $$(echo $(SWEEP_CORNERS) | tr ',' ' '); do \
 	  printf '\n## %s at %s (schematic)\n\n' $@ $$corner; \
 	  cat build/signoff/design.sim.$@/spec/$@/$$corner/sweep.md; \
+	done
+
+# MODEL SWEEPS
+# The model bench and the stages bench at each corner, then the model's power
+# sweep and two-tone at 1.7 GHz and its gain and P1dB across the band, as CSV
+# files in build/model and tables on the terminal. signoff sim exits 1 on a
+# missed row, which is a result here.
+MODEL_CORNERS ?= tt,ss_hot
+
+model_sweeps: deps
+	@rm -rf build/model
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model/sim > build/model/sim.log 2>&1 || [ $$? -le 1 ] || { cat build/model/sim.log; exit 1; }
+	signoff sim $(DESIGN) stages --corner $(MODEL_CORNERS) -j 2 --out build/model/stages > build/model/stages.log 2>&1 || { cat build/model/stages.log; exit 1; }
+	@grep -v '^row ' build/model/sim.log
+	@for corner in $$(echo $(MODEL_CORNERS) | tr ',' ' '); do \
+	  printf '\n# Model at %s (block sweeps of the extracted core)\n' $$corner; \
+	  $(PYTHON) -m sutarc.model_sweeps build/model/sim/spec/model/$$corner build/model/stages/spec/stages/$$corner $$corner --out build/model || exit 1; \
 	done
 
 clean:

@@ -47,5 +47,17 @@ foreach freq 0.4e9 1.7e9 2.8e9
   echo "output_{$label}mhz = $&output"
   echo "s21_db_{$label}mhz = $&s21_db"
 end
+
+* STAGE RESPONSES ACROSS THE BAND
+* The behavioural model's driver runs from the source EMF to X and its main
+* stage from X to RFOUT.
+ac lin 49 0.4e9 2.8e9
+let x_re = real(v(xdut.xcore.x))
+let x_im = imag(v(xdut.xcore.x))
+let out_re = real(v(rfout))
+let out_im = imag(v(rfout))
+set wr_singlescale
+set wr_vecnames
+wrdata stages.txt x_re x_im out_re out_im
 .endc
 .end
