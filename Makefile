@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 DESIGN  := benches/design.toml
 SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep drawing layout
+.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep two_tone drawing layout
 CORE    := signoff/core.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -116,6 +116,28 @@ bpd_sweep main_sweep:
 	  printf '\n## %s at %s (schematic)\n\n' $@ $$corner; \
 	  cat build/signoff/design.sim.$@/spec/$@/$$corner/sweep.md; \
 	done
+
+# TWO TONES
+# Two tones 1 MHz apart about 1.7 GHz on the extracted core at tt, each at
+# TWO_TONE_DBM available. Unless the level is given, the model bench runs
+# first and gives the level at which its total two-tone output is 6 dB below
+# its P1dB. signoff sim exits 1 on a missed row, which is a result here.
+TWO_TONE_DBM ?=
+
+two_tone:
+	@mkdir -p build/two_tone
+	@level='$(TWO_TONE_DBM)'; \
+	if [ -z "$$level" ]; then \
+	  signoff sim $(CONFIG) model --corner tt -j 1 --out build/two_tone/model > build/two_tone/model.log 2>&1; \
+	  status=$$?; [ $$status -le 1 ] || { cat build/two_tone/model.log; exit $$status; }; \
+	  level=$$($(PYTHON) -c 'import re, sys; text = open(sys.argv[1]).read(); \
+	    found = re.search(r"imd3_pav_tone_dbm=([-0-9.e+]+)", text); \
+	    sys.exit("two_tone: no imd3_pav_tone_dbm in " + sys.argv[1]) if not found else \
+	    print(round(float(found.group(1)), 2))' build/two_tone/model.log) || exit 1; \
+	fi; \
+	echo "two_tone: $$level dBm available a tone, extracted core at tt"; \
+	signoff sim $(DESIGN) two_tone --corner tt -j 1 --at ptone_dbm=$$level --out build/two_tone/run > build/two_tone/run.log 2>&1; \
+	status=$$?; cat build/two_tone/run.log; exit $$status
 
 clean:
 	rm -rf build

@@ -386,3 +386,60 @@ def loop_figures(tables):
         except MeasureError as error:
             raise MeasureError(f"{table.path}: {error}") from None
     return {"loop_pm_deg": min(worst)}
+
+
+# TWO TONES
+
+def tone_phasors(time, values, frequencies, start, window, f0):
+    """Amplitude phasors at exact frequencies over start to start + window."""
+    t_end = start + window
+    slack = 1e-3 / f0
+    if start < time[0] - slack or t_end > time[-1] + slack:
+        raise MeasureError(
+            f"window {start:.6g} to {t_end:.6g} s lies outside the data "
+            f"({time[0]:.6g} to {time[-1]:.6g} s)")
+
+    # Integrate on the simulator's own points, because resampling them
+    # linearly first would take 0.007 dB off a 1.7 GHz carrier at 9.19 ps.
+    inside = (time > start) & (time < t_end)
+    grid = np.concatenate([[start], time[inside], [t_end]])
+    samples = np.interp(grid, time, values)
+    width = np.diff(grid)
+    phasors = []
+    for frequency in frequencies:
+        product = samples * np.exp(-2j * np.pi * frequency * (grid - start))
+        phasors.append(np.sum(width * (product[1:] + product[:-1])) / window)
+    return np.array(phasors)
+
+
+def two_tone_figures(table, meta):
+    f0, spacing, r0 = meta["f0"], meta["spacing"], meta["r0"]
+    start, window = meta["start"], meta["window"]
+    if r0 <= 0 or spacing <= 0 or window <= 0:
+        raise MeasureError("r0, spacing and window must be positive")
+    if f0 <= 2 * spacing:
+        raise MeasureError("f0 must be more than twice the tone spacing")
+    beats = window * spacing
+    if abs(beats - round(beats)) > 1e-6 or round(beats) < 1:
+        raise MeasureError(f"window holds {beats:.6g} beat periods, not a whole number")
+
+    # Order: lower tone, upper tone, 2 f1 - f2, 2 f2 - f1
+    frequencies = [f0 - spacing / 2, f0 + spacing / 2, f0 - 1.5 * spacing, f0 + 1.5 * spacing]
+    emf = tone_phasors(table.scale, table.column("vemf"), frequencies, start, window, f0)
+    out = tone_phasors(table.scale, table.column("vout"), frequencies, start, window, f0)
+    for name, phasors in (("vemf", emf), ("vout", out)):
+        if phasors[0] == 0 or phasors[1] == 0:
+            raise MeasureError(f"no carrier in {name}")
+
+    pav = np.abs(emf[:2]) ** 2 / (8 * r0)
+    pout = np.abs(out[:2]) ** 2 / (2 * r0)
+    low = 20 * np.log10(abs(out[2]) / abs(out[0]))
+    high = 20 * np.log10(abs(out[3]) / abs(out[1]))
+    return {
+        "pout_total_dbm": dbm(pout.sum()),
+        "pav_tone_dbm": dbm(pav.mean()),
+        "imd3_low_dbc": low,
+        "imd3_high_dbc": high,
+        "imd3_dbc": max(low, high),
+        "gain_db": 10 * np.log10(pout.sum() / pav.sum()),
+    }

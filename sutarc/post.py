@@ -10,6 +10,7 @@ DEFAULT_FILES = {
     "pin": ["pin.meta", "pin.txt"],
     "func": ["func.meta", "func.txt"],
     "sp": ["sp.s2p"],
+    "two_tone": ["two_tone.meta", "two_tone.txt"],
 }
 
 
@@ -32,6 +33,12 @@ def func(paths):
     return about(paths[1], measure.func_figures, table, meta)
 
 
+def two_tone(paths):
+    meta = measure.read_meta(paths[0], ["f0", "spacing", "r0", "start", "window"])
+    table = measure.read_table(paths[1], "time")
+    return about(paths[1], measure.two_tone_figures, table, meta)
+
+
 def sp(paths):
     network = measure.merge_networks([measure.read_touchstone(path) for path in paths])
     return about(" ".join(paths), measure.sp_figures, network)
@@ -41,7 +48,7 @@ def loop(paths):
     return measure.loop_figures([measure.read_table(path, "frequency") for path in paths])
 
 
-KINDS = {"pin": pin, "func": func, "sp": sp, "loop": loop}
+KINDS = {"pin": pin, "func": func, "two_tone": two_tone, "sp": sp, "loop": loop}
 
 
 def figures(argv):
@@ -57,7 +64,7 @@ def figures(argv):
     if not names:
         raise MeasureError(f"{arguments.kind} needs at least one file")
     fixed = DEFAULT_FILES.get(arguments.kind)
-    if arguments.kind in ("pin", "func") and len(names) != len(fixed):
+    if arguments.kind in ("pin", "func", "two_tone") and len(names) != len(fixed):
         raise MeasureError(f"{arguments.kind} takes the files {' '.join(fixed)}")
     paths = [os.path.join(folder, name) for name in names]
 

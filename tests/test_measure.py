@@ -341,6 +341,115 @@ def test_func_gain_uses_window_before_tend(tmp_path):
     assert figures(tmp_path, "func")["gain_db"] == pytest.approx(gain, abs=1e-3)
 
 
+# TWO TONES
+# Tones 1 MHz apart about 1.7 GHz on the deck's 9.19 ps grid, with 100 ns of
+# settling at other amplitudes ahead of the 1 us window.
+
+TONE_STEP = 9.19e-12
+TONE_META = {"f0": F0, "spacing": 1e6, "r0": R0, "start": 100e-9, "window": 1e-6}
+
+
+def tone_omegas(meta):
+    f0, spacing = meta["f0"], meta["spacing"]
+    return [2 * np.pi * f0 + 2 * np.pi * spacing * k for k in (-0.5, 0.5, -1.5, 1.5)]
+
+
+def write_two_tone(folder, meta, emf_tone, carriers, products, stop=None):
+    """EMF of two equal tones, output of two carriers and their IM3 products with harmonics."""
+    stop = meta["start"] + meta["window"] if stop is None else stop
+    time = np.append(np.arange(0, stop, TONE_STEP), stop)
+    settle = np.where(time < meta["start"], 1.4, 1.0)
+    lower, upper, low_product, high_product = tone_omegas(meta)
+    emf = emf_tone * settle * (np.sin(lower * time) + np.sin(upper * time))
+    out = settle * (
+        carriers[0] * np.cos(lower * time + 0.3) + carriers[1] * np.cos(upper * time - 0.8)
+        + products[0] * np.cos(low_product * time + 1.9) + products[1] * np.cos(high_product * time - 2.4)
+        + 0.05 * carriers[0] * np.cos(3 * lower * time) + 0.04 * carriers[1] * np.cos(3 * upper * time + 1.0)
+        + 0.03 * carriers[0] * np.cos((lower + upper) * time + 0.5) + 0.002)
+    write_table(folder / "two_tone.txt", "time", time, {"vemf": emf, "vout": out})
+    write_meta(folder / "two_tone.meta", meta)
+
+
+@pytest.mark.parametrize("low_dbc, high_dbc", [(-31.0, -35.0), (-35.0, -31.0)])
+def test_two_tone_figures(tmp_path, low_dbc, high_dbc):
+    # Unequal carriers, so that each product must be held against its nearer one
+    carriers = (1.0, 0.8)
+    products = (carriers[0] * 10 ** (low_dbc / 20), carriers[1] * 10 ** (high_dbc / 20))
+    emf_tone = emf_amplitude(-10.5)
+    write_two_tone(tmp_path, TONE_META, emf_tone, carriers, products)
+    result = figures(tmp_path, "two_tone")
+
+    assert result["imd3_low_dbc"] == pytest.approx(low_dbc, abs=0.05)
+    assert result["imd3_high_dbc"] == pytest.approx(high_dbc, abs=0.05)
+    assert result["imd3_dbc"] == pytest.approx(-31.0, abs=0.05)
+    pout = (carriers[0] ** 2 + carriers[1] ** 2) / (2 * R0)
+    assert result["pout_total_dbm"] == pytest.approx(measure.dbm(pout), abs=0.01)
+    assert result["pav_tone_dbm"] == pytest.approx(-10.5, abs=0.01)
+    assert result["gain_db"] == pytest.approx(measure.dbm(pout) + 10.5 - 10 * np.log10(2), abs=0.01)
+
+
+def test_two_tone_reads_ngspice_wrdata():
+    # tests/cases/measure/two_tone_cubic.sp: tones of 0.2 and 0.25 V, 100 MHz
+    # apart, through 2 (v - 0.3 v^3)
+    first, second, gain, cube = 0.2, 0.25, 2.0, 0.3
+    carrier_low = gain * (first - cube * (0.75 * first ** 3 + 1.5 * first * second ** 2))
+    carrier_high = gain * (second - cube * (0.75 * second ** 3 + 1.5 * second * first ** 2))
+    product_low = gain * cube * 0.75 * first ** 2 * second
+    product_high = gain * cube * 0.75 * first * second ** 2
+    result = figures(CASES, "two_tone", "two_tone_cubic.meta", "two_tone_cubic.txt")
+    assert result["imd3_low_dbc"] == pytest.approx(20 * np.log10(product_low / carrier_low), abs=0.05)
+    assert result["imd3_high_dbc"] == pytest.approx(20 * np.log10(product_high / carrier_high), abs=0.05)
+    pav = (first ** 2 + second ** 2) / (8 * R0) / 2
+    assert result["pav_tone_dbm"] == pytest.approx(measure.dbm(pav), abs=0.02)
+    pout = (carrier_low ** 2 + carrier_high ** 2) / (2 * R0)
+    assert result["pout_total_dbm"] == pytest.approx(measure.dbm(pout), abs=0.02)
+
+
+SHORT_META = {"f0": F0, "spacing": 100e6, "r0": R0, "start": 2e-9, "window": 10e-9}
+
+
+def short_two_tone(folder):
+    write_two_tone(folder, SHORT_META, 0.2, (1.0, 1.0), (0.03, 0.03))
+
+
+def test_two_tone_command_succeeds(tmp_path):
+    short_two_tone(tmp_path)
+    completed = run_post(tmp_path, "two_tone")
+    assert completed.returncode == 0, completed.stderr
+    printed = parse_output(completed.stdout)
+    assert list(printed) == ["pout_total_dbm", "pav_tone_dbm", "imd3_low_dbc", "imd3_high_dbc",
+                             "imd3_dbc", "gain_db"]
+    assert printed["imd3_dbc"] == pytest.approx(20 * np.log10(0.03), abs=0.05)
+
+
+TWO_TONE_FAULTS = {
+    "window past the data": lambda folder: write_meta(
+        folder / "two_tone.meta", {**SHORT_META, "start": 3e-9}),
+    "window before the data": lambda folder: write_meta(
+        folder / "two_tone.meta", {**SHORT_META, "start": -1e-9}),
+    "window not whole beats": lambda folder: write_meta(
+        folder / "two_tone.meta", {**SHORT_META, "window": 9.5e-9}),
+    "missing data file": lambda folder: (folder / "two_tone.txt").unlink(),
+    "missing meta file": lambda folder: (folder / "two_tone.meta").unlink(),
+    "missing column": lambda folder: (folder / "two_tone.txt").write_text(
+        (folder / "two_tone.txt").read_text().replace("vemf", "vin", 1)),
+    "missing key": lambda folder: write_meta(
+        folder / "two_tone.meta", {key: SHORT_META[key] for key in ("f0", "r0", "start", "window")}),
+    "garbled line": lambda folder: replace_field(folder / "two_tone.txt", 200, 2, "0.1x"),
+    "no carrier": lambda folder: write_two_tone(folder, SHORT_META, 0.0, (1.0, 1.0), (0.03, 0.03)),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(TWO_TONE_FAULTS))
+def test_two_tone_faulty_input_exits_2(tmp_path, fault):
+    short_two_tone(tmp_path)
+    TWO_TONE_FAULTS[fault](tmp_path)
+    completed = run_post(tmp_path, "two_tone")
+    assert completed.returncode == 2
+    assert completed.stdout == ""
+    assert len(completed.stderr.strip().splitlines()) == 1
+
+
 # S-PARAMETERS
 
 SP_FREQUENCY = np.array([0.05, 0.1, 0.2, 0.4, 0.9, 1.7, 2.2, 2.8, 3.5, 6.0, 10.0, 12.0]) * 1e9

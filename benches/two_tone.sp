@@ -1,0 +1,43 @@
+Sutarc two_tone: high range, two tones 1 MHz apart about 1.7 GHz
+.include benches/board.spice
+.include ip/sutarc.spice
+
+* ptone_dbm is the available power of each tone, set by the run. Its default
+* puts the total output about 6 dB below the high range's P1dB at tt.
+.param f0=1.7e9 spacing=1e6 ptone_dbm=-10.5
+.param vtone={2*sqrt(2*50*1e-3*10**(ptone_dbm/10))}
+
+VDD VDD 0 {vdd}
+VBRD VBRD 0 {vdd}
+XIRD IRD VBRD 0 iref_mirror
+XIRM IRM VBRD 0 iref_mirror
+XRD RANGE_N RANGE VBRD 0 range_driver
+VRN RANGE_N 0 0
+
+* TWO-TONE SOURCE
+VS1 EMF TONE sin(0 {vtone} {f0 - spacing/2})
+VS2 TONE 0 sin(0 {vtone} {f0 + spacing/2})
+RS EMF RFIN 50
+RL RFOUT 0 50
+XDUT RFIN RFOUT VDD 0 IRD IRM RANGE sutarc fa={f0}
+
+* Exactly one beat period (1 us) is kept after 100 ns of settling. Over it
+* the carriers and every odd-order product lie whole cycles apart, so a DFT
+* at their exact frequencies parts them at half the CPU of a 2 us FFT window.
+.option method=gear reltol=1e-4 interp
+.save v(emf) v(rfout)
+.control
+set num_threads=1
+tran 9.19e-12 1.1e-6
+set wr_singlescale
+set wr_vecnames
+let vemf = v(emf)
+let vout = v(rfout)
+wrdata two_tone.txt vemf vout
+echo "f0 = 1.7e9" > two_tone.meta
+echo "spacing = 1e6" >> two_tone.meta
+echo "r0 = 50" >> two_tone.meta
+echo "start = 100e-9" >> two_tone.meta
+echo "window = 1e-6" >> two_tone.meta
+.endc
+.end

@@ -116,6 +116,42 @@ The driver's gain into the main gate's Miller capacitance is what falls
 across the band. The input ladder is within 0.05 of the bound that the
 driver's input conductance sets at 2.8 GHz.
 
+### Two tones
+
+The specification's stretch row on IMD3 is judged on the behavioural model,
+and `make two_tone` checks that figure once on the transistors. It drives the
+high-range amplifier on the extracted core at tt from a 50 ohm source with
+two equal tones at 1699.5 and 1700.5 MHz into a 50 ohm load, lets it settle
+for 100 ns, and takes one beat period (1 us) by a DFT at the exact carrier
+and product frequencies. Each IM3 product (2 f1 - f2, 2 f2 - f1) is given
+against its nearer carrier, and imd3_dbc is the worse of the two.
+
+By default the level of each tone is the model bench's imd3_pav_tone_dbm,
+at which the model's total two-tone output is 6 dB below its P1dB, and the
+model runs first. The model is not built yet, so the level below was given
+by hand (`TWO_TONE_DBM=-10.5`). It comes from pin_hi at tt on the extracted
+core: 13.2 dBm of output P1dB and 14.6 dB of small-signal gain put a total
+output of 7.2 dBm at about -10.5 dBm available a tone. A second run 3 dB
+lower shows the order of the product.
+
+| Figure | -10.5 dBm a tone | -13.5 dBm a tone |
+|---|---|---|
+| Available power a tone, from the source EMF | -10.51 dBm | -13.51 dBm |
+| Total output of both carriers | 7.21 dBm | 4.36 dBm |
+| Gain | 14.71 dB | 14.86 dB |
+| IMD3, lower / upper product | -38.56 / -38.47 dBc | -44.79 / -44.69 dBc |
+| IMD3, worse product | -38.47 dBc | -44.69 dBc |
+
+Both runs are on the extracted core at tt (2026-12-21): `make two_tone
+TWO_TONE_DBM=-10.5`, and `signoff sim benches/design.toml two_tone --corner
+tt -j 1 --at ptone_dbm=-13.5` for the second column. Each took about 4 CPU
+minutes for 1.1 us of simulated time. IMD3 falls 6.2 dB for 3 dB less
+drive, as a third-order product should, and at 6 dB below P1dB the
+transistors are 8.5 dB inside the specification's -30 dBc. Near 1.7 GHz the
+output over 10 ns from 20 ns and the output one beat period later (sign
+reversed, as the carrier's is) differ by 0.15 % of the carrier, so 100 ns
+of settling is ample.
+
 ## Layout
 
 The core (`sutarc_core`: both bias cells, the pre-distorter and the main
@@ -209,6 +245,7 @@ the crossing corners.
 |---|---|
 | `make stages` | AC at 0.4, 1.7 and 2.8 GHz at tt, ss_hot, ss_cold and ff_cold: input, driver and main-stage voltage gains (table above) |
 | `make bpd_sweep`, `make main_sweep` | the block sweeps at the same corners, with their AM-AM and AM-PM tables |
+| `make two_tone` | two tones 1 MHz apart about 1.7 GHz on the extracted core at tt, at the model's level a tone or at `TWO_TONE_DBM` (section Two tones) |
 | `make crossings` | each block's shortest bench at the crossings, RANGE at VDD/2, RANGE switched under RF, and 3 dB of overdrive at ff_cold (`doc/crossings.md`) |
 
 The block sweeps run each block alone at 1.7 GHz in the power steps of
@@ -256,7 +293,7 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 | `make results` | every bench at tt and its table, in `build/results.md` |
 | `make sim BENCH=pin_hi CORNER=ss_hot` | one bench at one corner |
 | `make sizing` | the load line, output ladder, choke, widths and mirror ratios |
-| `make stages`, `make bpd_sweep`, `make main_sweep`, `make crossings` | the design runs above |
+| `make stages`, `make bpd_sweep`, `make main_sweep`, `make two_tone`, `make crossings` | the design runs above |
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
 and ends with its own wall and CPU minutes. On a clean clone of commit
