@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 DESIGN  := benches/design.toml
 SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep drawing layout
+.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep drawing layout datasheet
 CORE    := signoff/core.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -76,6 +76,20 @@ build/crossings/overdrive.log:
 	  print(round(fig("op1db_dbm") - fig("gain_ss_db") + 1 + 3, 2))' build/crossings/pin_ff.log) && \
 	signoff sim $(DESIGN) overdrive --corner ff_cold,x_ff_wcs --at pav_dbm=$$level -j 2 --out build/crossings/overdrive > $@.part 2>&1
 	@mv $@.part $@
+
+# DATASHEET
+# The datasheet's plots in doc/plots/, from the benches on the extracted core
+# at tt and ss_hot and from the model's sweeps, which model_sweeps writes
+# into build/model/ (power_tt.csv, imd3_CORNER.csv, band_CORNER.csv).
+# signoff sim exits 1 on a missed row, which is a result here.
+datasheet: deps model_sweeps
+	@rm -rf build/datasheet
+	@mkdir -p build/datasheet
+	signoff sim $(CONFIG) sp_hi sp_lo pin_hi pin_lo --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/datasheet/sim > build/datasheet/sim.log 2>&1 || \
+	  { status=$$?; [ $$status -le 1 ] || { cat build/datasheet/sim.log; exit $$status; }; }
+	signoff sim $(DESIGN) stages --corner tt,ss_hot -j $(JOBS) --out build/datasheet/stages > build/datasheet/stages.log 2>&1 || \
+	  { status=$$?; cat build/datasheet/stages.log; exit $$status; }
+	$(PYTHON) -m sutarc.datasheet --sim build/datasheet/sim --stages build/datasheet/stages --model build/model --out doc/plots
 
 test: deps layout
 	$(PYTHON) -m pytest -q tests

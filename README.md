@@ -257,6 +257,7 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 | `make sim BENCH=pin_hi CORNER=ss_hot` | one bench at one corner |
 | `make sizing` | the load line, output ladder, choke, widths and mirror ratios |
 | `make stages`, `make bpd_sweep`, `make main_sweep`, `make crossings` | the design runs above |
+| `make datasheet` | sp_hi, sp_lo, pin_hi, pin_lo and stages on the extracted core at tt and ss_hot, then the datasheet's plots in `doc/plots/` from them and from the model's sweeps in `build/model/` (`python3 -m sutarc.datasheet`) |
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
 and ends with its own wall and CPU minutes. On a clean clone of commit
