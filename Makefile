@@ -80,16 +80,15 @@ build/crossings/overdrive.log:
 # DATASHEET
 # The datasheet's plots in doc/plots/, from the benches on the extracted core
 # at tt and ss_hot and from the model's sweeps, which model_sweeps writes
-# into build/model/ (power_tt.csv, imd3_CORNER.csv, band_CORNER.csv).
+# into build/model/ (power_tt.csv, imd3_CORNER.csv, band_CORNER.csv) with
+# the stages bench's runs beside them.
 # signoff sim exits 1 on a missed row, which is a result here.
 datasheet: deps model_sweeps
 	@rm -rf build/datasheet
 	@mkdir -p build/datasheet
 	signoff sim $(CONFIG) sp_hi sp_lo pin_hi pin_lo --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/datasheet/sim > build/datasheet/sim.log 2>&1 || \
 	  { status=$$?; [ $$status -le 1 ] || { cat build/datasheet/sim.log; exit $$status; }; }
-	signoff sim $(DESIGN) stages --corner tt,ss_hot -j $(JOBS) --out build/datasheet/stages > build/datasheet/stages.log 2>&1 || \
-	  { status=$$?; cat build/datasheet/stages.log; exit $$status; }
-	$(PYTHON) -m sutarc.datasheet --sim build/datasheet/sim --stages build/datasheet/stages --model build/model --out doc/plots
+	$(PYTHON) -m sutarc.datasheet --sim build/datasheet/sim --stages build/model/stages --model build/model --out doc/plots
 
 test: deps layout
 	$(PYTHON) -m pytest -q tests

@@ -1,24 +1,23 @@
 * MODEL BENCH: THE MAIN STAGE ALONE
 * Read by python3 -m sutarc.model_bench, which writes the deck around it (see
-* model_amplifier.inc). The core's node X is driven from a bench source
-* through 10 ohm while the driver stays biased with its input terminated and
-* no RF, so X is loaded by the driver's output as in the amplifier and the
-* main stage drives the choke and out_match into 50 ohm. Block input is X,
-* block output RFOUT. X sits at about 10 ohm at 1.7 GHz (the main gates'
-* Miller capacitance), so a 50 ohm source would not reach the swing that
-* the driver gives it.
+* model_amplifier.inc). The driver stays biased with its input terminated
+* and no RF, and a bench source drives the core's node X through 1 kohm. At
+* about 10 ohm of X, that source is a current source beside the driver's
+* output, so X keeps the driver's DC level and the main stage sees the
+* driver's own output impedance, as in the amplifier. The main stage drives
+* the choke and out_match into 50 ohm. Block input is X, block output RFOUT.
 *
-* Steps as in the amplifier bench: 50 ns, a small-signal first step, then
-* EMF steps of 2 dB that take X from about 0.15 V to past the 0.5 V that
-* the driver gives it 4 dB beyond the amplifier's P1dB.
+* Steps of 35 ns: the main stage alone settles within 20 ns of a step. The
+* first step is small-signal, the rest take X from about 0.14 V to past the
+* 0.5 V that the driver gives it 4 dB beyond the amplifier's P1dB.
 .include benches/board.spice
 .include ip/ind_q10.spice
 .include ip/in_match.spice
 .include ip/choke.spice
 .include ip/out_match.spice
 
-.param f0=1.7e9 tstep=50e-9 nstep=8 rx=10
-.func vpeak(k) {k < 1 ? 0.05 : 0.3*pow(10, 2*(k - 1)/20)}
+.param f0=1.7e9 tstep=35e-9 nstep=8 rx=1000
+.func vpeak(k) {k < 1 ? 2.5 : 15*pow(10, 2.2*(k - 1)/20)}
 
 VDD VDD 0 {vdd}
 VBRD VBRD 0 {vdd}
@@ -40,7 +39,7 @@ RL RFOUT 0 50
 .save v(emf) v(x) v(rfout)
 .control
 set num_threads=1
-tran 9.19e-12 400e-9
+tran 9.19e-12 280e-9
 set wr_singlescale
 set wr_vecnames
 let vemf = v(emf)
@@ -48,7 +47,7 @@ let vx = v(x)
 let vout = v(rfout)
 wrdata sweep.txt vemf vx vout
 echo "f0 = 1.7e9" > sweep.meta
-echo "r0 = 10" >> sweep.meta
-echo "step = 50e-9" >> sweep.meta
+echo "r0 = 1000" >> sweep.meta
+echo "step = 35e-9" >> sweep.meta
 echo "steps = 8" >> sweep.meta
 .endc

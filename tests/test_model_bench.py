@@ -17,7 +17,7 @@ POINTS_PER_PERIOD = 64  # the decks write 9.19 ps steps
 DRIVER_GAIN, DRIVER_C3 = 0.5 * np.exp(0.6j), -0.05 + 0.04j
 MAIN_GAIN, MAIN_C3 = 5.0 * np.exp(1.6j), -1.2 - 0.2j
 AMPLIFIER_DBM = np.array([-20, -5, -3, -2, -1, 0, 1, 2, 3, 4], dtype=float)
-MAIN_EMF = np.concatenate([[0.05], 0.3 * 10 ** (2 * np.arange(7) / 20)])
+MAIN_EMF = np.concatenate([[2.5], 15 * 10 ** (2.2 * np.arange(7) / 20)])
 
 
 def driver(emf):
@@ -50,7 +50,7 @@ def runs(tmp_path):
     emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (AMPLIFIER_DBM / 10))
     write_run(tmp_path / "amplifier", 50.0, lambda e: (e, e, driver(e), main(driver(e))), emf,
               ["vemf", "vgate", "vx", "vout"])
-    write_run(tmp_path / "main", 10.0, lambda e: (e, 0.5 * e, main(0.5 * e)), MAIN_EMF,
+    write_run(tmp_path / "main", 1000.0, lambda e: (e, 0.01 * e, main(0.01 * e)), MAIN_EMF,
               ["vemf", "vx", "vout"])
     return tmp_path
 
