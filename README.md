@@ -31,8 +31,12 @@ its extracted netlist. The macro meets the function, stability, quiescent,
 AM-PM, peak-voltage and input-match rows at every corner. The high range's
 output P1dB, PAE and band-edge gain and the low range's output P1dB are not
 met at the slow, hot corner, and each stands on `signoff/pending` with its
-recorded attempts (`doc/attempts/`). The behavioural model and the datasheet
-are not built yet.
+recorded attempts (`doc/attempts/`). A behavioural model of the high range,
+fitted to block sweeps of the extracted core at each corner, agrees with
+the transistors' output P1dB within the specification's 1 dB at every
+corner and puts two-tone IMD3 6 dB below P1dB at -38 dBc at tt, which a
+two-tone run on the transistors confirms. The datasheet is
+`doc/datasheet.md`.
 
 ## Pins
 
@@ -116,6 +120,91 @@ The driver's gain into the main gate's Miller capacitance is what falls
 across the band. The input ladder is within 0.05 of the bound that the
 driver's input conductance sets at 2.8 GHz.
 
+## Behavioural model
+
+The model (`sutarc/model.py`) is a complex-envelope model of the high range
+at 1.7 GHz with one static law a block, cascaded. A block maps the envelope
+v of its input to
+
+    y = A(|v|) exp(j (arg v + Phi(|v|)))
+    A(a)   = b1 a + b3 a^3 + b5 a^5 + b7 a^7        (AM-AM)
+    Phi(a) = p0 + p2 a^2 + p4 a^4 + p6 a^6          (AM-PM)
+
+The driver's law runs from the source EMF to the driver output X (so it
+holds in_match and the driver's input too), the main stage's from X to
+RFOUT. Each law is fitted by least squares to its own block sweep, with the
+gain residuals weighted so that every step counts in dB, and holds only up
+to the largest input of that sweep. Away from 1.7 GHz each stage's law is
+fed through that stage's small-signal response at the frequency over its
+response at 1.7 GHz, from the stages bench (AC), so each stage compresses
+with its own output swing. The product of the two responses is the
+amplifier's S21, and `sutarc/model_sweeps.py` checks it against the
+stages bench's S21 within 0.5 dB at every point. The model has no memory:
+two tones 1 MHz apart are far slower than the gate feeds' 18 ns.
+
+The model bench (`model` in `signoff/sutarc.toml`, `sutarc/model_bench.py`)
+is a command bench on the core under test. It runs two decks through
+signoff's header and netlist, with the core's node X opened as a ninth port:
+
+- The whole high-range amplifier (`benches/model_amplifier.inc`), 10 steps
+  of 50 ns at 1.7 GHz: -20 dBm, -5 dBm, then 1 dB steps from -3 to +4 dBm
+  available. It gives the transistors' output P1dB, and the driver's block
+  sweep in place, loaded by the main stage itself.
+- The main stage alone (`benches/model_main.inc`), 8 steps of 35 ns: the
+  driver biased with no RF, X driven through 1 kohm from a bench source,
+  so the main stage sees the driver's own output impedance (design note
+  "The main stage's model sweep pulled the driver off its bias").
+
+It then fits both laws and prints p1db_err_db (the model's P1dB against the
+transistors' of the same run), imd3_dbc (two tones, total output 6 dB below
+the model's P1dB), the level a tone for that (imd3_pav_tone_dbm), and each
+law's largest misfit against its sweep. The tests (`tests/test_model.py`,
+`tests/test_model_bench.py`) give the fit a cubic law with known
+coefficients, the P1dB and two-tone figures known closed forms, and the
+bench synthetic sweeps of known laws, and a missing or garbled sweep fails.
+
+Figures of the model bench in `signoff run signoff/sutarc.toml` on
+2026-12-21 (extracted core, one run at each corner; the model's figures
+are the model's, the P1dB and gain columns marked transistors are the same
+run's whole-amplifier sweep):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Output P1dB, transistors | 13.17 dBm | 11.76 dBm | 12.65 dBm | 14.39 dBm |
+| Output P1dB, model | 13.24 dBm | 10.92 dBm | 12.56 dBm | 14.49 dBm |
+| Difference (p1db_err_db, at most 1 dB) | 0.07 dB | 0.84 dB | 0.09 dB | 0.10 dB |
+| Gain at -20 dBm, transistors / model | 15.00 / 15.01 dB | 12.28 / 12.30 dB | 15.97 / 16.00 dB | 17.48 / 17.49 dB |
+| IMD3, total output 6 dB below P1dB (model) | -38.4 dBc | -38.1 dBc | -38.2 dBc | -38.7 dBc |
+| Level a tone for it | -10.49 dBm | -10.08 dBm | -12.15 dBm | -11.73 dBm |
+| Largest misfit, driver / main law | 0.005 / 0.037 dB | 0.002 / 0.038 dB | 0.016 / 0.065 dB | 0.007 / 0.033 dB |
+| Third-order term b3/b1 against the EMF, driver / main (1/V^2) | -0.08 / -0.23 | -0.12 / -0.18 | -0.03 / -0.45 | -0.08 / -0.29 |
+
+Both third-order terms are negative at every corner: both stages compress,
+so the AM-AM does not cancel (the specification's aim A_v,bpd,3 =
+-A_v,main,3 is not reached in this circuit, as the block sweeps above
+show). IMD3 is within the stretch row's -30 dBc at every corner.
+
+The transistors' P1dB in this bench comes from 50 ns steps and reads higher
+than pin_hi's, whose steps are 100 ns: 13.17 against 13.23 dBm at tt, and
+11.76 against 11.45 dBm at ss_hot (design note "The power steps do not
+settle at ss_hot"). At ss_hot the model stays 0.84 dB below the
+transistors, within the specification's 1 dB but with little margin: the
+main stage alone compresses 0.2 to 0.3 dB more at the same swing at X than
+it does behind the driver (note "The model's P1dB is low at ss_hot").
+
+The own row model_p1db_tt holds the model's P1dB at tt to the
+specification's 13 dBm. Its planted fault gives bias_m's high-range mirror
+side the low-range side's width (52 um for 108 um), in the schematic and in
+the drawing, so the main stage idles at 65 % of its high-range current;
+the model's P1dB at tt falls to 12.44 dBm and the row fails (hand run of the
+model bench on a patched copy, 2026-12-21; the fault run of `signoff run`
+repeats it).
+
+`make model_sweeps` runs the model bench and the stages bench at tt and
+ss_hot and writes the model's power sweep and two-tone at 1.7 GHz and its
+gain and P1dB from 0.4 to 2.8 GHz into `build/model/` as CSV files; the
+datasheet draws them.
+
 ### Two tones
 
 The specification's stretch row on IMD3 is judged on the behavioural model,
@@ -126,31 +215,29 @@ for 100 ns, and takes one beat period (1 us) by a DFT at the exact carrier
 and product frequencies. Each IM3 product (2 f1 - f2, 2 f2 - f1) is given
 against its nearer carrier, and imd3_dbc is the worse of the two.
 
-By default the level of each tone is the model bench's imd3_pav_tone_dbm,
-at which the model's total two-tone output is 6 dB below its P1dB, and the
-model runs first. The model is not built yet, so the level below was given
-by hand (`TWO_TONE_DBM=-10.5`). It comes from pin_hi at tt on the extracted
-core: 13.2 dBm of output P1dB and 14.6 dB of small-signal gain put a total
-output of 7.2 dBm at about -10.5 dBm available a tone. A second run 3 dB
-lower shows the order of the product.
+The level of each tone is the model bench's imd3_pav_tone_dbm at tt, at
+which the model's total two-tone output is 6 dB below its P1dB, and the
+model runs first; `TWO_TONE_DBM` gives a level by hand instead. A second
+run 3 dB lower shows the order of the product.
 
-| Figure | -10.5 dBm a tone | -13.5 dBm a tone |
+| Figure | Model's level | 3 dB lower |
 |---|---|---|
-| Available power a tone, from the source EMF | -10.51 dBm | -13.51 dBm |
-| Total output of both carriers | 7.21 dBm | 4.36 dBm |
+| Available power a tone, from the source EMF | -10.50 dBm | -13.51 dBm |
+| Total output of both carriers | 7.22 dBm | 4.36 dBm |
 | Gain | 14.71 dB | 14.86 dB |
-| IMD3, lower / upper product | -38.56 / -38.47 dBc | -44.79 / -44.69 dBc |
-| IMD3, worse product | -38.47 dBc | -44.69 dBc |
+| IMD3, lower / upper product | -38.53 / -38.45 dBc | -44.79 / -44.69 dBc |
+| IMD3, worse product | -38.45 dBc | -44.69 dBc |
+| Model at the same level: total output, IMD3 | 7.24 dBm, -38.41 dBc | |
 
-Both runs are on the extracted core at tt (2026-12-21): `make two_tone
-TWO_TONE_DBM=-10.5`, and `signoff sim benches/design.toml two_tone --corner
-tt -j 1 --at ptone_dbm=-13.5` for the second column. Each took about 4 CPU
-minutes for 1.1 us of simulated time. IMD3 falls 6.2 dB for 3 dB less
-drive, as a third-order product should, and at 6 dB below P1dB the
-transistors are 8.5 dB inside the specification's -30 dBc. Near 1.7 GHz the
-output over 10 ns from 20 ns and the output one beat period later (sign
-reversed, as the carrier's is) differ by 0.15 % of the carrier, so 100 ns
-of settling is ample.
+Both runs are on the extracted core at tt (2026-12-21): `make two_tone`,
+which took the level -10.49 dBm from its model run, and `signoff sim
+benches/design.toml two_tone --corner tt -j 1 --at ptone_dbm=-13.5` for the
+second column. Each took about 4 CPU minutes for 1.1 us of simulated time.
+The transistors' IMD3 is within 0.04 dB of the model's, and 8.5 dB inside
+the specification's -30 dBc. IMD3 falls 6.2 dB for 3 dB less drive, as a
+third-order product should. Near 1.7 GHz the output over 10 ns from 20 ns
+and the output one beat period later (sign reversed, as the carrier's is)
+differ by 0.15 % of the carrier.
 
 ## Layout
 
