@@ -56,7 +56,8 @@ Power figures count the reference currents: P = VDD (I_VDD + I_IREF_D + I_IREF_M
 
 All figures are from the extracted core (the drawn sutarc_core, Magic's
 netlist with its fingers joined back into the drawn cells, inside the
-macro's passives), made by `signoff run signoff/sutarc.toml` on 2026-12-21
+macro's passives), or from the model fitted to its sweeps where the row
+says model, made by `signoff run signoff/sutarc.toml` on 2026-12-21
 on the circuit and layout of this commit, at the corners tt (1.5 V, 27 C),
 ss_hot (1.35 V, 85 C), ss_cold (1.35 V, -40 C) and ff_cold (1.65 V,
 -40 C). Worst is the worst corner's figure.
@@ -75,27 +76,31 @@ ss_hot (1.35 V, 85 C), ss_cold (1.35 V, -40 C) and ff_cold (1.65 V,
 | K, low range | above 1 | 14.2 | 12.0 | ff_cold | met |
 | Delta, low range | below 1 | 0.885 | 0.887 | ff_cold | met |
 | Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.20 V | 2.53 V | ff_cold | met |
-| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.75 V | 1.98 V | ff_cold | met |
+| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.74 V | 1.98 V | ff_cold | met |
 | Quiescent power, high range | at most 120 mW | 94.4 mW | 97.4 mW | tt, 10 mismatch samples | met |
 | Quiescent power, low range | at most 30 mW | 27.9 mW | 28.8 mW | tt, 10 mismatch samples | met |
 | BPD loop phase margin, worse range | at least 45 deg | 73.6 deg | 69.3 deg | ff_cold | met |
+| Model P1dB against transistors, high range, 1.7 GHz | at most 1 dB | 0.07 dB | 0.84 dB | ss_hot | met |
+| IMD3, two tones 6 dB below P1dB (model, stretch) | at most -30 dBc | -38.4 dBc | | tt only | met |
+| Model's high-range output P1dB at tt | at least 13 dBm | 13.24 dBm | | tt only | met |
 | Spurs up to the step past P1dB, high / low range | at most -40 dBc | -72.3 / -70.6 dBc | -72.3 / -67.8 dBc | tt / ss_cold | met |
 | Output RMS after a 50 mV supply kick | at most 1 mV | 0.011 mV | 0.012 mV | ss_cold | met |
 | VDD minus reference pin (idle, pin_hi, pin_lo) | at least 0.3 V | 0.71 V | 0.48 V | ss_cold | met |
-| Model P1dB against transistors | at most 1 dB | | | | not built (pending) |
-| IMD3, two tones 6 dB below P1dB (model, stretch) | at most -30 dBc | | | | not built |
 
 The same rows on the schematic with estimated wire loads (the sign-off run
 of 2026-12-20) gave 11.6 dBm, 2.1 dBm, 7.5 dB and 14.7 % for the four unmet
 rows at ss_hot. The drawn core's wiring costs 0.1 dB of high-range P1dB and
 1.4 dB of low-range P1dB there; `doc/attempts/gain_hi.md` shows where the
-band-edge gain goes. The planted faults (a BPD wiring slip and a RANGE-logic
-slip, each made in the schematic and drawn the same way) are caught by the
-function and low-range quiescent rows.
+band-edge gain goes. The planted faults, each made in the schematic and
+drawn the same way, are all caught: a BPD wiring slip by the function row,
+a RANGE-logic slip by the low-range quiescent row, and bias_m's high-range
+mirror side drawn at the low-range side's width by the model's P1dB at tt
+(12.45 dBm against 13).
 
-The last three rows are our own: spurs, output after a supply kick, and the
-reference-pin headroom. The reasons for each unmet row are in
-`signoff/pending`, and its attempts with their figures in `doc/attempts/`.
+The model rows are on the behavioural model (section Behavioural model).
+The last four rows are our own: the model's P1dB at tt, spurs, output after
+a supply kick, and the reference-pin headroom. The reasons for each unmet
+row are in `signoff/pending`, and its attempts with their figures in `doc/attempts/`.
 The crossings are in `doc/crossings.md`.
 
 ### Stage gains
@@ -184,13 +189,16 @@ so the AM-AM does not cancel (the specification's aim A_v,bpd,3 =
 -A_v,main,3 is not reached in this circuit, as the block sweeps above
 show). IMD3 is within the stretch row's -30 dBc at every corner.
 
-The transistors' P1dB in this bench comes from 50 ns steps and reads higher
-than pin_hi's, whose steps are 100 ns: 13.17 against 13.23 dBm at tt, and
-11.76 against 11.45 dBm at ss_hot (design note "The power steps do not
-settle at ss_hot"). At ss_hot the model stays 0.84 dB below the
-transistors, within the specification's 1 dB but with little margin: the
-main stage alone compresses 0.2 to 0.3 dB more at the same swing at X than
-it does behind the driver (note "The model's P1dB is low at ss_hot").
+The transistors' P1dB in this bench comes from 50 ns steps, against
+pin_hi's 100 ns: 13.17 against 13.23 dBm at tt, and 11.76 against
+11.45 dBm at ss_hot. Neither sweep waits for the main stage's bias lines,
+which settle with 110 to 130 ns after the driver's DC level kicks the main
+gates; held 700 ns a level, the transistors' P1dB at ss_hot is 11.19 dBm
+(design note "The power steps end before the main-stage bias lines
+settle"). The main stage driven alone gets no such kick. At ss_hot the model
+stays 0.84 dB below this bench's transistor figure, within the
+specification's 1 dB but with little margin, and 0.27 dB below the settled
+11.19 dBm (note "The model's P1dB is low at ss_hot").
 
 The own row model_p1db_tt holds the model's P1dB at tt to the
 specification's 13 dBm. Its planted fault gives bias_m's high-range mirror
@@ -381,6 +389,7 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 | `make sim BENCH=pin_hi CORNER=ss_hot` | one bench at one corner |
 | `make sizing` | the load line, output ladder, choke, widths and mirror ratios |
 | `make stages`, `make bpd_sweep`, `make main_sweep`, `make two_tone`, `make crossings` | the design runs above |
+| `make model_sweeps` | the model bench and the stages bench at tt and ss_hot, then the model's power sweep, two-tone and band sweep as CSV files in `build/model/` |
 | `make datasheet` | sp_hi, sp_lo, pin_hi, pin_lo and stages on the extracted core at tt and ss_hot, then the datasheet's plots in `doc/plots/` from them and from the model's sweeps in `build/model/` (`python3 -m sutarc.datasheet`) |
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list

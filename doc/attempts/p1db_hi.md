@@ -183,3 +183,13 @@ p1db_hi is 11.45 dBm at ss_hot, 13.23 at tt, 12.65 at ss_cold and 14.49 at
 ff_cold. The drawn core's wiring costs 0.11 dB at ss_hot against the
 schematic's 11.56 dBm, which stays the best figure; on the netlist that
 signs the row it is 11.45 dBm.
+
+## Settled figure
+
+pin_hi's 100 ns steps end before the main stage's bias lines settle after
+the driver's DC level kicks the main gates. Held 700 ns a level (hand runs
+of the sign-off deck at ss_hot on the extracted core, 2026-12-21), the
+output P1dB at ss_hot is 11.19 dBm, 0.26 dB below the sweep's 11.45 dBm, and
+13.28 to 13.30 dBm at tt against 13.23 (design note "The power steps end
+before the main-stage bias lines settle"). The row is further from 13 dBm
+than the sweep shows.

@@ -96,3 +96,11 @@ With the core drawn and every bench on its extracted netlist
 pae_hi is 14.30 % at ss_hot, 18.19 at tt, 18.82 at ss_cold and 21.03 at
 ff_cold. It follows p1db_hi; the row stays unmet with 14.75 % (schematic)
 as its best figure and 14.30 % on the netlist that signs it.
+
+## Settled figure
+
+With the main stage's bias lines held at their settled levels through the
+same sweep (hand run of the sign-off deck at ss_hot on the extracted core,
+2026-12-21), PAE at P1dB is 13.7 % at ss_hot against the sweep's 14.3 %
+(design note "The power steps end before the main-stage bias lines
+settle").
