@@ -137,7 +137,7 @@ bpd_sweep main_sweep:
 # its P1dB. signoff sim exits 1 on a missed row, which is a result here.
 TWO_TONE_DBM ?=
 
-two_tone:
+two_tone: layout
 	@mkdir -p build/two_tone
 	@level='$(TWO_TONE_DBM)'; \
 	if [ -z "$$level" ]; then \
@@ -159,7 +159,7 @@ two_tone:
 # missed row, which is a result here.
 MODEL_CORNERS ?= tt,ss_hot
 
-model_sweeps: deps
+model_sweeps: deps layout
 	@rm -rf build/model
 	@mkdir -p build/model
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model/sim > build/model/sim.log 2>&1 || [ $$? -le 1 ] || { cat build/model/sim.log; exit 1; }

@@ -322,10 +322,13 @@ waveform and S-parameter measurements are in `sutarc/measure.py`.
 | sp_hi, sp_lo | S-parameters 0.1 to 10 GHz, 100 points a decade plus 0.4 and 2.8 GHz | 0.69, 0.71 |
 | bpd_loop | driver loop broken at its gate, both ranges | 1.64 |
 | pin_hi, pin_lo | 22 power steps of 100 ns at 1.7 GHz, -20 to +8 dBm available | 9.25, 8.52 |
+| model | the whole amplifier in 10 steps of 50 ns and the main stage alone in 8 steps of 35 ns at 1.7 GHz, then the fit and the model's figures | 3.9 at ss_cold |
 
 The CPU minutes are on the extracted core, from `make results` on
 2026-12-21 (the seven benches at once on the 8 cores, one thread a run, no
-mismatch samples, nothing else running). Run alone, pin_hi took 9.0 CPU
+mismatch samples, nothing else running). The model bench's are from
+`signoff sim signoff/sutarc.toml model --corner ss_cold -j 1`, its slowest
+corner, within the architecture plan's 4 minutes. Run alone, pin_hi took 9.0 CPU
 minutes on the extracted core and 9.3 on the schematic, so the drawing does
 not slow it; the power sweeps are over the architecture plan's budget of 6
 minutes (design note "The power sweeps take 9 CPU minutes against a budget
@@ -390,7 +393,7 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 | `make sizing` | the load line, output ladder, choke, widths and mirror ratios |
 | `make stages`, `make bpd_sweep`, `make main_sweep`, `make two_tone`, `make crossings` | the design runs above |
 | `make model_sweeps` | the model bench and the stages bench at tt and ss_hot, then the model's power sweep, two-tone and band sweep as CSV files in `build/model/` |
-| `make datasheet` | sp_hi, sp_lo, pin_hi, pin_lo and stages on the extracted core at tt and ss_hot, then the datasheet's plots in `doc/plots/` from them and from the model's sweeps in `build/model/` (`python3 -m sutarc.datasheet`) |
+| `make datasheet` | `make layout` and `make model_sweeps`, then sp_hi, sp_lo, pin_hi and pin_lo on the extracted core at tt and ss_hot, and the datasheet's plots in `doc/plots/` from them, the stages bench and the model's sweeps (`python3 -m sutarc.datasheet`) |
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
 and ends with its own wall and CPU minutes. On a clean clone of commit
