@@ -185,9 +185,11 @@ run's whole-amplifier sweep):
 | Third-order term b3/b1 against the EMF, driver / main (1/V^2) | -0.08 / -0.23 | -0.12 / -0.18 | -0.03 / -0.45 | -0.08 / -0.29 |
 
 Both third-order terms are negative at every corner: both stages compress,
-so the AM-AM does not cancel (the specification's aim A_v,bpd,3 =
--A_v,main,3 is not reached in this circuit, as the block sweeps above
-show). IMD3 is within the stretch row's -30 dBc at every corner.
+so the AM-AM does not cancel. The condition A_v,bpd,3 = -A_v,main,3 ("An
+0.4-2.8 GHz CMOS Power Amplifier With On-Chip Broadband-Pre-Distorter
+(BPD) Achieving 36.1-38.6% PAE and 21 dBm Maximum Linear Output Power",
+Section II.B) asks for terms of opposite sign, and this circuit does not
+reach it, as the block sweeps above show. IMD3 is within the stretch row's -30 dBc at every corner.
 
 The transistors' P1dB in this bench comes from 50 ns steps, against
 pin_hi's 100 ns: 13.17 against 13.23 dBm at tt, and 11.76 against

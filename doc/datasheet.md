@@ -94,14 +94,24 @@ Miller capacitance falls, and the drawn core's wiring on the main gates and
 the driver output takes about 3 dB more at ss_hot. The low range has less
 than 1 dB of small-signal gain at ss_hot within its 30 mW. PAE follows the
 high range's P1dB. The IMD3 figure on the transistors, from a two-tone run
-at tt at the model's level, is -38.45 dBc (README, section Two tones).
+at tt at the model's level, is -38.45 dBc (the Sutarc README, section Two
+tones).
+
+The power sweeps step the drive every 100 ns, a little before the main
+stage's bias lines settle. Held 700 ns a level, the high range's output
+P1dB at ss_hot is 11.19 dBm and its PAE 13.7 %, 0.26 dB and 0.6 points
+below the table (design note "The power steps end before the main-stage
+bias lines settle").
 
 ## Curves
 
 The plots are drawn by `make datasheet` (`sutarc/datasheet.py`) from the
 benches' own output on the extracted core at tt and ss_hot, and from the
-model's sweeps. Each PNG names its source in its comment. The set committed here was drawn by
-`make datasheet` on 2026-12-21 on the circuit and layout of this commit.
+model's sweeps. Each PNG names its source in its comment. The set
+committed here was drawn by `make datasheet` on 2026-12-21 on the circuit
+and layout of this commit, and a second `make datasheet` on a fresh clone
+drew the same files byte for byte (13.8 minutes of wall time and 40 CPU
+minutes on 8 cores).
 
 ### S-parameters
 
@@ -113,8 +123,8 @@ In the high range |S21| falls from 24.2 dB at 0.4 GHz to 14.8 dB at 1.7 GHz
 and 9.8 dB at 2.8 GHz at tt (21.6, 12.1 and 7.4 dB at ss_hot). |S11| stays
 below -7.2 dB and |S22| below -5.6 dB across the band at both corners. In
 the low range |S21| is 11.6, 4.4 and 1.2 dB at the same frequencies at tt,
-and its output is left unmatched (|S22| up to -2.5 dB). The amplifier rolls
-off above 3 GHz, where the output ladder stops passing.
+and its output is left unmatched (|S22| up to -2.5 dB). Above 3 GHz the
+gain falls steeply, through 0 dB near 4 GHz.
 
 ### Stability
 
@@ -149,8 +159,9 @@ The input ladder delivers 0.63 to 0.76 of a matched source's voltage to the
 driver gate across the band. The driver's gain into the main gates falls
 from 5.0 at 0.4 GHz to 0.66 at 2.8 GHz at tt, into the main gates' Miller
 capacitance and the drawn core's wiring, while the main stage with its
-output ladder holds 5.2 to 6.3 (AC, high range, stages bench, extracted core).
-The band's gain slope is the driver's.
+output ladder holds 5.2 to 6.3 (AC, high range, the stages bench in
+`make model_sweeps`, extracted core). The band's gain slope is the
+driver's.
 
 ### Behavioural model
 
@@ -160,9 +171,10 @@ The band's gain slope is the driver's.
 
 The behavioural model (complex envelope, an odd polynomial AM-AM and an
 even polynomial AM-PM law for the driver and for the main stage, each fitted
-to its own sweep of the extracted core at the corner, see the README,
-section Behavioural model) agrees with the transistors' high-range P1dB
-within 0.1 dB at tt, ss_cold and ff_cold and within 0.84 dB at ss_hot.
+to its own sweep of the extracted core at the corner, described in the
+Sutarc README, section Behavioural model) agrees with the transistors' high-range P1dB
+within 0.1 dB at tt, ss_cold and ff_cold and within 0.84 dB at ss_hot, in
+the sign-off run named under Performance.
 
 | Corner | P1dB, transistors | P1dB, model | Difference | IMD3 6 dB below P1dB |
 |---|---|---|---|---|
@@ -173,7 +185,8 @@ within 0.1 dB at tt, ss_cold and ff_cold and within 0.84 dB at ss_hot.
 
 The transistors' P1dB in this table comes from the model bench's own
 whole-amplifier sweep, whose 50 ns steps read higher than the 100 ns steps
-of the P1dB row at ss_hot (11.76 against 11.45 dBm). IMD3 with the total
+of the P1dB row at ss_hot (11.76 against 11.45 dBm), and higher still than
+the settled 11.19 dBm, against which the model is 0.27 dB low. IMD3 with the total
 two-tone output 6 dB below P1dB is -38.4 dBc at tt on the model and
 -38.45 dBc on the transistors at the same level (two-tone transient, 1 us
 beat, extracted core). On the model IMD3 reaches -30 dBc at 10.6 dBm of
