@@ -9,8 +9,8 @@
 * Steps of 50 ns (85 periods): the last 16 periods are measured, after 2.2
 * time constants of the 18 ns gate feeds. The first step, -20 dBm, is the
 * small-signal reference. The rest runs from -5 dBm, then in 1 dB steps from
-* 2 dB below the high range's P1dB drive at ff_cold to 4 dB past it at
-* ss_hot.
+* -3 dBm, just below the high range's P1dB drive at the cold corners (about
+* -2 dBm), to +4 dBm, about 4 dB past it at ss_hot.
 .include benches/board.spice
 .include ip/ind_q10.spice
 .include ip/in_match.spice

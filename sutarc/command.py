@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 
@@ -31,6 +32,22 @@ def guarded(prog, work):
     return None
 
 
+def finite(results):
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return results
+
+
 def print_figures(results):
     for name, value in results.items():
         print(f"{name} = {float(value):.6g}")
+
+
+def figures_main(prog, work):
+    """Run work, print its figures and return the exit status."""
+    results = guarded(prog, work)
+    if results is None:
+        return 2
+    print_figures(results)
+    return 0

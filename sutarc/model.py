@@ -14,6 +14,10 @@ TONE_POINTS = 1024  # samples over one two-tone envelope period
 SEARCH_STEPS = 60  # bisections of the two-tone level
 
 
+class NoCompression(MeasureError):
+    pass
+
+
 # BLOCK LAW
 # A block maps the complex envelope v of its input (volts peak) to
 #   y = A(|v|) exp(j (arg v + Phi(|v|)))
@@ -145,7 +149,7 @@ class Model:
         threshold = gain[0] - 1
         below = np.nonzero(gain[1:] <= threshold)[0]
         if len(below) == 0:
-            raise MeasureError("the model does not compress by 1 dB within its laws' range")
+            raise NoCompression("the model does not compress by 1 dB within its laws' range")
         index = int(below[0]) + 1
         fraction = (gain[index - 1] - threshold) / (gain[index - 1] - gain[index])
         pin = levels[index - 1] + fraction * GRID_DB

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -7,7 +6,7 @@ import sys
 import numpy as np
 
 from sutarc import measure
-from sutarc.command import Parser, guarded, print_figures, run_folder
+from sutarc.command import Parser, figures_main, finite, run_folder
 from sutarc.measure import MeasureError
 from sutarc.model import Model, fit_law, residuals
 from sutarc.sweep import Block, block_steps
@@ -150,33 +149,21 @@ def run(argv):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--reuse", action="store_true", help="read the sweeps already in the run folder")
     arguments = parser.parse_args(argv)
 
     folder = os.path.abspath(run_folder(arguments.dir))
-    if arguments.reuse:
-        runs = read_runs(folder)
-    else:
-        if not arguments.header or not arguments.netlist:
-            raise MeasureError("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST")
-        if not os.path.isfile(arguments.header):
-            raise MeasureError(f"{arguments.header}: missing")
-        core = open_core(arguments.netlist, folder)
-        runs = {name: simulate(name, folder, os.path.abspath(arguments.header), core) for name in DECKS}
+    if not arguments.header or not arguments.netlist:
+        raise MeasureError("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    if not os.path.isfile(arguments.header):
+        raise MeasureError(f"{arguments.header}: missing")
+    core = open_core(arguments.netlist, folder)
+    runs = {name: simulate(name, folder, os.path.abspath(arguments.header), core) for name in DECKS}
 
-    results = figures(block_sweeps(runs))
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-    return results
+    return finite(figures(block_sweeps(runs)))
 
 
 def main(argv=None):
-    results = guarded("sutarc.model_bench", lambda: run(sys.argv[1:] if argv is None else argv))
-    if results is None:
-        return 2
-    print_figures(results)
-    return 0
+    return figures_main("sutarc.model_bench", lambda: run(sys.argv[1:] if argv is None else argv))
 
 
 if __name__ == "__main__":

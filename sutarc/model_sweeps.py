@@ -6,7 +6,7 @@ import numpy as np
 from sutarc import measure
 from sutarc.command import Parser, guarded
 from sutarc.measure import MeasureError
-from sutarc.model import REFERENCE_DBM
+from sutarc.model import REFERENCE_DBM, NoCompression
 from sutarc.model_bench import block_sweeps, fitted, read_runs
 
 F0 = 1.7e9
@@ -63,7 +63,7 @@ def band_rows(model, frequency, driver_shape, main_shape, s21_db):
                                f"{s21_db[index]:.2f} dB of small-signal S21")
         try:
             op1db = model_f.p1db()[1]
-        except MeasureError:
+        except NoCompression:
             op1db = float("nan")  # compression lies past the laws' range
         rows.append((hertz / 1e9, gain, op1db))
     return rows

@@ -1,9 +1,8 @@
-import math
 import os
 import sys
 
 from sutarc import measure
-from sutarc.command import Parser, guarded, print_figures, run_folder
+from sutarc.command import Parser, figures_main, finite, run_folder
 from sutarc.measure import MeasureError
 
 DEFAULT_FILES = {
@@ -68,19 +67,11 @@ def figures(argv):
         raise MeasureError(f"{arguments.kind} takes the files {' '.join(fixed)}")
     paths = [os.path.join(folder, name) for name in names]
 
-    results = KINDS[arguments.kind](paths)
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-    return results
+    return finite(KINDS[arguments.kind](paths))
 
 
 def main(argv=None):
-    results = guarded("sutarc.post", lambda: figures(sys.argv[1:] if argv is None else argv))
-    if results is None:
-        return 2
-    print_figures(results)
-    return 0
+    return figures_main("sutarc.post", lambda: figures(sys.argv[1:] if argv is None else argv))
 
 
 if __name__ == "__main__":

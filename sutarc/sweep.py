@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -6,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from sutarc import measure
-from sutarc.command import Parser, guarded, print_figures, run_folder
+from sutarc.command import Parser, finite, guarded, print_figures, run_folder
 from sutarc.measure import PERIODS, MeasureError
 
 META_KEYS = ["f0", "r0", "step", "steps"]
@@ -153,9 +152,7 @@ def run(argv):
         except MeasureError as error:
             raise MeasureError(f"{data_path}: {error}") from None
         tables.append(format_table(sweep, block.label))
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
+    finite(results)
 
     text = "\n".join(tables)
     if arguments.tables:

@@ -68,6 +68,12 @@ def run_post(folder, *arguments, env_dir=True):
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
 
 
+def assert_one_line_failure(completed):
+    assert completed.returncode == 2
+    assert completed.stdout == ""
+    assert len(completed.stderr.strip().splitlines()) == 1
+
+
 def parse_output(text):
     result = {}
     for line in text.splitlines():
@@ -444,10 +450,7 @@ TWO_TONE_FAULTS = {
 def test_two_tone_faulty_input_exits_2(tmp_path, fault):
     short_two_tone(tmp_path)
     TWO_TONE_FAULTS[fault](tmp_path)
-    completed = run_post(tmp_path, "two_tone")
-    assert completed.returncode == 2
-    assert completed.stdout == ""
-    assert len(completed.stderr.strip().splitlines()) == 1
+    assert_one_line_failure(run_post(tmp_path, "two_tone"))
 
 
 # S-PARAMETERS
@@ -713,10 +716,7 @@ FAULTS = {
 def test_faulty_input_exits_2(tmp_path, fault):
     good_func(tmp_path)
     FAULTS[fault](tmp_path)
-    completed = run_post(tmp_path, "func")
-    assert completed.returncode == 2
-    assert completed.stdout == ""
-    assert len(completed.stderr.strip().splitlines()) == 1
+    assert_one_line_failure(run_post(tmp_path, "func"))
 
 
 def test_pin_missing_column_exits_2(tmp_path):
