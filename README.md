@@ -269,7 +269,7 @@ fingers back into the drawn cells with `sutarc/merge.py`.
 | MOS fingers from Magic | 1,589 | `make layout` |
 | MOS devices simulated | 35, one per schematic device with its m cells | `sutarc/merge.py` |
 | Wiring capacitance | 4,378 fF in all | signoff's sutarc_core.wiring_fF (pex) |
-| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml` in the CI run of commit 41a1b48 |
+| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml` in the CI run of commit df0e0f8 |
 | LVS (Magic and netgen) | matched | same run |
 
 The floorplan is a column. The main stage's 32 cells sit at the bottom in
@@ -302,7 +302,7 @@ can break the loop; the macro joins it to IN.
 `signoff/core.toml` signs off the core as one drawn cell: DRC, LVS,
 extraction and the function row at tt on Magic's own netlist inside the
 macro's passives (core_function_tt, 15.5 dB against 10 dB in the CI run of
-commit 41a1b48). Its planted fault swaps the bias lines of segments A and B
+commit df0e0f8). Its planted fault swaps the bias lines of segments A and B
 between bias_m and the array in the layout script; LVS catches it. `signoff/sutarc.toml` lists the core
 alone, with its layout and the merged netlist (`extracted =`), so every
 bench simulates the extracted core. Magic extracts one transistor a finger
@@ -399,11 +399,11 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
 and ends with its own wall and CPU minutes. On a clean clone of commit
-41a1b48 with an empty HOME, on an otherwise idle machine, it ended with
+df0e0f8 with an empty HOME, on an otherwise idle machine, it ended with
 SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for
 `signoff/sutarc.toml` (23 of 27 spec items, the four unmet rows on the
-pending list, all three faults caught), exit 0, and took 29.1 minutes of
-wall time and 123.2 CPU minutes on 8 cores, of which the model bench at
+pending list, all three faults caught), exit 0, and took 28.4 minutes of
+wall time and 119.1 CPU minutes on 8 cores, of which the model bench at
 four corners and its fault take about 20.
 
 ## Documents

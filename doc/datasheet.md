@@ -202,7 +202,7 @@ swing at its own output, and are not confirmed on the transistors.
 
 The core is 351.3 x 400.5 um (0.141 mm2), clean in DRC (the kit's deck) and
 matched in LVS (Magic and netgen) in `signoff run signoff/core.toml` (the
-CI run of commit 41a1b48, 2026-12-21). The
+CI run of commit df0e0f8, 2026-12-21). The
 main stage's 32 cells form one array at the bottom, segments A and B
 interleaved about the centre, with the coupling capacitors, the driver and
 the bias cells stacked above it. The drain bus and source return are
