@@ -74,6 +74,58 @@ def test_p1db_of_a_cubic_main_stage():
     assert pout == pytest.approx(pin + small_gain_db + 20 * math.log10(abs(1 + c3 * x_ref**2)) - 1, abs=0.01)
 
 
+# A main stage that expands before it compresses: out/in = b1 + b3 x^2 + b5 x^4
+# with b3 > 0 and b5 < 0 peaks at x^2 = b3 / (2 |b5|), 1.02 dB above b1. The
+# gain falls to a target T where b5 y^2 + b3 y + b1 - T = 0 with y = x^2, on
+# the root past the peak.
+EXPANDING = (3.0, 3.0, -6.0)
+
+
+def expanding(limit):
+    b1, b3, b5 = EXPANDING
+    return Law(np.array([b1 * limit, b3 * limit**3, b5 * limit**5]), np.array([0.0]), limit, limit)
+
+
+def expanding_gain(x):
+    b1, b3, b5 = EXPANDING
+    return b1 + b3 * x**2 + b5 * x**4
+
+
+def expanding_drive(target):
+    b1, b3, b5 = EXPANDING
+    return math.sqrt((-b3 - math.sqrt(b3**2 - 4 * b5 * (b1 - target))) / (2 * b5))
+
+
+def test_p1db_of_an_expanding_law_holds_to_the_small_signal_gain():
+    gain = 2.0
+    model = Model(linear(gain, 10.0), expanding(0.9))
+
+    x_ref = gain * math.sqrt(8 * 50 * 1e-3 * 10 ** (-20 / 10))
+    reference = expanding_gain(x_ref)
+    b1, b3, b5 = EXPANDING
+    peak = expanding_gain(math.sqrt(b3 / (2 * -b5)))
+    assert peak == pytest.approx(3.375)
+
+    def p1db_against(level):
+        x = expanding_drive(level * 10 ** (-1 / 20))
+        pin = 10 * math.log10((x / gain) ** 2 / (8 * 50) / 1e-3)
+        pout = 10 * math.log10((level * 10 ** (-1 / 20) * x) ** 2 / (2 * 50) / 1e-3)
+        return pin, pout
+
+    small_signal, against_peak = p1db_against(reference), p1db_against(peak)
+    # The peak lies 0.89 dB above the gain at -20 dBm, so a threshold held to
+    # the peak is met 0.68 dB of drive earlier, at 0.21 dB more output
+    assert 20 * math.log10(peak / reference) == pytest.approx(0.890, abs=0.001)
+    assert small_signal[0] - against_peak[0] == pytest.approx(0.680, abs=0.001)
+    assert small_signal[1] - against_peak[1] == pytest.approx(-0.210, abs=0.001)
+
+    pin, pout = model.p1db()
+    assert pin == pytest.approx(small_signal[0], abs=0.01)
+    assert pout == pytest.approx(small_signal[1], abs=0.01)
+    gain_db = model.sweep(np.array([-20.0, pin]))["gain_db"]
+    assert gain_db[0] - gain_db[1] == pytest.approx(1.0, abs=1e-3)
+
+
 def test_p1db_needs_compression_inside_the_laws():
     model = Model(linear(2.0, 0.5), linear(3.0, 1.5))
     with pytest.raises(MeasureError):

@@ -45,23 +45,39 @@ def write_run(folder, r0, columns_of_emf, emf, names):
     write_meta(folder / "sweep.meta", {"f0": F0, "r0": r0, "step": STEP, "steps": steps})
 
 
+def write_runs(folder, main_alone=main):
+    """The amplifier's run on the known laws, and the main stage's run on main_alone."""
+    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (AMPLIFIER_DBM / 10))
+    write_run(folder / "amplifier", 50.0, lambda e: (e, e, driver(e), main(driver(e))), emf,
+              ["vemf", "vgate", "vx", "vout"])
+    write_run(folder / "main", 1000.0, lambda e: (e, 0.01 * e, main_alone(0.01 * e)), MAIN_EMF,
+              ["vemf", "vx", "vout"])
+    return folder
+
+
 @pytest.fixture
 def runs(tmp_path):
-    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (AMPLIFIER_DBM / 10))
-    write_run(tmp_path / "amplifier", 50.0, lambda e: (e, e, driver(e), main(driver(e))), emf,
-              ["vemf", "vgate", "vx", "vout"])
-    write_run(tmp_path / "main", 1000.0, lambda e: (e, 0.01 * e, main(0.01 * e)), MAIN_EMF,
-              ["vemf", "vx", "vout"])
-    return tmp_path
+    return write_runs(tmp_path)
 
 
-def expected_op1db():
-    def gain_db(pav_dbm):
-        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (pav_dbm / 10))
-        return 20 * math.log10(2 * abs(main(driver(emf))) / emf)
+def amplifier_gain_db(pav_dbm, main_law=main):
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (pav_dbm / 10))
+    return 20 * math.log10(2 * abs(main_law(driver(emf))) / emf)
 
-    threshold = gain_db(-20) - 1
-    pin = brentq(lambda level: gain_db(level) - threshold, -20, 4)
+
+def expected_op1db(main_law=main):
+    threshold = amplifier_gain_db(-20, main_law) - 1
+    pin = brentq(lambda level: amplifier_gain_db(level, main_law) - threshold, -20, 4)
+    return pin + threshold
+
+
+def stepped_op1db():
+    """The transistors' P1dB as the sweep gives it: linear in dBm between the bracketing steps."""
+    gain = np.array([amplifier_gain_db(level) for level in AMPLIFIER_DBM])
+    threshold = gain[0] - 1
+    index = int(np.argmax(gain <= threshold))
+    fraction = (gain[index - 1] - threshold) / (gain[index - 1] - gain[index])
+    pin = AMPLIFIER_DBM[index - 1] + fraction * (AMPLIFIER_DBM[index] - AMPLIFIER_DBM[index - 1])
     return pin + threshold
 
 
@@ -75,6 +91,24 @@ def test_model_of_known_laws_lands_on_their_p1db(runs):
     assert results["main_a3_per_v2"] == pytest.approx(MAIN_C3.real * abs(DRIVER_GAIN) ** 2, rel=0.02)
     assert results["imd3_pout_total_dbm"] == pytest.approx(results["model_op1db_dbm"] - 6)
     assert -60 < results["imd3_dbc"] < -20
+
+
+# The main stage driven alone compresses more or less than the one in the
+# amplifier, so the model's P1dB lies below or above the transistors' by a
+# known amount, and p1db_err_db is its size in both orders.
+@pytest.mark.parametrize("scale, side", [(1.3, "below"), (0.75, "above")])
+def test_model_apart_from_the_transistors(tmp_path, scale, side):
+    def main_alone(x):
+        return MAIN_GAIN * x * (1 + scale * MAIN_C3 * np.abs(x) ** 2)
+
+    results = model_bench.figures(model_bench.block_sweeps(model_bench.read_runs(
+        write_runs(tmp_path, main_alone))))
+    model_op1db, transistor_op1db = expected_op1db(main_alone), stepped_op1db()
+    assert (model_op1db < transistor_op1db) == (side == "below")
+    assert abs(model_op1db - transistor_op1db) > 0.5
+    assert results["model_op1db_dbm"] == pytest.approx(model_op1db, abs=0.02)
+    assert results["op1db_dbm"] == pytest.approx(transistor_op1db, abs=0.01)
+    assert results["p1db_err_db"] == pytest.approx(abs(model_op1db - transistor_op1db), abs=0.03)
 
 
 def test_missing_sweep_fails(runs):
