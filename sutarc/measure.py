@@ -184,11 +184,44 @@ def watts(level_dbm):
     return 1e-3 * 10 ** (np.asarray(level_dbm) / 10)
 
 
-def sweep_steps(table, f0, r0, step, steps):
-    if steps < 2 or steps != int(steps):
-        raise MeasureError("steps must be a whole number of at least 2")
+def check_span(table, step, steps):
+    """The table must last steps x step, within one sample, or the meta and the deck disagree."""
+    time = table.scale
+    if len(time) < 2:
+        raise MeasureError("the table holds fewer than two samples")
+    sample = np.diff(time).max()
+    span = time[-1] - time[0]
+    expected = steps * step
+    if abs(span - expected) > sample * (1 + 1e-6):
+        raise MeasureError(
+            f"the table spans {span:.6g} s but the meta gives {steps:g} steps of {step:.6g} s "
+            f"({expected:.6g} s); steps disagrees with the table")
+
+
+# A power sweep needs a small-signal first step and room below its crossing.
+# At least four steps lie below the 1 dB crossing: the reference and three
+# more, which show that the reference is small-signal and carry the AM-PM
+# deviation and the spur search (the pin benches have 22 steps, 13 or 14 of
+# them below P1dB at tt and ss_hot on the extracted core). So a sweep has at
+# least five steps, the fifth past the crossing.
+MIN_STEPS_BELOW = 4
+MIN_STEPS = MIN_STEPS_BELOW + 1
+# The first step counts as small-signal while it is itself compressed by at
+# most a tenth of the 1 dB criterion. For a third-order law the gain's fall
+# in dB grows with input power, so a fall d from the first step (power P0)
+# to step k (power Pk) puts the first step d P0 / (Pk - P0) dB below the
+# small-signal gain. Working from the measured powers, this holds for any
+# schedule of levels. pin_hi and pin_lo at tt and ss_hot put their first
+# step about 0.01 dB below the small-signal gain by this rule.
+SMALL_SIGNAL_DB = 0.1
+
+
+def sweep_steps(table, f0, r0, step, steps, min_steps=2):
+    if steps < min_steps or steps != int(steps):
+        raise MeasureError(f"steps must be a whole number of at least {min_steps}, not {steps:g}")
     if step < PERIODS / f0 * (1 - 1e-9):
         raise MeasureError(f"a step is shorter than {PERIODS} periods of f0")
+    check_span(table, step, steps)
     steps = int(steps)
     time = table.scale
     vemf = table.column("vemf")
@@ -250,6 +283,24 @@ def compression_point(sweep, drop_db=1.0):
     return Crossing(index, fraction, pin_dbm, pin_dbm + threshold)
 
 
+def check_reference(sweep, crossing):
+    """The first step must be small-signal, with MIN_STEPS_BELOW steps below the crossing."""
+    gain, pav = sweep["gain_db"], sweep["pav_w"]
+    pin = dbm(pav)
+    for index in range(1, crossing.index + 1):
+        fall = gain[0] - gain[index]
+        compressed = fall * pav[0] / (pav[index] - pav[0])
+        if compressed > SMALL_SIGNAL_DB:
+            raise MeasureError(
+                f"no small-signal reference: the gain falls {fall:.3g} dB from the first step "
+                f"({pin[0]:.2f} dBm) to step {index + 1} ({pin[index]:.2f} dBm), so the first step "
+                f"is itself about {compressed:.2g} dB compressed, more than {SMALL_SIGNAL_DB:g} dB")
+    if crossing.index < MIN_STEPS_BELOW:
+        raise MeasureError(
+            f"the gain is 1 dB down by step {crossing.index + 1} ({pin[crossing.index]:.2f} dBm); "
+            f"at least {MIN_STEPS_BELOW} steps must lie below the crossing")
+
+
 def _at_crossing(values, crossing):
     low = values[crossing.index - 1]
     return low + crossing.fraction * (values[crossing.index] - low)
@@ -259,8 +310,9 @@ def pin_figures(table, meta):
     f0, r0, step = meta["f0"], meta["r0"], meta["step"]
     vds = table.prefixed("vds_")
     headroom = table.prefixed("hr_")
-    sweep = sweep_steps(table, f0, r0, step, meta["steps"])
+    sweep = sweep_steps(table, f0, r0, step, meta["steps"], MIN_STEPS)
     crossing = compression_point(sweep)
+    check_reference(sweep, crossing)
     last = crossing.index
 
     phase = sweep["phase_deg"]

@@ -36,6 +36,7 @@ def block_steps(table, block, f0, r0, step, steps):
         raise MeasureError(f"a step is shorter than {PERIODS} periods of f0")
     if r0 <= 0:
         raise MeasureError("source resistance must be positive")
+    measure.check_span(table, step, steps)
     steps = int(steps)
     time = table.scale
     columns = [table.column(name) for name in (block.emf, block.input, block.output)]

@@ -333,6 +333,109 @@ def test_pin_printed_through_command(tmp_path):
     assert printed["op1db_dbm"] == pytest.approx(8.6667, abs=0.01)
 
 
+# SWEEPS THAT GIVE NO P1DB
+# Each fails with one line that names the table and the reason.
+
+def assert_pin_refused(folder, reason):
+    completed = run_post(folder, "pin")
+    assert_one_line_failure(completed)
+    assert completed.stderr.startswith("sutarc.post: ")
+    assert str(folder / "pin.txt") in completed.stderr
+    assert reason in completed.stderr
+
+
+def test_two_steps_are_too_few(tmp_path):
+    # Flat, then 3 dB down: a figure could be read, but not from a small-signal sweep
+    table_sweep(tmp_path, np.array([-20.0, 0.0]), np.array([15.0, 12.0]), np.full(2, 10.0),
+                PDC[:2], np.full(2, -70.0))
+    assert_pin_refused(tmp_path, f"at least {measure.MIN_STEPS}, not 2")
+
+
+def test_four_steps_are_too_few(tmp_path):
+    assert measure.MIN_STEPS == 5
+    table_sweep(tmp_path, PAV[:4], np.array([15.0, 15.0, 14.5, 13.5]), np.full(4, 10.0),
+                PDC[:4], np.full(4, -70.0))
+    assert_pin_refused(tmp_path, "at least 5, not 4")
+
+
+def test_crossing_needs_four_steps_below_it(tmp_path):
+    # 10 dB steps keep the first step small-signal by the third-order rule,
+    # but the gain is 1 dB down by step 4 (0 dBm), so only three lie below it
+    pav = np.array([-30.0, -20.0, -10.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0])
+    gain = np.array([15.0, 15.0, 14.99, 13.5, 12.5, 11.5, 10.5, 9.5, 8.5, 7.5, 6.5, 5.5])
+    table_sweep(tmp_path, pav, gain, np.full(12, 10.0), PDC, np.full(12, -70.0))
+    assert_pin_refused(tmp_path, "1 dB down by step 4")
+    assert_pin_refused(tmp_path, "at least 4 steps must lie below the crossing")
+
+
+COMPRESSED_FROM_THE_START = {
+    # The first step lies past compression: 1.3 dB down at the second step
+    "past compression": np.array([15.0, 13.7, 13.2, 12.6, 12.0, 11.4, 10.8, 10.2, 9.6, 9.0, 8.4, 7.8]),
+    # 0.15 dB down a step before a flat region: the first step is 0.26 dB
+    # compressed by the third-order rule, more than the 0.1 dB allowed
+    "falls before flat": np.array([15.0, 14.85, 14.7, 14.55, 14.55, 14.55, 14.5, 14.3, 13.8, 13.0, 12.0, 10.0]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(COMPRESSED_FROM_THE_START))
+def test_sweep_compressed_from_its_first_step_is_refused(tmp_path, case):
+    gain = COMPRESSED_FROM_THE_START[case]
+    table_sweep(tmp_path, PAV, gain, np.full(12, 10.0), PDC, np.full(12, -70.0))
+    assert_pin_refused(tmp_path, "no small-signal reference: the gain falls")
+
+
+def cubic_gain_db(pav_dbm, p1db_in_dbm):
+    """Gain in dB of out = in (1 - k |in|^2), with k set so the gain is 1 dB down at p1db_in_dbm."""
+    drop = 1 - 10 ** (-1 / 20)
+    ratio = 1 - drop * 10 ** ((np.asarray(pav_dbm) - p1db_in_dbm) / 10)
+    return 15.0 + 20 * np.log10(ratio)
+
+
+@pytest.mark.parametrize("levels", ["even", "coarse then fine"])
+def test_small_signal_sweep_of_any_schedule(tmp_path, levels):
+    # A third-order law falls from its first step too, but only as its power
+    # grows: the first step is within 0.1 dB of the small-signal gain. The
+    # crossing is at -1 dBm of input, 1 dB of gain below the -20 dBm step.
+    if levels == "even":
+        pav = PAV
+    else:
+        pav = np.array([-20.0, -10.0, -6.0, -4.0, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 1.0])
+    true_gain = cubic_gain_db(pav, -1.0)
+    table_sweep(tmp_path, pav, true_gain, np.full(12, 10.0), PDC, np.full(12, -70.0))
+    completed = run_post(tmp_path, "pin")
+    assert completed.returncode == 0, completed.stderr
+    _, _, _, pout_x = expected_crossing(pav, true_gain)
+    assert parse_output(completed.stdout)["op1db_dbm"] == pytest.approx(pout_x, abs=0.01)
+
+
+@pytest.mark.parametrize("steps", [11, 13])
+def test_meta_steps_must_agree_with_the_table(tmp_path, steps):
+    # Eleven steps read without this check, and the twelfth step's drive went unseen
+    table_sweep(tmp_path, PAV, GAIN, np.full(12, 10.0), PDC, np.full(12, -70.0))
+    write_meta(tmp_path / "pin.meta", {"f0": F0, "r0": R0, "step": STEP, "steps": steps})
+    assert_pin_refused(tmp_path, f"but the meta gives {steps} steps")
+
+
+def test_meta_step_must_agree_with_the_table(tmp_path):
+    table_sweep(tmp_path, PAV, GAIN, np.full(12, 10.0), PDC, np.full(12, -70.0))
+    write_meta(tmp_path / "pin.meta", {"f0": F0, "r0": R0, "step": STEP * 0.98, "steps": 12})
+    assert_pin_refused(tmp_path, "steps disagrees with the table")
+
+
+def test_table_span_within_one_sample_passes(tmp_path):
+    # One more sample past the last step's end, as a simulator may write
+    table_sweep(tmp_path, PAV, GAIN, np.full(12, 10.0), PDC, np.full(12, -70.0))
+    path = tmp_path / "pin.txt"
+    lines = path.read_text().splitlines()
+    time = measure.read_table(path, "time").scale
+    fields = lines[-1].split()
+    fields[0] = f"{time[-1] + 0.5 * np.diff(time).max():.8e}"
+    path.write_text("\n".join(lines + [" " + "  ".join(fields)]) + "\n")
+    completed = run_post(tmp_path, "pin")
+    assert completed.returncode == 0, completed.stderr
+    assert parse_output(completed.stdout)["op1db_dbm"] == pytest.approx(8.6667, abs=0.01)
+
+
 # SINGLE CARRIER
 
 def test_func_gain_uses_window_before_tend(tmp_path):

@@ -163,3 +163,21 @@ def test_faulty_input_exits_2(tmp_path, fault):
     assert done.returncode == 2
     assert done.stderr.startswith("sutarc.sweep:")
     assert "Traceback" not in done.stderr
+
+
+@pytest.mark.parametrize("steps", [5, 7])
+def test_meta_steps_must_agree_with_the_table(tmp_path, steps):
+    # Six steps written; five read without complaint before this check
+    write_run(tmp_path, steps=6)
+    write_meta(tmp_path / "sweep.meta", {"f0": F0, "r0": R0, "step": STEP, "steps": steps})
+    done = command(tmp_path, "sweep.meta", "sweep.txt", "stage:vemf:vin:vout")
+    assert done.returncode == 2 and done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith(f"sutarc.sweep: {tmp_path / 'sweep.txt'}: ")
+    assert f"the meta gives {steps} steps" in done.stderr
+
+
+def test_block_steps_checks_the_span(tmp_path):
+    table, _ = phasor_table(tmp_path, 6, lambda a: 3 * (1 + 0.5 * a**2))
+    with pytest.raises(MeasureError, match="steps disagrees with the table"):
+        sweep.block_steps(table, BLOCK, F0, R0, STEP, 5)
