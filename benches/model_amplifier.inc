@@ -17,9 +17,16 @@
 .include ip/choke.spice
 .include ip/out_match.spice
 
-.param f0=1.7e9 tstep=50e-9 nstep=10
+.param f0=1.7e9 tstep=50e-9 nstep=10 r0=50
 .func pdbm(k) {k < 1 ? -20 : (k < 2 ? -5 : k - 5)}
-.func vpeak(p) {2*sqrt(2*50*1e-3*pow(10, p/10))}
+.func vpeak(p) {2*sqrt(2*r0*1e-3*pow(10, p/10))}
+* The meta file is written from these parameters (ngspice echoes six
+* significant digits, which hold every value here exactly).
+.csparam f0={f0}
+.csparam r0={r0}
+.csparam tstep={tstep}
+.csparam nstep={nstep}
+.csparam tstop={tstep*nstep}
 
 VDD VDD 0 {vdd}
 VBRD VBRD 0 {vdd}
@@ -29,18 +36,18 @@ XRD RANGE_N RANGE VBRD 0 range_driver
 VRN RANGE_N 0 0
 
 BS EMF 0 V = vpeak(pdbm(floor(time/tstep))) * sin(2*pi*f0*time)
-RS EMF RFIN 50
+RS EMF RFIN {r0}
 XIN RFIN IN 0 in_match fa={f0}
 XCORE IN IN D IRD IRM RANGE VDD 0 X sutarc_core
 XCH VDD D choke fa={f0}
 XOUT D RFOUT 0 out_match fa={f0}
-RL RFOUT 0 50
+RL RFOUT 0 {r0}
 
 .option method=gear reltol=1e-4 interp
 .save v(emf) v(in) v(x) v(rfout)
 .control
 set num_threads=1
-tran 9.19e-12 500e-9
+tran 9.19e-12 $&tstop
 set wr_singlescale
 set wr_vecnames
 let vemf = v(emf)
@@ -48,8 +55,8 @@ let vgate = v(in)
 let vx = v(x)
 let vout = v(rfout)
 wrdata sweep.txt vemf vgate vx vout
-echo "f0 = 1.7e9" > sweep.meta
-echo "r0 = 50" >> sweep.meta
-echo "step = 50e-9" >> sweep.meta
-echo "steps = 10" >> sweep.meta
+echo "f0 = $&f0" > sweep.meta
+echo "r0 = $&r0" >> sweep.meta
+echo "step = $&tstep" >> sweep.meta
+echo "steps = $&nstep" >> sweep.meta
 .endc

@@ -18,6 +18,14 @@
 
 .param f0=1.7e9 tstep=35e-9 nstep=8 rx=1000
 .func vpeak(k) {k < 1 ? 2.5 : 15*pow(10, 2.2*(k - 1)/20)}
+* The meta file is written from these parameters, r0 from the feed rx
+* (ngspice echoes six significant digits, which hold every value here
+* exactly).
+.csparam f0={f0}
+.csparam rx={rx}
+.csparam tstep={tstep}
+.csparam nstep={nstep}
+.csparam tstop={tstep*nstep}
 
 VDD VDD 0 {vdd}
 VBRD VBRD 0 {vdd}
@@ -39,15 +47,15 @@ RL RFOUT 0 50
 .save v(emf) v(x) v(rfout)
 .control
 set num_threads=1
-tran 9.19e-12 280e-9
+tran 9.19e-12 $&tstop
 set wr_singlescale
 set wr_vecnames
 let vemf = v(emf)
 let vx = v(x)
 let vout = v(rfout)
 wrdata sweep.txt vemf vx vout
-echo "f0 = 1.7e9" > sweep.meta
-echo "r0 = 1000" >> sweep.meta
-echo "step = 35e-9" >> sweep.meta
-echo "steps = 8" >> sweep.meta
+echo "f0 = $&f0" > sweep.meta
+echo "r0 = $&rx" >> sweep.meta
+echo "step = $&tstep" >> sweep.meta
+echo "steps = $&nstep" >> sweep.meta
 .endc
