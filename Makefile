@@ -5,9 +5,10 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 DESIGN  := benches/design.toml
+BLOCKS  := benches/blocks.toml
 SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: deps results test sim sizing clean crossings stages bpd_sweep main_sweep two_tone drawing layout model_sweeps datasheet
+.PHONY: deps results test unit sim sizing clean crossings stages bpd_sweep main_sweep two_tone drawing layout model_sweeps datasheet
 CORE    := signoff/core.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -15,13 +16,15 @@ export KLAYOUT_PATH
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
 
-# Whole amplifier at typical, every bench at once on its own core. Each
-# recipe reads its own shell's CPU ticks, which include the waited-for
-# simulator. signoff sim exits 1 when a row is missed, which is a result here.
-results: deps
-	@rm -rf build/results
+# Whole amplifier at typical, every bench at once, on the extracted core of
+# the drawn layout, which is built first. Each recipe reads its own shell's
+# CPU ticks, which include the waited-for simulator. signoff sim exits 1
+# when a row is missed, which is a result here; a bench that ends otherwise,
+# gives no table, or leaves a row not measured fails the target with one line.
+results: deps layout
+	@rm -rf build/results build/results.md
 	@$(MAKE) --no-print-directory -j $(JOBS) $(BENCHES:%=build/results/%.md)
-	@echo "# Sutarc at tt (schematic)" > build/results.md
+	@echo "# Sutarc at tt (extracted core)" > build/results.md
 	@for bench in $(BENCHES); do cat build/results/$$bench.md >> build/results.md; done
 	@cat build/results.md
 
@@ -29,7 +32,11 @@ build/results/%.md:
 	@mkdir -p build/results
 	@start=$$(awk '{print $$14 + $$15 + $$16 + $$17}' /proc/$$$$/stat); \
 	signoff sim $(CONFIG) $* --corner tt --samples 0 -j 1 --out build/results/$* > build/results/$*.log 2>&1; \
-	status=$$?; [ $$status -le 1 ] || { cat build/results/$*.log; exit $$status; }; \
+	status=$$?; table=build/results/$*/spec/table.md; \
+	[ $$status -le 1 ] || { echo "results: $* ended with status $$status (build/results/$*.log)" >&2; exit 1; }; \
+	[ -s $$table ] || { echo "results: $* gave no table (build/results/$*.log)" >&2; exit 1; }; \
+	! grep -q 'not measured' $$table || \
+	  { echo "results: $* left a row not measured ($$(grep -m 1 -o 'not measured: .*' build/results/$*.log))" >&2; exit 1; }; \
 	end=$$(awk '{print $$14 + $$15 + $$16 + $$17}' /proc/$$$$/stat); \
 	minutes=$$(awk -v a=$$start -v b=$$end -v t=$$(getconf CLK_TCK) 'BEGIN {printf "%.2f", (b - a) / t / 60}'); \
 	printf '\n## %s (%s CPU minutes)\n\n' $* $$minutes > $@.part; \
@@ -43,7 +50,7 @@ build/results/%.md:
 CROSS_CORNERS := x_ss_bcs,x_ff_wcs,x_ff_hot_low,x_sf,x_fs
 CROSS_RUNS := short power range_mid range_switch overdrive
 
-crossings: deps
+crossings: deps layout
 	@rm -rf build/crossings
 	@$(MAKE) --no-print-directory -j $(JOBS) $(CROSS_RUNS:%=build/crossings/%.log)
 	@for run in $(CROSS_RUNS); do echo "## $$run"; grep -v '^row ' build/crossings/$$run.log; echo; done
@@ -83,7 +90,7 @@ build/crossings/overdrive.log:
 # into build/model/ (power_tt.csv, imd3_CORNER.csv, band_CORNER.csv) with
 # the stages bench's runs beside them.
 # signoff sim exits 1 on a missed row, which is a result here.
-datasheet: deps model_sweeps
+datasheet: deps layout model_sweeps
 	@rm -rf build/datasheet
 	@mkdir -p build/datasheet
 	signoff sim $(CONFIG) sp_hi sp_lo pin_hi pin_lo --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/datasheet/sim > build/datasheet/sim.log 2>&1 || \
@@ -94,6 +101,10 @@ test: deps layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CORE)
 	signoff run $(CONFIG)
+
+# The unit tests alone: no layout, no simulator.
+unit: deps
+	$(PYTHON) -m pytest -q tests
 
 # LAYOUT
 # The core is drawn, then Magic's netlist of it (one transistor a finger) is
@@ -110,24 +121,27 @@ layout: drawing
 	signoff extract $(CORE) sutarc_core
 	$(PYTHON) -m sutarc.merge build/extracted/sutarc_core.spice ip/sutarc_core.spice sutarc_core build/layout/sutarc_core.spice
 
-sim:
+sim: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 sizing:
 	$(PYTHON) -m sutarc.sizing
 
-# Voltage gain of each stage at 0.4, 1.7 and 2.8 GHz, one column a corner
-stages:
+# Voltage gain of each stage at 0.4, 1.7 and 2.8 GHz, one column a corner,
+# on the extracted core
+stages: deps layout
 	signoff sim $(DESIGN) stages --corner $(SWEEP_CORNERS) -j 2
 	$(PYTHON) -m sutarc.stages build/signoff/design.sim.stages/spec/stages $(SWEEP_CORNERS)
 
-# Block sweeps at the sweep corners, for the cancellation and the model. Each
+# Block sweeps at the sweep corners, for the cancellation and the model. They
+# build the amplifier from its leaf blocks' schematics, so they run on a
+# configuration of their own (benches/blocks.toml) and need no layout. Each
 # corner's AM-AM and AM-PM tables are printed after the run.
-bpd_sweep main_sweep:
-	signoff sim $(DESIGN) $@ --corner $(SWEEP_CORNERS) -j 2
+bpd_sweep main_sweep: deps
+	signoff sim $(BLOCKS) $@ --corner $(SWEEP_CORNERS) -j 2 --out build/blocks/$@
 	@for corner in $$(echo $(SWEEP_CORNERS) | tr ',' ' '); do \
 	  printf '\n## %s at %s (schematic)\n\n' $@ $$corner; \
-	  cat build/signoff/design.sim.$@/spec/$@/$$corner/sweep.md; \
+	  cat build/blocks/$@/spec/$@/$$corner/sweep.md || exit 1; \
 	done
 
 # TWO TONES
@@ -137,7 +151,7 @@ bpd_sweep main_sweep:
 # its P1dB. signoff sim exits 1 on a missed row, which is a result here.
 TWO_TONE_DBM ?=
 
-two_tone: layout
+two_tone: deps layout
 	@mkdir -p build/two_tone
 	@level='$(TWO_TONE_DBM)'; \
 	if [ -z "$$level" ]; then \

@@ -26,6 +26,12 @@ the core.
           |<------------------- sutarc_core ------------------>|
 ```
 
+To run the sign-off (the main job) and the unit tests, from the project's
+root:
+
+    make test   # make layout, the unit tests, then signoff run signoff/core.toml and signoff/sutarc.toml
+    make unit   # the unit tests alone (python3 -m pytest -q tests), no layout and no simulator
+
 The core is drawn as one cell, clean in DRC and LVS, and every bench runs on
 its extracted netlist. The macro meets the function, stability, quiescent,
 AM-PM, peak-voltage and input-match rows at every corner. The high range's
@@ -339,17 +345,19 @@ Magic's own netlist of 1,589 transistors and takes about 7 CPU minutes.
 
 Design runs that gate nothing are make targets on the design configuration
 `benches/design.toml`, which includes the sign-off configuration and adds
-the crossing corners.
+the crossing corners, and build the layout first. The block sweeps are on
+`benches/blocks.toml`, which lists the four leaf blocks as schematics and
+needs no layout.
 
 | Target | What it runs |
 |---|---|
 | `make stages` | AC at 0.4, 1.7 and 2.8 GHz at tt, ss_hot, ss_cold and ff_cold: input, driver and main-stage voltage gains (table above) |
-| `make bpd_sweep`, `make main_sweep` | the block sweeps at the same corners, with their AM-AM and AM-PM tables |
+| `make bpd_sweep`, `make main_sweep` | the block sweeps at the same corners on the leaf blocks' schematics (`benches/blocks.toml`), with their AM-AM and AM-PM tables |
 | `make two_tone` | two tones 1 MHz apart about 1.7 GHz on the extracted core at tt, at the model's level a tone or at `TWO_TONE_DBM` (section Two tones) |
 | `make crossings` | each block's shortest bench at the crossings, RANGE at VDD/2, RANGE switched under RF, and 3 dB of overdrive at ff_cold (`doc/crossings.md`) |
 
 The block sweeps run each block alone at 1.7 GHz in the power steps of
-pin_hi, from `benches/design.toml`, and print one AM-AM and AM-PM table a
+pin_hi, from `benches/blocks.toml`, and print one AM-AM and AM-PM table a
 block (gain and phase against the first step) with a fitted third-order
 term. bpd_sweep keeps the driver in the whole amplifier, from a 50 ohm source
 through in_match into pa_main's own input, and also prints the main stage in
@@ -388,12 +396,13 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 | Command | What it does |
 |---|---|
 | `make test` | the test command: `make layout`, the Python tests, then `signoff run signoff/core.toml` and `signoff run signoff/sutarc.toml` |
+| `make unit` | the Python tests alone, without the layout or a simulator |
 | `make layout` | the drawn core, its PNG, its extraction and the merged netlist |
 | `make drawing` | the drawn core and its PNG alone |
-| `make results` | every bench at tt and its table, in `build/results.md` |
-| `make sim BENCH=pin_hi CORNER=ss_hot` | one bench at one corner |
+| `make results` | `make layout`, then func, idle, sp_hi, sp_lo, bpd_loop, pin_hi and pin_lo at tt on the extracted core, their tables in `build/results.md`; fails on a bench with no table or a row not measured |
+| `make sim BENCH=pin_hi CORNER=ss_hot` | `make layout`, then one bench at one corner |
 | `make sizing` | the load line, output ladder, choke, widths and mirror ratios |
-| `make stages`, `make bpd_sweep`, `make main_sweep`, `make two_tone`, `make crossings` | the design runs above |
+| `make stages`, `make bpd_sweep`, `make main_sweep`, `make two_tone`, `make crossings` | the design runs above (all but the block sweeps build the layout first) |
 | `make model_sweeps` | the model bench and the stages bench at tt and ss_hot, then the model's power sweep, two-tone and band sweep as CSV files in `build/model/` |
 | `make datasheet` | `make layout` and `make model_sweeps`, then sp_hi, sp_lo, pin_hi and pin_lo on the extracted core at tt and ss_hot, and the datasheet's plots in `doc/plots/` from them, the stages bench and the model's sweeps (`python3 -m sutarc.datasheet`) |
 
