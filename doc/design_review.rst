@@ -9,6 +9,15 @@ it. Figures are from the schematic (``signoff run signoff/sutarc.toml`` on
 2026-12-20) unless a row says otherwise; the README's results table gives
 the same rows on the extracted core.
 
+R16 to R20 come from a review of the plan as revised after the whole
+amplifier was built, drawn and modelled (main-stage ceiling study, headline
+precedence, low-range options, settled power steps). Their figures are
+today's, on the drawn 3200 um core: the README's results (sign-off run of
+2026-12-21 on the extracted core) and the design notes named in each row.
+The frontier study of the main stage's width, density and load line and the
+settled power steps are in progress, so the runs that would show those
+fixes are marked "not yet run".
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -151,7 +160,7 @@ the same rows on the extracted core.
        impedance keeps the peak drain voltage at 2.49 V at ff_cold.
      - vds_hi at ff_cold (met); gain_hi (pending).
    * - R11
-     - With its load capacitive, the driver's Cgd puts w Cgd |Av| of input
+     - With its load capacitive, the driver's Cgd puts w Cgd \|Av\| of input
        conductance on its gate, so a matched source reaches the gate with
        at most -2.4 dB at 2.8 GHz and the chain falls short of 10 dB.
      - blocker
@@ -220,3 +229,105 @@ the same rows on the extracted core.
        ss_hot with the choke, and carries a 1.3 dB loss budget into the
        P1dB line.
      - stages at 1.7 GHz, pin_hi at ss_hot (pending).
+   * - R16
+     - The ceiling study could pick an array that the driver cannot drive.
+       Its first candidates for 14.9 to 15.4 dBm (4800 to 6400 um on
+       10 ohm) need 0.50 to 0.55 V pk on the gate, 10 to 14 pF of input
+       capacitance and 70 to 100 mA pk of RF current from the driver,
+       against a driver linear to about 0.45 V pk at its drain (0.35 V pk
+       at the gate through the coupling) and about 37 mA pk today. On the
+       measured soft knee a driver 0.3 dB compressed at the P1dB drive
+       costs 0.7 to 0.8 dB of P1dB, not 0.3.
+     - blocker
+     - In progress with the frontier study of the main stage's width,
+       density and load line. main_sweep is being rewritten to drive the
+       stage through its coupling capacitors from the driver's output
+       impedance (rdrv, cdrv, drive_db); a point counts only with its
+       P1dB at least 14.5 dBm at about 0.35 V pk of gate, w C_in V_g is
+       printed beside it, and the coupling capacitor stays at least three
+       times the gate's input capacitance. Nothing is changed in the
+       circuit yet: the drawn array is 3200 um on 14 ohm.
+     - The study's table in a design note: not yet run. pin_hi at ss_hot
+       on the chosen point: not yet run. Today, on the 3200 um array,
+       p1db_hi is 11.5 dBm at ss_hot and 13.2 dBm at tt (README), and
+       11.19 dBm at ss_hot with settled steps (design note "The power
+       steps end before the main-stage bias lines settle").
+   * - R17
+     - The band-edge gain falls with a wider array, and the precedence
+       rule could hide it. At the same total current the main stage's gm
+       barely moves while its input capacitance grows from 7.5 pF to 11 to
+       14 pF and its wiring from 1.65 to 2.3 to 2.9 pF, so with the driver
+       unchanged gain_hi falls from 7.4 dB to 2 to 5 dB.
+     - major
+     - In progress with the same study. The driver's current is an axis,
+       bounded by the 120 mW row at tt and the 15 % PAE row at ss_hot;
+       each point prints P1dB, least gain over the band, PAE and quiescent
+       power. Precedence applies only among points that meet p1db_hi
+       within the other rows' limits, and a row is out of reach only when
+       no such point meets it.
+     - The frontier table: not yet run. gain_hi and pae_hi at ss_hot on
+       the built point: not yet run. Today, on the 3200 um array, gain_hi
+       is 7.4 dB and pae_hi 14.3 % at ss_hot, and the high range's
+       quiescent power 94.4 mW at tt (97.4 mW over 10 mismatch samples)
+       (README).
+   * - R18
+     - Segment B at its threshold in the low range breaks the 30 mW row.
+       At ss_hot the threshold is about 0.75 V, where the device runs
+       2 uA/um (3.5 uA/um at tt), so an 1800 to 4800 um segment B idles 4
+       to 14 mA; with a 10 mA driver and 1 mA of bias cells that is 24 to
+       31 mW before segment A idles at all.
+     - major
+     - Any low-range bias of segment B comes from a replica about 0.15 V
+       under threshold (at most 0.2 uA/um, under 1 mA), the low range's
+       budget is written as a sum at tt with 1 mW of margin, and the
+       driver's current is taken from w C_in V_g. In the present circuit
+       segment B is off in the low range: bias_m pulls VBB to VSS, so it
+       idles at nothing.
+     - idle with 10 mismatch samples (pq_lo): 27.9 mW at tt, 28.8 mW at
+       worst against 30 mW (met, README). pin_lo at ss_hot: p1db_lo
+       0.7 dBm against 8 dBm (pending). A segment B biased in the low
+       range: not built, not yet run.
+   * - R19
+     - A bias line settled to 0.02 dB in 30 ns needs a source near
+       250 ohm. 0.02 dB is about 0.5 mV of gate bias at 40 to 48 dB/V; the
+       line carries 41 to 55 pF of coupling and gate capacitance; a
+       unit-finger replica at 200 uA has about 510 ohm, and with a 1 kohm
+       feed the time constant is 62 to 83 ns, so 100 ns steps leave a
+       quarter of the shift.
+     - major
+     - In progress with the settled power steps: remove the disturbance
+       at its source (the driver's drain DC held against drive), or drive
+       each line from a follower of about 1 mA behind a feed of at most
+       200 ohm (about 12 ns), its current counted in both quiescent rows;
+       pin's steps are sized from the measured time constant. Today the
+       lines return with 107 ns (VBA), 130 ns (VBB) and 150 ns (VBP) at
+       ss_hot after the driver's DC level kicks the main gates (design
+       note "The power steps end before the main-stage bias lines
+       settle").
+     - A copy of pin_hi with the bias lines held, figures within 0.03 dB.
+       On today's circuit (hand runs E and F of that note, ss_hot) the
+       held copies give 11.19 and 11.22 dBm of P1dB against pin_hi's
+       11.45 dBm, so the present lines miss it by 0.26 dB. On the fixed
+       lines or settled steps: not yet run.
+   * - R20
+     - The power sweeps move away from their CPU budget. pin_hi takes
+       9 CPU minutes on the extracted 3200 um core; a 4800 to 6400 um
+       array and longer settled steps would take 13 to 27 minutes a
+       corner, and eight such runs alone would fill CI's 30 minutes.
+     - minor
+     - Fewer steps (a few coarse ones, then 0.5 dB steps through
+       compression, P1dB interpolated), the extracted fingers merged into
+       drawn cells as now, and each bench's CPU time in the README. The
+       pin measurement takes each step's available power from the EMF, so
+       any schedule of levels reads alike; it refuses a sweep with fewer
+       than five steps, fewer than four below the crossing, no
+       small-signal first step, or a meta whose steps disagree with the
+       table (tests/test_measure.py). The present benches keep 22 steps
+       of 100 ns.
+     - CPU minutes of pin_hi at tt in the README: 9.25 (make results) and
+       9.0 run alone, against the plan's 6 (design note "The power sweeps
+       take 9 CPU minutes against a budget of 6"; pending). The whole CI
+       run by ``.ci/run``: 28.4 minutes of wall time and 119.1 CPU minutes
+       on 8 cores (README). Steps of 400 ns would take about 36 CPU
+       minutes a pin run at tt (estimate in the settling note). The
+       shorter schedule: not yet run.
