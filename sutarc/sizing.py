@@ -19,8 +19,8 @@ IQ_LOW = 9e-3
 IPK_LOW = 85e-3
 
 # DESIGN CHOICES
-R_LOAD = 14.0
-L_CHOKE = 6e-9         # 1.5 ohm DC; 15 ohm at 0.4 GHz, where the gain is in surplus
+R_LOAD = 18.0
+L_CHOKE = 3e-9         # 0.75 ohm DC; 7.5 ohm at 0.4 GHz, where the gain is in surplus
 CELL_UM = 100.0         # one 25-finger cell of 4 um fingers
 CELLS_A = 14            # segment A, 44% of the width
 CELLS_B = 18
@@ -189,7 +189,7 @@ def even_fingers(width_um):
 # whole-amplifier fit of gain and S11 left. At 2.8 GHz it sees 24.7 ohm, so
 # the transfer rises toward the band edge, where the driver gives least.
 LADDER_CORNER = "ss_hot"
-LADDER_TARGETS = {1.7e9: 14.0 - 1.0j, 2.8e9: 24.7 + 0.0j}
+LADDER_TARGETS = {1.7e9: 18.0 - 1.286j, 2.8e9: 24.7 + 0.0j}
 
 
 def shunt_branches(f, parts, corner):

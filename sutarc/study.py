@@ -69,10 +69,10 @@ def bias_m_text(density, cells, source="ip/bias_m.spice"):
     return text
 
 
-def out_match_text(width_um, r_load):
-    base = {"width_um": width_um, "choke": sizing.L_CHOKE,
+def out_match_text(width_um, r_load, z_edge=Z_2G8_OHM, choke=sizing.L_CHOKE):
+    base = {"width_um": width_um, "choke": choke,
             "cb": sizing.C_BLOCK_COUNT * sizing.cmim_value(sizing.C_BLOCK_SIDE_UM)}
-    targets = {F0: complex(r_load, -r_load / 14), F_EDGE: complex(Z_2G8_OHM, 0)}
+    targets = {F0: complex(r_load, -r_load / 14), F_EDGE: complex(z_edge, 0)}
     ladder = sizing.fit_ladder(base, targets)
     lines = [".subckt out_match D RFOUT VSS fa=1.7e9"]
     nodes = ["D", "M1", "M2"]
@@ -337,12 +337,17 @@ def scaled_bpd(k, source="ip/bpd.spice"):
     return "\n".join(lines) + "\n"
 
 
-def amp_name(cells, density, r_load, k):
-    return point_name(cells, density, r_load) + f"_k{k:g}"
+def amp_name(cells, density, r_load, k, z_edge=Z_2G8_OHM, choke_nh=sizing.L_CHOKE * 1e9):
+    name = point_name(cells, density, r_load) + f"_k{k:g}"
+    if z_edge != Z_2G8_OHM:
+        name += f"_z{z_edge:g}"
+    if choke_nh != sizing.L_CHOKE * 1e9:
+        name += f"_l{choke_nh:g}"
+    return name
 
 
-def write_amplifier(root, cells, density, r_load, k):
-    folder = os.path.join(root, "amp", amp_name(cells, density, r_load, k))
+def write_amplifier(root, cells, density, r_load, k, z_edge=Z_2G8_OHM, choke_nh=sizing.L_CHOKE * 1e9):
+    folder = os.path.join(root, "amp", amp_name(cells, density, r_load, k, z_edge, choke_nh))
     if os.path.exists(folder):
         subprocess.run(["rm", "-rf", folder], check=True)
     os.makedirs(os.path.join(folder, "signoff"))
@@ -354,7 +359,9 @@ def write_amplifier(root, cells, density, r_load, k):
     with open(os.path.join(folder, "ip", "bias_m.spice"), "w") as handle:
         handle.write(bias_m_text(density, cells))
     with open(os.path.join(folder, "ip", "out_match.spice"), "w") as handle:
-        handle.write(out_match_text(cells * CELL_UM, r_load)[0])
+        handle.write(out_match_text(cells * CELL_UM, r_load, z_edge, choke_nh * 1e-9)[0])
+    with open(os.path.join(folder, "ip", "choke.spice"), "w") as handle:
+        handle.write(re.sub(r"l=[0-9.]+n", f"l={choke_nh:g}n", open("ip/choke.spice").read()))
     with open(os.path.join(folder, "ip", "bpd.spice"), "w") as handle:
         handle.write(scaled_bpd(k))
     with open(os.path.join(folder, "config.toml"), "w") as handle:
@@ -390,7 +397,7 @@ def amplifier_main(argv):
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
     points = [tuple(float(x) for x in text.split(":")) for text in arguments.points]
-    points = [(int(c), d, r, k) for c, d, r, k in points]
+    points = [(int(p[0]),) + p[1:] for p in points]
     folders = {point: write_amplifier(arguments.root, *point) for point in points}
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         results = dict(zip(points, pool.map(simulate_amplifier, [folders[p] for p in points])))
