@@ -193,3 +193,100 @@ output P1dB at ss_hot is 11.19 dBm, 0.26 dB below the sweep's 11.45 dBm, and
 13.28 to 13.30 dBm at tt against 13.23 (design note "The power steps end
 before the main-stage bias lines settle"). The row is further from 13 dBm
 than the sweep shows.
+
+## The frontier study
+
+The main stage's array width, idle density and load line, and the driver's
+size, were swept on the schematic before the next attempts (design note
+"The high range's output power against its quiescent budget"). Within the
+quiescent rows and the S11 row no point reaches 12.1 dBm. The attempts
+below are points of that study, each one change from the one before, run by
+`python3 -m sutarc.study amplifier CELLS:DENSITY:LOAD:K:Z28:CHOKE_NH`
+(pin_hi and sp_hi at ss_hot, idle at tt, schematic, 2026-12-21). These
+pin_hi runs use the 22 steps of 100 ns, which read about 0.26 dB high at
+ss_hot for every point. The point before is 3200 um at 12.5 uA/um, 14 ohm,
+the driver as drawn and a 6 nH choke: 11.56 dBm, 14.8 %, 7.66 dB least gain,
+S11 -7.56 dB, 94.4 mW and 27.9 mW at tt.
+
+## Attempt 6
+
+Change: the array widened from 3200 to 4000 um at 11 uA/um (44 mA idle
+against 40 mA), with the ladder refitted to 14 ohm for the larger drain
+capacitance (`32:12.5:14:1:24.7:6` against `40:11:14:1:24.7:6`).
+
+| Figure (ss_hot) | Before | After |
+|---|---|---|
+| P1dB (dBm) | 11.56 | 11.73 |
+| PAE (%) | 14.8 | 14.2 |
+| Least gain 0.4 to 2.8 GHz (dB) | 7.66 | 6.45 |
+| S11 (dB) | -7.56 | -7.12 |
+| pq_hi at tt (mW) | 94.4 | 101.8 |
+
+Not kept. S11 at -7.12 dB would fail the row on the extracted core, and
+the band-edge gain falls 1.2 dB with the larger gate.
+
+## Attempt 7
+
+Change: the driver scaled by 1.25 (every bpd instance's multiplier, so its
+densities and level shift hold), array and ladder as before
+(`32:12.5:14:1.25:24.7:6`).
+
+| Figure (ss_hot) | Before | After |
+|---|---|---|
+| P1dB (dBm) | 11.56 | 11.75 |
+| PAE (%) | 14.8 | 14.6 |
+| Least gain 0.4 to 2.8 GHz (dB) | 7.66 | 7.43 |
+| pq_hi / pq_lo at tt (mW) | 94.4 / 27.9 | 101.4 / 31.8 |
+
+Not kept. The low range's quiescent row fails, and 1.5 times gave only
+0.06 dB more (11.81 dBm).
+
+## Attempt 8
+
+Change: the choke from 6 to 4 nH (1.0 ohm DC against 1.5 ohm), with the
+ladder refitted around it to the same 14 ohm (`32:12.5:14:1:24.7:4`).
+
+| Figure (ss_hot) | Before | After |
+|---|---|---|
+| P1dB (dBm) | 11.56 | 11.73 |
+| PAE (%) | 14.8 | 15.3 |
+| Least gain 0.4 to 2.8 GHz (dB) | 7.66 | 7.91 |
+| S11 (dB) | -7.56 | -7.59 |
+| S21 at 0.4 GHz (dB) | 21.8 | 18.5 |
+
+Kept. The drain's DC drop falls with the choke's resistance, and the
+refitted ladder transfers more at 2.8 GHz.
+
+## Attempt 9
+
+Change: the load line from 14 to 18 ohm at 1.7 GHz on the 4 nH choke,
+24.7 ohm kept at 2.8 GHz (`32:12.5:18:1:24.7:4`; 16 and 20 ohm were run
+too).
+
+| Load line | P1dB (dBm) | PAE (%) | Least gain (dB) | S11 (dB) |
+|---|---|---|---|---|
+| 14 ohm (before) | 11.73 | 15.3 | 7.91 | -7.59 |
+| 16 ohm | 11.84 | 16.0 | 7.98 | -7.54 |
+| 18 ohm | 11.87 | 16.4 | 8.02 | -7.49 |
+| 20 ohm | 11.85 | 16.6 | 8.04 | -7.45 |
+
+Kept at 18 ohm. The P1dB stops rising past 18 ohm and S11 keeps falling.
+
+## Attempt 10
+
+Change: the choke from 4 to 3 nH at 18 ohm (`32:12.5:18:1:24.7:3`; 2.5
+and 2 nH were run at 16 ohm).
+
+| Figure (ss_hot) | Before | After |
+|---|---|---|
+| P1dB (dBm) | 11.87 | 11.99 |
+| PAE (%) | 16.4 | 16.8 |
+| Least gain 0.4 to 2.8 GHz (dB) | 8.02 | 8.18 |
+| S11 (dB) | -7.49 | -7.51 |
+| S21 at 0.4 GHz (dB) | 18.3 | 15.6 |
+
+Kept, and built. At 16 ohm, 2.5 and 2 nH gave 11.95 and 11.93 dBm against
+11.92 dBm for 3 nH, so the choke is not lowered further. At the other
+corners this point gives 13.63 dBm (tt), 13.15 (ss_cold) and 14.83
+(ff_cold), with 2.72 V of peak Vds at ff_cold (16 ohm, 3 nH, same study
+folder, `signoff sim config.toml pin_hi sp_hi --corner ff_cold,tt,ss_cold`).

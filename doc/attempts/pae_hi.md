@@ -104,3 +104,22 @@ same sweep (hand run of the sign-off deck at ss_hot on the extracted core,
 2026-12-21), PAE at P1dB is 13.7 % at ss_hot against the sweep's 14.3 %
 (design note "The power steps end before the main-stage bias lines
 settle").
+
+## Attempts 6 to 10
+
+Each is the same run as p1db_hi's attempt of that number (frontier study,
+schematic, pin_hi at ss_hot with 100 ns steps, 2026-12-21), one change each
+from the one before.
+
+| Attempt | Change | PAE before (%) | PAE after (%) | Kept |
+|---|---|---|---|---|
+| 6 | array 4000 um at 11 uA/um | 14.8 | 14.2 | no |
+| 7 | driver scaled by 1.25 | 14.8 | 14.6 | no |
+| 8 | choke 6 to 4 nH, ladder refitted | 14.8 | 15.3 | yes |
+| 9 | load line 14 to 18 ohm | 15.3 | 16.4 | yes |
+| 10 | choke 4 to 3 nH | 16.4 | 16.8 | yes |
+
+A lower idle density was also run: 3200 um at 10 uA/um on 14 ohm gave
+14.6 %, and at 11 uA/um on 16 ohm with 4 nH 15.9 % against 16.0 % at
+12.5 uA/um, because the output power falls with the current. The higher
+load line takes most of the gain, as in attempt 5.
