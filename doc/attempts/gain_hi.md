@@ -185,7 +185,7 @@ netlist that signs it. The next attempt on the drawing would take the gate
 wiring of the array down: the coupling capacitors' bottom plates and the
 gate lines in the channels.
 
-## Attempts 5 to 8
+## Attempts 5 to 9
 
 From the frontier study (design note "The high range's output power
 against its quiescent budget"), schematic, sp_hi at ss_hot
@@ -197,7 +197,8 @@ at 2.8 GHz in every run. The point before gives 7.66 dB.
 | 5 | array 4000 um at 11 uA/um (44 mA), ladder refitted | 7.66 | 6.45 | no |
 | 6 | drain impedance at 2.8 GHz from 24.7 to 30 ohm | 7.66 | 7.70 | no |
 | 7 | choke 6 to 4 nH, ladder refitted | 7.66 | 7.91 | yes |
-| 8 | load line 14 to 18 ohm, then choke 4 to 3 nH | 7.91 | 8.02, 8.18 | yes |
+| 8 | load line 14 to 18 ohm | 7.91 | 8.02 | yes |
+| 9 | choke 4 to 3 nH | 8.02 | 8.18 | yes |
 
 A wider array loses more at the driver than it gains at the main stage
 (4800 um gave 5.2 to 5.6 dB and 6400 um 2.2 dB), and a larger driver
