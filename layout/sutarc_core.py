@@ -1,5 +1,14 @@
+import math
 import os
+import sys
+
 import klayout.db as db
+
+# KLayout runs the script with its own path, so the project root goes on it
+# for the sutarc package.
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from sutarc.floorplan import common_centroid
+from sutarc.schematic import Schematic
 
 # KIT RULES (um), from the kit's layout rules as its PCell library holds them
 GRID = 0.005
@@ -11,6 +20,18 @@ VIA_ENC = 0.05        # V1.c1 and Vn.c1, the larger of the two enclosures
 TVIA = 0.42           # TV1.a TopVia1
 TVIA_SPACE = 0.42     # TV1.b
 TVIA_TM1_ENC = 0.42   # TV1.d
+TM1_WIDE = 30.0       # Slt.c.TM1, wider TopMetal1 needs slits
+TAP = 1.06            # ptap1 and ntap1 drawn with l=1u
+
+# KIT DEVICE LIMITS, from the kit's device notes
+LEAST_L = {"nmosHV": 0.45, "pmosHV": 0.40}
+FINGER = (0.3, 10.0)
+MOST_FINGERS = 100
+CMIM_SIDE = 1.14
+CMIM_AREA = 5333.0    # 8 pF at 1.5 fF/um2
+RPPD_LEAST = 0.5
+RPPD_PS = 0.8         # bend spacing; 0.36 to 0.67 breaks the PCell
+RPPD_BENDS = (1, 3, 5, 7)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -53,17 +74,24 @@ class Drawing:
         self.top.shapes(self.layer(layer)).insert(box)
         return box
 
-    def pcell(self, kind, params, x, y, rot=0):
-        """Place one of the kit's PCells by name with its lower-left at x, y."""
+    def cell(self, kind, params):
         key = (kind, tuple(sorted(params.items())))
         if key not in self.pcells:
             cell = self.ly.create_cell(kind, "SG13_dev", params)
             if cell is None:
                 raise LayoutError(f"PCell {kind} {params} not made")
             self.pcells[key] = cell
-        cell = self.pcells[key]
-        trans = db.DCplxTrans(1, rot, False, 0, 0)
-        bb = cell.dbbox().transformed(trans)
+        return self.pcells[key]
+
+    def size(self, kind, params, rot=0):
+        """Width and height of a PCell's box."""
+        box = self.cell(kind, params).dbbox().transformed(db.DCplxTrans(1, rot, False, 0, 0))
+        return box.width(), box.height()
+
+    def pcell(self, kind, params, x, y, rot=0):
+        """Place one of the kit's PCells by name with its lower-left at x, y."""
+        cell = self.cell(kind, params)
+        bb = cell.dbbox().transformed(db.DCplxTrans(1, rot, False, 0, 0))
         t = db.DCplxTrans(1, rot, False, snap(x - bb.left), snap(y - bb.bottom))
         self.top.insert(db.DCellInstArray(cell.cell_index(), t))
         return cell, t
@@ -92,11 +120,13 @@ class Drawing:
         ny = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
         if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
             raise LayoutError(f"{layer}: box {x0:.3f},{y0:.3f},{x1:.3f},{y1:.3f} too small for a cut")
-        sx = x0 + (x1 - x0 - (nx * size + (nx - 1) * space)) / 2
-        sy = y0 + (y1 - y0 - (ny * size + (ny - 1) * space)) / 2
+        # The first cut is snapped and the rest keep their pitch, so that
+        # rounding never takes a space below the rule.
+        sx = snap(x0 + (x1 - x0 - (nx * size + (nx - 1) * space)) / 2)
+        sy = snap(y0 + (y1 - y0 - (ny * size + (ny - 1) * space)) / 2)
         for i in range(nx):
             for j in range(ny):
-                cx, cy = snap(sx + i * (size + space)), snap(sy + j * (size + space))
+                cx, cy = sx + i * (size + space), sy + j * (size + space)
                 self.rect(layer, cx, cy, cx + size, cy + size)
 
     def label(self, net, layer, x0, y0, x1, y1):
@@ -106,21 +136,74 @@ class Drawing:
             db.DText(net, db.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
 
 
+# DEVICE SIZES
+def mos_params(device):
+    """PCell parameters of one cell of a schematic MOS, checked against the kit."""
+    kind = device.pcell
+    if kind not in LEAST_L:
+        raise LayoutError(f"{device} is not a MOS")
+    if device.l < LEAST_L[kind] - 1e-9:
+        raise LayoutError(f"{device}: l={device.l:g}u is below the kit's {LEAST_L[kind]:g}u")
+    if not FINGER[0] <= device.finger <= FINGER[1] or abs(device.finger * 100 - round(device.finger * 100)) > 1e-6:
+        raise LayoutError(f"{device}: a finger of {device.finger:g}u cannot be drawn "
+                          f"(the PCell takes {FINGER[0]:g} to {FINGER[1]:g}u in steps of 10 nm)")
+    if device.ng > MOST_FINGERS:
+        raise LayoutError(f"{device}: ng={device.ng} is more than a PCell's {MOST_FINGERS} fingers")
+    return kind, device.w, device.l, device.ng
+
+
+def cap_params(device):
+    if device.pcell != "cmim":
+        raise LayoutError(f"{device} is not a cap_cmim")
+    if min(device.w, device.l) < CMIM_SIDE or device.w * device.l > CMIM_AREA:
+        raise LayoutError(f"{device}: a cmim of {device.w:g} x {device.l:g}u is outside the kit's "
+                          f"{CMIM_SIDE:g}u side and 8 pF")
+    return {"w": f"{device.w:g}u", "l": f"{device.l:g}u"}
+
+
+def rppd_params(device, longest, bends=True):
+    """rppd PCell parameters with stripes no longer than longest. A bend counts
+    as ps + 2w in the kit's LVS and as ps + 2w/1.85 in the model, so the
+    stripes put the schematic's length half way between the two. Where the
+    wiring needs one head at each end, bends is False."""
+    if device.pcell != "rppd" or device.m != 1:
+        raise LayoutError(f"{device} is not a single rppd")
+    if min(device.w, device.l) < RPPD_LEAST:
+        raise LayoutError(f"{device}: rppd {device.w:g} x {device.l:g}u is below the kit's {RPPD_LEAST:g}u")
+    params = {"w": f"{device.w:g}u", "l": f"{device.l:g}u"}
+    if device.l <= longest:
+        return params
+    if not bends:
+        raise LayoutError(f"{device}: {device.l:g}u is longer than the {longest:g}u the drawing has for it")
+    for count in RPPD_BENDS:
+        stripe = snap((device.l - count * (RPPD_PS + device.w + device.w / 1.85)) / (count + 1))
+        if stripe <= longest:
+            if count * (device.w - device.w / 1.85) / 2 > 0.01 * device.l:
+                raise LayoutError(f"{device}: {count} bends put the LVS and model lengths more than 1 % apart")
+            params.update({"l": f"{stripe:g}u", "b": str(count), "ps": f"{RPPD_PS:g}u"})
+            return params
+    raise LayoutError(f"{device}: {device.l:g}u does not fit stripes of {longest:g}u")
+
+
 # MOS WIRING
-# The kit's MOS PCells draw bare fingers. Each device here gets a poly bar
-# over its gates with a Metal1/Metal2 gate strap, and two Metal2 straps over
-# its active area: sources in the lower half, drains in the upper half.
-GATE_CONTACT = 0.32         # contact row above active: past Cnt.e (0.14) with room for the strap
+# The kit's MOS PCells draw bare fingers. Each device here gets a poly bar on
+# the gate side of its active area (above it, or below it in a mirrored row)
+# with a Metal1/Metal2 gate strap, and two Metal2 straps over the active area.
+# The strap on the gate side stops GATE_CLEAR short of the gate strap.
+GATE_CONTACT = 0.32         # contact row off the active edge: past Cnt.e (0.14) with room for the strap
 GATE_BAR = (GATE_CONTACT - CNT_POLY_ENC, GATE_CONTACT + CNT + CNT_POLY_ENC)  # past Gat.d (0.07)
 GATE_STRAP = (GATE_CONTACT - VIA_ENC, GATE_CONTACT - VIA_ENC + 0.30)  # 0.27 clear of the stripes (M1.b 0.18, Mn.e 0.24)
+GATE_CLEAR = 1.0            # gate strap to the nearest source or drain strap
 SD_GAP = 0.40               # between the source and drain straps (Mn.e)
+STRAP_LEAST = VIA + 2 * VIA_ENC
 STRIPE_PAD = 0.29           # Metal1 widened under each Via1 column: V1.a + 2 x V1.c1
 
 
 class Mos:
-    """One placed MOS PCell with its straps; S, D and G are Metal2 boxes."""
+    """One placed MOS PCell with its straps; S, D and G are Metal2 boxes.
+    The drain strap is the one away from the gate unless drain="near"."""
 
-    def __init__(self, d, kind, w, l, ng, x, y, flip_sd=False):
+    def __init__(self, d, kind, w, l, ng, x, y, gate="top", drain="far"):
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
         cell, t = d.pcell(kind, params, x, y)
@@ -130,27 +213,41 @@ class Mos:
         polys = [b for b in d.shapes_of(cell, t, "GatPoly")]
         if len(stripes) != ng + 1 or len(polys) != ng:
             raise LayoutError(f"{kind} {params}: {len(stripes)} stripes, {len(polys)} gates")
-        y0, y1 = body.bottom, body.top
-        wf = y1 - y0
         self.body = body
         self.bbox = cell.dbbox().transformed(t)
+        up = gate == "top"
+        edge = body.top if up else body.bottom
+
+        def off(a, b):
+            return (edge + a, edge + b) if up else (edge - b, edge - a)
+
         # gate bar
+        bar = off(*GATE_BAR)
         for p in polys:
-            d.rect("GatPoly", p.left, p.top - 0.01, p.right, y1 + GATE_BAR[0] + 0.01)
-        d.rect("GatPoly", polys[0].left, y1 + GATE_BAR[0], polys[-1].right, y1 + GATE_BAR[1])
+            if up:
+                d.rect("GatPoly", p.left, p.top - 0.01, p.right, bar[0] + 0.01)
+            else:
+                d.rect("GatPoly", p.left, bar[1] - 0.01, p.right, p.bottom + 0.01)
+        d.rect("GatPoly", polys[0].left, bar[0], polys[-1].right, bar[1])
+        contact = off(GATE_CONTACT, GATE_CONTACT + CNT)
         for p in polys:
             cx = (p.left + p.right) / 2
-            d.rect("Cont", cx - CNT / 2, y1 + GATE_CONTACT, cx + CNT / 2, y1 + GATE_CONTACT + CNT)
+            d.rect("Cont", cx - CNT / 2, contact[0], cx + CNT / 2, contact[1])
         gx0, gx1 = polys[0].left, polys[-1].right
-        d.rect("Metal1", gx0, y1 + GATE_STRAP[0], gx1, y1 + GATE_STRAP[1])
-        d.via(gx0, y1 + GATE_STRAP[0], gx1, y1 + GATE_STRAP[1], "Metal1", "Metal2")
-        self.G = db.DBox(gx0, y1 + GATE_STRAP[0], gx1, y1 + GATE_STRAP[1])
+        strap = off(*GATE_STRAP)
+        d.rect("Metal1", gx0, strap[0], gx1, strap[1])
+        d.via(gx0, strap[0], gx1, strap[1], "Metal1", "Metal2")
+        self.G = db.DBox(gx0, strap[0], gx1, strap[1])
+
         # source and drain straps
-        mid = (y0 + y1) / 2
-        s_box = (y0, mid - SD_GAP / 2)
-        d_box = (mid + SD_GAP / 2, y1)
-        if flip_sd:
-            s_box, d_box = d_box, s_box
+        pull = GATE_CLEAR - GATE_STRAP[0]
+        low, high = (body.bottom, body.top - pull) if up else (body.bottom + pull, body.top)
+        mid = (low + high) / 2
+        lower, upper = (low, mid - SD_GAP / 2), (mid + SD_GAP / 2, high)
+        if mid - SD_GAP / 2 - low < STRAP_LEAST:
+            raise LayoutError(f"{kind} {params}: a {body.height():.2f}u finger leaves no room for its straps")
+        near, far = (upper, lower) if up else (lower, upper)
+        d_box, s_box = (far, near) if drain == "far" else (near, far)
         sx0, sx1 = stripes[0].left - 0.065, stripes[-1].right + 0.065
         self.S = d.rect("Metal2", sx0, s_box[0], sx1, s_box[1])
         self.D = d.rect("Metal2", sx0, d_box[0], sx1, d_box[1])
@@ -159,326 +256,441 @@ class Mos:
             cx = (st.left + st.right) / 2
             d.rect("Metal1", cx - STRIPE_PAD / 2, cy[0], cx + STRIPE_PAD / 2, cy[1])
             d.cuts("Via1", cx - VIA / 2, cy[0] + VIA_ENC, cx + VIA / 2, cy[1] - VIA_ENC, VIA, VIA_SPACE)
-        self.top = y1 + GATE_STRAP[1]
 
 
-# MAIN STAGE ARRAY
-# Rows from the bottom up. The pattern is point-symmetric about the array
-# centre, so segments A and B share one centroid.
-PA_ROWS = ["ABABBABA", "BABBABBA", "ABBABBAB", "ABABBABA"]
-PA_REPLICA_ROW = 1
-PA_CELL = (100, 0.45, 25)        # w, l, ng of one main cell
-PA_SMALL = (16, 0.45, 4)         # replica and dummies, same 4 um finger
-PA_GAP = 1.0                     # between device boxes in a row
-PA_ROW_PITCH = 7.5
-PA_LINE = 0.6                    # GA and GB lines in the channel above a row
-PA_BUS = 14.5                    # TopMetal1 D and VSS buses
-PA_TM1_GAP = 1.8
-PA_ARM = 24.0                    # VSS arms, outer source teeth included
-PA_CAP = 70
-PA_CAP_GAP = 2.4                 # between Metal5 plates
+def rail_gaps(pads, clear):
+    """Gaps in a rail's Metal3 around pads (x0, x1), overlapping ones merged."""
+    gaps = []
+    for x0, x1 in sorted(pads):
+        x0, x1 = x0 - clear, x1 + clear
+        if gaps and x0 <= gaps[-1][1]:
+            gaps[-1] = (gaps[-1][0], max(gaps[-1][1], x1))
+        else:
+            gaps.append((x0, x1))
+    return gaps
+
+
+def place_mos(d, device, x, y, **kw):
+    """One cell of a schematic MOS."""
+    return Mos(d, *mos_params(device), x, y, **kw)
+
+
+def mos_size(d, device):
+    """Width and height of the PCell box of one cell of a schematic MOS."""
+    kind, w, l, ng = mos_params(device)
+    return d.size(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+
+
+def active_bottom(d, kind, w, l, ng):
+    """Height of a MOS PCell's active area above the bottom of its box."""
+    cell = d.cell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+    body = max((s.dbbox() for s in cell.shapes(d.layer("Activ")).each()), key=lambda b: b.area())
+    return body.bottom - cell.dbbox().bottom
+
+
+# MAIN STAGE
+# Two columns of cells, in rows from the bottom up. Rows go in pairs with the
+# upper row mirrored, so that both rows' gate straps face one channel holding
+# the GA and GB lines, and the drains of two pairs face each other across a
+# ptap row. Segment A's coupling capacitors stand left of the array and B's
+# right, each segment's feed resistor and trunk between them and the array.
+PA_COLUMNS = 2
+PA_GAP = 1.0                 # between device boxes in a row
+PA_LINE = 0.6                # GA and GB lines, Metal3
+PA_LINE_CLEAR = 1.0          # gate strap to a line
+PA_LINE_SPACE = 2.0          # GA line to GB line
+PA_STUB = 0.8
+PA_STUBS = {"top": (0.1, 0.45, 0.8), "bottom": (0.2, 0.55, 0.9)}  # along the gate strap
+PA_TAP_CLEAR = 1.44          # active to a ptap row
+PA_RING_SIDE = 2.5           # ring tap to the first device box
+PA_TM1_GAP = 1.8             # between TopMetal1 teeth
 PA_RAIL = 3.0
 PA_PAD = 2.4
+PA_PAD_CLEAR = 1.2           # rail Metal3 kept back from a pad
+PA_LANE = 2.0                # GA and GB trunks, Metal3
+PA_LANE_CLEAR = 1.5
+PA_CAP_GAP = 2.4             # between cmim boxes
+PA_PLATE_INSET = 3.0         # plate joins kept off the plate corners
+PA_XBAR = 7.0                # X on TopMetal1: 100 mA at 15 mA/um
+PA_FEED_Y = 5.0              # feed resistor above the rail
 
 
-def _cap_plates(d, x, y):
-    """Seven cmim in two rows, lower A A B B and upper A B B."""
-    pitch = PA_CAP + 1.2 + PA_CAP_GAP
-    plates = {}
-    for row, nets in enumerate(["AABB", "ABB"]):
-        for col, net in enumerate(nets):
-            cell, t = d.pcell("cmim", {"w": f"{PA_CAP}u", "l": f"{PA_CAP}u"},
-                              x + col * pitch, y + row * pitch)
-            plates[(row, col)] = (net, d.shapes_of(cell, t, "Metal5")[0],
-                                  d.shapes_of(cell, t, "TopMetal1")[0])
-
-    # bottom plates of one segment joined on Metal5
-    inset = 3.0
-    for a, b in [((0, 0), (0, 1)), ((0, 2), (0, 3)), ((1, 1), (1, 2))]:
-        left, right = plates[a][1], plates[b][1]
-        d.rect("Metal5", left.right - 0.5, left.bottom + inset, right.left + 0.5, left.top - inset)
-    for a, b in [((0, 0), (1, 0)), ((0, 2), (1, 2))]:
-        low, high = plates[a][1], plates[b][1]
-        d.rect("Metal5", low.left + inset, low.top - 0.5, low.right - inset, high.bottom + 0.5)
-
-    # top plates, all IN
-    for a, b in [((0, 0), (0, 1)), ((0, 1), (0, 2)), ((0, 2), (0, 3))]:
-        left, right = plates[a][2], plates[b][2]
-        d.rect("TopMetal1", left.right - 1, left.bottom + inset, right.left + 1, left.top - inset)
-    for col in range(3):
-        low, high = plates[(0, col)][2], plates[(1, col)][2]
-        d.rect("TopMetal1", low.left + inset, low.top - 1, low.right - inset, high.bottom + 1)
-    return plates
+def pa_devices(sch):
+    cells = {seg: sch.take("pa_main", "XM" + seg) for seg in "AB"}
+    unit = mos_params(cells["A"])
+    if mos_params(cells["B"]) != unit:
+        raise LayoutError(f"{cells['A']} and {cells['B']} must share one cell to be interleaved")
+    replica = sch.take("bias_m", "Xreplica")
+    small = mos_params(replica)
+    if (small[0], small[2], replica.finger) != (unit[0], unit[2], cells["A"].finger):
+        raise LayoutError(f"{replica} must be drawn with the array's own finger ({cells['A'].finger:g}u, "
+                          f"l={unit[2]:g}u)")
+    caps, feeds = {}, {}
+    for seg in "AB":
+        plates = []
+        for dev in sch.take_all("pa_main", "cap_cmim", ("IN", "G" + seg)):
+            plates += [(dev, cap_params(dev))] * dev.m
+        if not plates:
+            raise LayoutError(f"pa_main: no coupling capacitor from IN to G{seg}")
+        caps[seg] = plates
+        feeds[seg] = sch.take("pa_main", "XR" + seg)
+    return {"unit": unit, "count": {seg: cells[seg].m for seg in "AB"},
+            "small": small, "caps": caps, "feeds": feeds}
 
 
-def _join_sources(d, m, neighbours):
-    """Join a small device's source strap to those of its neighbours."""
-    for n in neighbours:
-        if n.S.left > m.S.right:
-            d.rect("Metal2", m.S.right - 0.1, m.S.bottom, n.S.left + 0.1, m.S.top)
-        else:
-            d.rect("Metal2", n.S.right - 0.1, m.S.bottom, m.S.left + 0.1, m.S.top)
+def pa_plan(dev, b0):
+    """Row heights from the bottom: each row's gate side and active bottom,
+    the channels' GA and GB lines and the ptap seams between pairs."""
+    kind, w, l, ng = dev["unit"]
+    finger = w / ng
+    total = sum(dev["count"].values())
+    rows = 2 * math.ceil(total / (2 * PA_COLUMNS))
+    plan = {"grid": common_centroid(dev["count"], rows, PA_COLUMNS), "rows": [],
+            "channels": [], "seams": [], "replica_row": rows // 2 - 1}
+    body = b0
+    for r in range(rows):
+        gate = "top" if r % 2 == 0 else "bottom"
+        if gate == "bottom":
+            body = plan["channels"][-1]["B"][1] + PA_LINE_CLEAR + GATE_STRAP[1]
+        plan["rows"].append((gate, body))
+        top = body + finger
+        if gate == "top":
+            ga = (top + GATE_STRAP[1] + PA_LINE_CLEAR, top + GATE_STRAP[1] + PA_LINE_CLEAR + PA_LINE)
+            gb = (ga[1] + PA_LINE_SPACE, ga[1] + PA_LINE_SPACE + PA_LINE)
+            plan["channels"].append({"A": ga, "B": gb, "rows": (r, r + 1)})
+        elif r < rows - 1:
+            plan["seams"].append(top + PA_TAP_CLEAR)
+            body = top + 2 * PA_TAP_CLEAR + TAP
+    plan["top"] = top
+    return plan
 
 
-def _tie_dummy(d, m, neighbours):
-    low = min(m.S.bottom, m.D.bottom)
-    d.rect("Metal2", m.S.left, low, m.S.right, m.G.bottom)
-    d.rect("Metal2", m.G.left, low, m.G.right, m.G.top)
-    _join_sources(d, m, neighbours)
+def pa_rows(d, dev, plan, ax):
+    """Cells, the replica and dummies: an end dummy, a cell, the middle
+    column, a cell and an end dummy in every row."""
+    kind, w, l, ng = dev["unit"]
+    bottom = active_bottom(d, kind, w, l, ng)
+    cell_w = d.size(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})[0]
+    small = dev["small"]
+    small_w = d.size(small[0], {"w": f"{small[1]:g}u", "l": f"{small[2]:g}u", "ng": small[3]})[0]
+    slots, right = [], ax
+    for key in ("end", 0, "mid", 1, "end"):
+        slots.append((key, right))
+        right += (cell_w if key in (0, 1) else small_w) + PA_GAP
+    rows = []
+    for r, (gate, body) in enumerate(plan["rows"]):
+        row = {"gate": gate, "cells": [], "devices": [], "live": set()}
+        for key, sx in slots:
+            if key in (0, 1):
+                m = Mos(d, kind, w, l, ng, sx, body - bottom, gate=gate)
+                seg = plan["grid"][r][key]
+                row["cells"].append((seg, m))
+                if seg:
+                    row["live"].add(id(m))
+            else:
+                m = Mos(d, *small, sx, body - bottom, gate=gate)
+                if key == "mid" and r == plan["replica_row"]:
+                    row["replica"] = m
+                    row["live"].add(id(m))
+            row["devices"].append(m)
+        rows.append(row)
+    return {"rows": rows, "width": right - PA_GAP - ax, "mid": slots[2][1] + small_w / 2,
+            "centres": [sx + cell_w / 2 for key, sx in slots if key in (0, 1)]}
 
 
-def pa_main(d, x, y):
-    # DEVICE COLUMNS
-    cell_w = 21.59                  # PCell boxes
-    small_w = 4.16
-    width = 4 * (PA_CAP + 1.2) + 3 * PA_CAP_GAP
-    array_w = 3 * small_w + 8 * cell_w + 10 * PA_GAP
-    ax = x + (width - array_w) / 2
-    columns = [("dummy", ax)]
-    cx = ax + small_w + PA_GAP
-    for k in range(8):
-        if k == 4:
-            columns.append(("mid", cx))
-            cx += small_w + PA_GAP
-        columns.append((k, cx))
-        cx += cell_w + PA_GAP
-    columns.append(("dummy", cx))
-    centre = {k: cx + cell_w / 2 for k, cx in columns if isinstance(k, int)}
+def pa_dummies(d, array):
+    """Every source strap of a row joined on Metal2; dummies tied to it whole."""
+    for row in array["rows"]:
+        devices = row["devices"]
+        for a, b in zip(devices, devices[1:]):
+            d.rect("Metal2", a.S.right - 0.1, a.S.bottom, b.S.left + 0.1, a.S.top)
+        for m in devices:
+            if id(m) not in row["live"]:
+                d.rect("Metal2", m.S.left, min(m.S.bottom, m.D.bottom, m.G.bottom),
+                       m.S.right, max(m.S.top, m.D.top, m.G.top))
 
-    b0 = y + 17.5
-    rows_top = b0 + 3 * PA_ROW_PITCH + 4.0
+
+def pa_gate_lines(d, array, plan, trunk_a, trunk_b):
+    for ch in plan["channels"]:
+        reach = {"A": [], "B": []}
+        for r in ch["rows"]:
+            row = array["rows"][r]
+            for seg, m in row["cells"]:
+                if seg is None:
+                    continue
+                line = ch[seg]
+                for fraction in PA_STUBS[row["gate"]]:
+                    sx = m.G.left + fraction * (m.G.width() - PA_STUB)
+                    d.rect("Metal2", sx, min(m.G.bottom, line[0]), sx + PA_STUB, max(m.G.top, line[1]))
+                    d.via(sx, line[0], sx + PA_STUB, line[1], "Metal2", "Metal3")
+                    reach[seg].append(sx)
+        if reach["A"]:
+            d.rect("Metal3", trunk_a[0], ch["A"][0], max(reach["A"]) + PA_STUB, ch["A"][1])
+        if reach["B"]:
+            d.rect("Metal3", min(reach["B"]), ch["B"][0], trunk_b[1], ch["B"][1])
+
+
+def pa_replica(d, array, pad, rail_top):
+    """The replica diode, joined on Metal4 and run down the middle column to its pad."""
+    rep = None
+    for row in array["rows"]:
+        rep = row.get("replica", rep)
+    for strap in (rep.D, rep.G):
+        d.via(strap.left, strap.bottom, strap.right, strap.top, "Metal2", "Metal4")
+    d.rect("Metal4", rep.D.left, min(rep.D.bottom, rep.G.bottom), rep.D.right, max(rep.D.top, rep.G.top))
+    xc = (rep.D.left + rep.D.right) / 2
+    d.rect("Metal4", xc - PA_STUB / 2, pad.bottom, xc + PA_STUB / 2, rep.D.bottom + 0.1)
+    d.via(pad.left, pad.bottom, pad.right, rail_top, "Metal3", "Metal4")
+
+
+def pa_teeth(d, array, ring, y, top):
+    """TopMetal1 over the cells: VSS arms outside, the drain tooth between the
+    columns. Each cell stacks its source and drain straps up to TopMetal1 only
+    under their own tooth, to keep drain to source coupling down."""
+    half = PA_TM1_GAP / 2
+    c0, c1 = array["centres"]
+    arms = [(ring[0], c0 - half), (c1 + half, ring[1])]
+    tooth = (c0 + half, c1 - half)
+    for x0, x1 in arms + [tooth]:
+        if x1 - x0 > TM1_WIDE:
+            raise LayoutError(f"pa_main: a {x1 - x0:.1f}u TopMetal1 tooth would need slits")
+        d.rect("TopMetal1", x0, y, x1, top)
+    for row in array["rows"]:
+        for k, (seg, m) in enumerate(row["cells"]):
+            if seg is None:
+                continue
+            c = array["centres"][k]
+            d.via(m.S.left, m.S.bottom, m.S.right, m.S.top, "Metal2", "Metal3")
+            d.via(m.D.left, m.D.bottom, m.D.right, m.D.top, "Metal2", "Metal3")
+            left, right = (m.S, m.D) if k % 2 == 0 else (m.D, m.S)
+            d.via(left.left, left.bottom, c - half, left.top, "Metal3", "TopMetal1")
+            d.via(c + half, right.bottom, right.right, right.top, "Metal3", "TopMetal1")
+    return arms, tooth
+
+
+def pa_ring(d, ring, rows, y, top):
+    """ptap ring from the rail up, with a ptap row at each drain seam."""
+    x0, x1 = ring
+    sides = []
+    for rx in (x0, x1 - TAP):
+        cell, t = d.pcell("ptap1", {"w": "1u", "l": f"{top - y - 0.5:.2f}u"}, rx, y + 0.5)
+        sides.append(d.shapes_of(cell, t, "Metal1")[0])
+    for ry in rows:
+        length = x1 - x0 - TAP - 2.0
+        cell, t = d.pcell("ptap1", {"w": f"{length:.2f}u", "l": "1u"}, x0 + 1.5, ry)
+        m1 = d.shapes_of(cell, t, "Metal1")[0]
+        d.rect("Metal1", sides[0].left, m1.bottom, m1.left + 0.5, m1.top)
+        d.rect("Metal1", m1.right - 0.5, m1.bottom, sides[1].right, m1.top)
+        d.rect("pSD", x0, ry, x1, ry + TAP)
+
+
+def cap_columns(d, plates, height):
+    """Plates a column, as many as stand beside the array, and each column's width."""
+    sizes = [d.size("cmim", params) for _, params in plates]
+    pitch = max(h for w, h in sizes) + PA_CAP_GAP
+    per_column = max(1, round((height + PA_CAP_GAP) / pitch))
+    columns = []
+    for start in range(0, len(plates), per_column):
+        group = list(range(start, min(start + per_column, len(plates))))
+        columns.append((group, max(sizes[i][0] for i in group)))
+    tallest = max(sum(sizes[i][1] + PA_CAP_GAP for i in group) - PA_CAP_GAP for group, w in columns)
+    width = sum(w for group, w in columns) + PA_CAP_GAP * (len(columns) - 1)
+    return {"columns": columns, "sizes": sizes, "height": tallest, "width": width}
+
+
+def cap_block(d, plates, block, x_near, top, side):
+    """Coupling capacitors in columns growing away from the array (side -1 to
+    the left, +1 to the right), each column filled from the top. Bottom plates
+    (Metal5) and top plates (TopMetal1) are joined down each column and along
+    the top row. Returns the columns of (Metal5, TopMetal1) boxes."""
+    columns = []
+    edge = x_near
+    for group, col_w in block["columns"]:
+        x0 = edge if side > 0 else edge - col_w
+        y1 = top
+        column = []
+        for i in group:
+            w, h = block["sizes"][i]
+            cell, t = d.pcell("cmim", plates[i][1], x0 + (col_w - w) / 2, y1 - h)
+            column.append((d.shapes_of(cell, t, "Metal5")[0], d.shapes_of(cell, t, "TopMetal1")[0]))
+            y1 -= h + PA_CAP_GAP
+        columns.append(column)
+        edge += side * (col_w + PA_CAP_GAP)
+
+    inset = PA_PLATE_INSET
+    for column in columns:
+        for (m5a, tm1a), (m5b, tm1b) in zip(column, column[1:]):
+            d.rect("Metal5", m5a.left + inset, m5b.top - 0.5, m5a.right - inset, m5a.bottom + 0.5)
+            d.rect("TopMetal1", tm1a.left + inset, tm1b.top - 1.0, tm1a.right - inset, tm1a.bottom + 1.0)
+    for near, far in zip(columns, columns[1:]):
+        for layer, k, overlap in (("Metal5", 0, 0.5), ("TopMetal1", 1, 1.0)):
+            lo, hi = sorted((near[0][k], far[0][k]), key=lambda b: b.left)
+            d.rect(layer, lo.right - overlap, max(lo.bottom, hi.bottom) + inset,
+                   hi.left + overlap, min(lo.top, hi.top) - inset)
+    return columns
+
+
+def pa_feed(d, feed, lane, y, longest):
+    """Feed resistor in the lane above the rail: the lower head onto the bias
+    pad, the upper head onto the trunk. Returns the pad and the trunk's foot."""
+    cell, t = d.pcell("rppd", rppd_params(feed, longest, bends=False), lane[0], y + PA_FEED_Y)
+    heads = sorted(d.shapes_of(cell, t, "Metal1"), key=lambda b: b.bottom)
+    low, high = heads[0], heads[-1]
+    pad = db.DBox(lane[0], y, lane[0] + max(PA_PAD, lane[1] - lane[0]), y + PA_PAD)
+    d.rect("Metal1", low.left, y + 3.4, low.right, low.top)
+    d.via(low.left, y + 3.4, low.right, y + 4.6, "Metal1", "Metal3")
+    d.rect("Metal3", pad.left, y, pad.right, y + 4.6)
+    d.rect("Metal1", high.left, high.bottom, high.right, high.top + 1.6)
+    d.via(high.left, high.top + 0.3, high.right, high.top + 1.6, "Metal1", "Metal3")
+    return pad, high.top + 0.3
+
+
+def pa_main(d, sch, x, y):
+    dev = pa_devices(sch)
+    rail_top = y + PA_RAIL
+    base = rail_top + 1.0
+    plan = pa_plan(dev, base + TAP + PA_TAP_CLEAR)
+    ring_top = plan["top"] + PA_TAP_CLEAR
+    array_top = ring_top + TAP
+    blocks = {seg: cap_columns(d, dev["caps"][seg], array_top - base) for seg in "AB"}
+    top = max([array_top] + [base + blocks[seg]["height"] for seg in "AB"])
+    longest = (array_top - base) / 2
+    lane_w = {seg: max(PA_LANE, d.size("rppd", rppd_params(dev["feeds"][seg], longest, bends=False))[0])
+              for seg in "AB"}
+
+    # COLUMNS, LEFT TO RIGHT
+    lanes = {"A": (x + blocks["A"]["width"] + PA_LANE_CLEAR,
+                   x + blocks["A"]["width"] + PA_LANE_CLEAR + lane_w["A"])}
+    ring_x0 = lanes["A"][1] + PA_LANE_CLEAR
+    ax = ring_x0 + TAP + PA_RING_SIDE
+    array = pa_rows(d, dev, plan, ax)
+    ring = (ring_x0, ax + array["width"] + PA_RING_SIDE + TAP)
+    lanes["B"] = (ring[1] + PA_LANE_CLEAR, ring[1] + PA_LANE_CLEAR + lane_w["B"])
+    caps = {"A": cap_block(d, dev["caps"]["A"], blocks["A"], lanes["A"][0] - PA_LANE_CLEAR, top, -1),
+            "B": cap_block(d, dev["caps"]["B"], blocks["B"], lanes["B"][1] + PA_LANE_CLEAR, top, 1)}
+    width = lanes["B"][1] + PA_LANE_CLEAR + blocks["B"]["width"] - x
+
+    # FEEDS AND TRUNKS
+    # Each plate of the column next to the lane gets a Metal5 tab onto the trunk.
+    pads, trunks = {}, {}
+    for seg in "AB":
+        lane = lanes[seg]
+        pad, foot = pa_feed(d, dev["feeds"][seg], lane, y, longest)
+        pads["VB" + seg] = pad
+        xc = (lane[0] + lane[1]) / 2
+        tx = trunks[seg] = (xc - PA_LANE / 2, xc + PA_LANE / 2)
+        d.rect("Metal3", tx[0], foot, tx[1], top)
+        for m5, tm1 in caps[seg][0]:
+            px0, px1 = (m5.right - 0.5, tx[1] + 0.25) if seg == "A" else (tx[0] - 0.25, m5.left + 0.5)
+            yc = (m5.bottom + m5.top) / 2
+            d.rect("Metal5", px0, yc - 1.5, px1, yc + 1.5)
+            d.via(tx[0] - 0.25, yc - 1.5, tx[1] + 0.25, yc + 1.5, "Metal3", "Metal5")
+
+    # CELLS AND WIRING
+    pa_dummies(d, array)
+    pa_gate_lines(d, array, plan, trunks["A"], trunks["B"])
+    pads["replica"] = db.DBox(array["mid"] - PA_PAD / 2, y, array["mid"] + PA_PAD / 2, y + PA_PAD)
+    pa_replica(d, array, pads["replica"], rail_top)
+    arms, tooth = pa_teeth(d, array, ring, y, array_top)
+    pa_ring(d, ring, [base] + plan["seams"] + [ring_top], y, array_top)
 
     # VSS RAIL
-    # Metal1 and Metal2 run the full width. Metal3 stops short of each pad.
-    rail_top = y + PA_RAIL
+    # Metal1 and Metal2 run the full width, Metal3 stops short of each pad.
     d.rect("Metal1", x, y, x + width, rail_top)
     d.rect("Metal2", x, y, x + width, rail_top)
-    feed_x = ax - 7.1                      # left edge of XRA's box
-    pads = {"VBA": feed_x, "VBB": x + width - (feed_x - x) - PA_PAD,
-            "replica": x + width / 2 - PA_PAD / 2}
-    edges = [x]
-    for px in sorted(pads.values()):
-        edges += [px - 1.2, px + PA_PAD + 1.2]
-    edges.append(x + width)
-    rail_pieces = [(edges[k], edges[k + 1]) for k in range(0, len(edges), 2)]
-    for x0, x1 in rail_pieces:
+    gaps = rail_gaps([(pad.left, pad.right) for pad in pads.values()], PA_PAD_CLEAR)
+    edges = [x] + [v for gap in gaps for v in gap] + [x + width]
+    for x0, x1 in zip(edges[::2], edges[1::2]):
         d.via(x0, y, x1, rail_top, "Metal1", "Metal3")
-
-    # MAIN CELLS, REPLICA AND DUMMIES
-    rows = []
-    for r, pattern in enumerate(PA_ROWS):
-        yb = b0 + r * PA_ROW_PITCH - 0.52
-        row = {}
-        for k, cx in columns:
-            if isinstance(k, int):
-                row[k] = (pattern[k], Mos(d, "nmosHV", *PA_CELL, cx, yb, flip_sd=True))
-            else:
-                m = Mos(d, "nmosHV", *PA_SMALL, cx, yb, flip_sd=True)
-                if k == "mid":
-                    row["mid"] = m
-                elif cx < ax + 1:
-                    row["left"] = m
-                else:
-                    row["right"] = m
-        rows.append(row)
-
-    for r, row in enumerate(rows):
-        _tie_dummy(d, row["left"], [row[0][1]])
-        _tie_dummy(d, row["right"], [row[7][1]])
-        if r != PA_REPLICA_ROW:
-            _tie_dummy(d, row["mid"], [row[3][1], row[4][1]])
-
-    # REPLICA
-    rep = rows[PA_REPLICA_ROW]["mid"]
-    _join_sources(d, rep, [rows[PA_REPLICA_ROW][3][1], rows[PA_REPLICA_ROW][4][1]])
-    d.via(rep.D.left, rep.D.bottom, rep.D.right, rep.D.top, "Metal2", "Metal3")
-
-    # diode join on Metal3, over the source strap that lies between
-    d.via(rep.G.left, rep.G.bottom, rep.G.right, rep.G.top, "Metal2", "Metal3")
-    d.rect("Metal3", rep.D.left, rep.D.bottom, rep.D.right, rep.G.top)
-    rep_x0 = x + width / 2 - 1.0
-    rep_x1 = rep_x0 + 2.0
-    d.rect("Metal3", rep_x0, y, rep_x1, rep.D.top)
-    d.rect("Metal3", pads["replica"], y, pads["replica"] + PA_PAD, rail_top)
-
-    # TOPMETAL1 TEETH
-    # Each cell puts its source under one tooth and its drain under the next,
-    # mirrored cell to cell, so neighbours share teeth. A split at a cell
-    # centre leaves PA_TM1_GAP between teeth.
-    # 200 mA at 15 mA/um of TopMetal1 needs 13.3 um. The D spine is 15.5 um
-    # and the VSS spine 14.5 um; each VSS arm carries half on 24 um.
-    d_spine_top = y + 15.5
-    s_bottom = b0 - 0.3
-    d_top = rows_top + 0.3
-    s_spine = (d_top + PA_TM1_GAP + 0.1, d_top + PA_TM1_GAP + 0.1 + PA_BUS)
-    half = PA_TM1_GAP / 2
-    edges = [centre[k] for k in range(8)]
-    teeth_d = [(edges[k] + half, edges[k + 1] - half) for k in (0, 2, 4, 6)]
-    teeth_s = [(edges[k] + half, edges[k + 1] - half) for k in (1, 3, 5)]
-    # Arms stay under 30 um wide so that TopMetal1 needs no slits (Slt.c).
-    arm_left = (edges[0] - half - PA_ARM, edges[0] - half)
-    arm_right = (edges[7] + half, edges[7] + half + PA_ARM)
-    for x0, x1 in teeth_d:
-        d.rect("TopMetal1", x0, y, x1, d_top)
-    d.rect("TopMetal1", teeth_d[0][0], y, teeth_d[-1][1], d_spine_top)
-    for x0, x1 in teeth_s:
-        d.rect("TopMetal1", x0, s_bottom, x1, s_spine[1])
-    for x0, x1 in (arm_left, arm_right):
-        d.rect("TopMetal1", x0, y, x1, s_spine[1])
-    d.rect("TopMetal1", arm_left[0], s_spine[0], arm_right[1], s_spine[1])
-
-    # arms down to the rail
-    for x0, x1 in rail_pieces:
-        for a0, a1 in (arm_left, arm_right):
+        for a0, a1 in arms:
             lo, hi = max(x0, a0) + 0.5, min(x1, a1) - 0.5
             if hi - lo > 2:
                 d.via(lo, y, hi, rail_top, "Metal3", "TopMetal1")
 
-    # SOURCE AND DRAIN STACKS
-    # Metal4 and Metal5 only under the strap's own tooth, to keep drain to
-    # source coupling down. Metal3 still spans the strap, so the far half
-    # carries at most half a cell's current along its straps.
-    for row in rows:
-        for k in range(8):
-            net, m = row[k]
-            d.via(m.S.left, m.S.bottom, m.S.right, m.S.top, "Metal2", "Metal3")
-            d.via(m.D.left, m.D.bottom, m.D.right, m.D.top, "Metal2", "Metal3")
-            c = centre[k]
-            left, right = (m.S, m.D) if k % 2 == 0 else (m.D, m.S)
-            d.via(left.left, left.bottom, c - half, left.top, "Metal3", "TopMetal1")
-            d.via(c + half, right.bottom, right.right, right.top, "Metal3", "TopMetal1")
+    # X BAR
+    # The top plates of both blocks and the driver's output meet on one bar.
+    bar = db.DBox(x + 0.6, top + 2.0, x + width - 0.6, top + 2.0 + PA_XBAR)
+    d.rect("TopMetal1", bar.left, bar.bottom, bar.right, bar.top)
+    for seg in "AB":
+        for column in caps[seg]:
+            tm1 = column[0][1]
+            d.rect("TopMetal1", tm1.left + PA_PLATE_INSET, tm1.top - 1.0, tm1.right - PA_PLATE_INSET, bar.bottom + 1.0)
 
-    # GATE LINES
-    # GA runs to its trunk on the left, GB to its trunk on the right. In the
-    # channel under the replica both lines drop to Metal2 to pass its wire.
-    trunk_a = (feed_x + 0.2, feed_x + 2.2)
-    trunk_b = (x + width - (trunk_a[1] - x), x + width - (trunk_a[0] - x))
-    for r, row in enumerate(rows):
-        top = row[0][1].body.top
-        lines = {"A": (top + 0.87, top + 0.87 + PA_LINE),
-                 "B": (top + 1.77, top + 1.77 + PA_LINE)}
-        stubs = {"A": [], "B": []}
-        for k in range(8):
-            net, m = row[k]
-            g = m.G
-            for sx in (g.left + 2.0, (g.left + g.right) / 2 - 0.4, g.right - 2.8):
-                ly0, ly1 = lines[net]
-                d.rect("Metal2", sx, g.bottom, sx + 0.8, ly1)
-                d.via(sx, ly0, sx + 0.8, ly1, "Metal2", "Metal3")
-                stubs[net].append(sx)
-        spans = {"A": (trunk_a[0], max(stubs["A"]) + 0.8),
-                 "B": (min(stubs["B"]), trunk_b[1])}
-        for net in "AB":
-            x0, x1 = spans[net]
-            ly0, ly1 = lines[net]
-            if r < PA_REPLICA_ROW and x0 < rep_x0 and x1 > rep_x1:
-                j0, j1 = rep_x0 - 2.2, rep_x1 + 2.2
-                d.rect("Metal3", x0, ly0, j0 + 1.1, ly1)
-                d.rect("Metal3", j1 - 1.1, ly0, x1, ly1)
-                d.rect("Metal2", j0, ly0, j1, ly1)
-                d.via(j0, ly0, j0 + 1.1, ly1, "Metal2", "Metal3")
-                d.via(j1 - 1.1, ly0, j1, ly1, "Metal2", "Metal3")
-            else:
-                d.rect("Metal3", x0, ly0, x1, ly1)
-
-    # GUARD RING
-    ring_x0, ring_x1 = ax - 2.5, ax + array_w + 1.5
-    ring_top = rows_top + 2.9
-    sides = []
-    for rx in (ring_x0, ring_x1):
-        cell, t = d.pcell("ptap1", {"w": "1u", "l": f"{ring_top + 1 - y - 0.5:.2f}u"}, rx, y + 0.5)
-        sides.append(d.shapes_of(cell, t, "Metal1")[0])
-    for ry in (b0 - 2.5, ring_top):
-        length = ring_x1 - ring_x0 - 2.0
-        cell, t = d.pcell("ptap1", {"w": f"{length:.2f}u", "l": "1u"}, ring_x0 + 1.5, ry)
-        m1 = d.shapes_of(cell, t, "Metal1")[0]
-        d.rect("Metal1", sides[0].left, m1.bottom, m1.left + 0.5, m1.top)
-        d.rect("Metal1", m1.right - 0.5, m1.bottom, sides[1].right, m1.top)
-        d.rect("pSD", ring_x0, ry, ring_x1 + 1.06, ry + 1.06)
-
-    # FEEDS
-    ports = {}
-    trunk_start = {}
-    for name, tx, pad_x in (("A", trunk_a, pads["VBA"]), ("B", trunk_b, pads["VBB"])):
-        length = "5.6u" if name == "A" else "4.2u"
-        cell, t = d.pcell("rppd", {"w": "2u", "l": length}, tx[0] - 0.2, y + 5.0)
-        heads = sorted(d.shapes_of(cell, t, "Metal1"), key=lambda b: b.bottom)
-        low, high = heads[0], heads[-1]
-        d.rect("Metal1", low.left, y + 3.4, low.right, low.top)
-        d.via(low.left, y + 3.4, low.right, y + 4.6, "Metal1", "Metal3")
-        d.rect("Metal3", pad_x, y, pad_x + PA_PAD, y + 4.6)
-        d.rect("Metal1", high.left, high.bottom, high.right, high.top + 1.6)
-        d.via(high.left, high.top + 0.3, high.right, high.top + 1.6, "Metal1", "Metal3")
-        trunk_start[name] = high.top + 0.3
-        ports["VB" + name] = ("Metal3", db.DBox(pad_x, y, pad_x + PA_PAD, y + PA_PAD))
-
-    # COUPLING CAPS
-    cap_y = s_spine[1] + 1.0
-    plates = _cap_plates(d, x, cap_y)
-    for name, tx, plate in (("A", trunk_a, plates[(0, 0)][1]), ("B", trunk_b, plates[(0, 3)][1])):
-        d.rect("Metal5", tx[0] - 0.25, plate.bottom - 3.5, tx[1] + 0.25, plate.bottom + 0.5)
-        d.via(tx[0] - 0.25, plate.bottom - 3.5, tx[1] + 0.25, plate.bottom - 0.5, "Metal3", "Metal5")
-        d.rect("Metal3", tx[0], trunk_start[name], tx[1], plate.bottom - 0.5)
-
-    top = max(p[1].top for p in plates.values()) + 1.2
-    first, last = plates[(1, 0)][2], plates[(1, 2)][2]
-    d.rect("TopMetal1", first.left, first.top - 1.0, last.right, top)
-
-    ports.update({
-        "IN": ("TopMetal1", db.DBox(first.left, first.top - 1.0, last.right, top)),
-        "D": ("TopMetal1", db.DBox(teeth_d[0][0], y, teeth_d[-1][1], d_spine_top)),
+    ports = {
+        "IN": ("TopMetal1", bar),
+        "D": ("TopMetal1", db.DBox(tooth[0], y, tooth[1], rail_top)),
         "VSS": ("Metal3", db.DBox(x, y, x + width, rail_top)),
-        "VSS_TM1_LEFT": ("TopMetal1", db.DBox(arm_left[0], y, arm_left[1], y + PA_RAIL)),
-        "VSS_TM1_RIGHT": ("TopMetal1", db.DBox(arm_right[0], y, arm_right[1], y + PA_RAIL)),
-        "replica": ("Metal3", db.DBox(pads["replica"], y, pads["replica"] + PA_PAD, y + PA_PAD)),
-    })
-    return {"bbox": db.DBox(x, y, x + width, top), "ports": ports}
+        "VSS_TM1_LEFT": ("TopMetal1", db.DBox(arms[0][0], y, arms[0][1], rail_top)),
+        "VSS_TM1_RIGHT": ("TopMetal1", db.DBox(arms[1][0], y, arms[1][1], rail_top)),
+    }
+    for net, pad in pads.items():
+        ports[net] = ("Metal3", pad)
+    return {"bbox": db.DBox(x, y, x + width, bar.top), "ports": ports}
 
 
-# BPD FLOORPLAN (um, from the group's lower-left corner)
-BPD_HEIGHT = 62.0
+# DRIVER
+# The driver's cells abut in one row along the bottom, mirrored so that their
+# gate strap faces the VSS rail and their drains face the load rows' drains
+# under the OUT bus. The load rows, with bias_d's load replica Xrep at the end
+# of the first, the control row, the signal tracks and the VDD rail follow
+# upwards. Metal3 columns stand every BPD_PITCH: VSS from the rail to the
+# driver's sources, VDD from the load sources to the top rail, and OUT from
+# the driver's drains to the load drains. Heights are bpd-local.
 BPD_RAIL = 6.0              # 60 mA on M1+M2+M3 at 5 mA/um, half to each rail end
-BPD_MAIN_X = 121.7          # left edge of the driver ring
-BPD_MAIN_W = 189.58
+BPD_LEFT = 121.7            # left edge of the driver's ptap frame
+BPD_MARGIN = 2.26           # frame edge to the first device box
+BPD_FRAME_Y = 4.9
+BPD_FRAME_RIGHT = 5.46      # last device box to the frame's right edge
+BPD_FRAME_CLEAR = 1.78      # driver's active area to the frame's top ptap row
+BPD_LOAD_CLEAR = 0.84       # frame to the first load row's box
+BPD_NTAP_CLEAR = 0.36       # first load row's box to the ntap row
+BPD_NTAP_ROW = 1.8          # ntap row to the second load row's box
+TGO_SPACE = 0.86            # TGO.e
+BPD_TAP_CLEAR = 0.06        # control row's boxes to its tap row
+BPD_TRACK_CLEAR = 2.2       # tap row to the first track
+BPD_TOP_CLEAR = 1.45        # last track to the VDD rail
 BPD_PITCH = 6.0             # supply columns at 3 + 6k, OUT columns at 6 + 6k
-BPD_COLUMN = 2.0            # 28 OUT and 30 VSS columns: 56 um of Metal3, 30 um needed for 60 mA
-BPD_NMOS_Y = 7.0
-BPD_PMOS1_Y = 15.2
-BPD_NTAP_Y = 21.8
-BPD_PMOS2_Y = 23.6
-BPD_CONTROL_Y = 30.7        # 0.86 um of ThickGateOx space above the XMP2 row
-BPD_CONTROL_TAP_Y = 42.0
-BPD_TRACK_Y = 44.2
+BPD_COLUMN = 2.0            # VSS and OUT columns
+BPD_VDD_COLUMN = 2.7        # wider, as the pads and control slots leave fewer of them
+BPD_METAL3 = {"VSS": 30.0, "OUT": 30.0, "VDD": 35.0}  # least Metal3 width: 60 and 70 mA at 2 mA/um
 BPD_TRACK_PITCH = 1.2
 BPD_TRACK_W = 0.6
-BPD_OUT_BUS = (7.0, 14.2)   # TopMetal1, 7.2 um at 15 mA/um
+BPD_OUT_BUS = 7.2           # TopMetal1, 108 mA at 15 mA/um
 BPD_OUT_PORT_W = 6.0        # TopMetal1 down to the bottom edge, 90 mA
 BPD_PAD_W = 2.4
 BPD_PAD_CLEAR = 1.2
 BPD_STUB = 0.6
+BPD_CAP_GAP = 3.0           # between the gate coupling capacitors
+BPD_CAP_CLEAR = 26.3        # second capacitor's box to the driver frame
+BPD_CONTROL_START = 39      # first control slot's supply column
 BPD_TRACKS = ["SHG", "VBS", "RANGE", "RANGE_B", "PG2F", "VBP", "PG2", "PG1", "IN"]
 BPD_PAD_COLUMNS = {"VBP": 9, "VBS": 21, "RANGE": 27, "RANGE_B": 33}
 BPD_CONTROL = [
-    ("XSLA", "pmosHV", 120, 0.5, 12, {"S": "VDD", "D": "IN", "G": "VBS"}),
-    ("XSLB", "pmosHV", 120, 0.5, 12, {"S": "VDD", "D": "IN", "G": "VBS"}),
-    ("XSH", "pmosHV", 60, 0.5, 6, {"S": "VDD", "D": "IN", "G": "SHG"}),
-    ("XSU", "pmosHV", 2, 0.4, 1, {"S": "VDD", "D": "SHG", "G": "RANGE"}),
-    ("XSP", "pmosHV", 2, 0.4, 1, {"S": "VBS", "D": "SHG", "G": "RANGE_B"}),
-    ("XPU", "pmosHV", 8, 0.4, 2, {"S": "VDD", "D": "PG2", "G": "RANGE"}),
-    ("XTP", "pmosHV", 8, 0.4, 2, {"S": "PG2F", "D": "VBP", "G": "RANGE_B"}),
-    ("XSN", "nmosHV", 2, 0.45, 1, {"S": "VBS", "D": "SHG", "G": "RANGE"}),
-    ("XTN", "nmosHV", 4, 0.45, 1, {"S": "PG2F", "D": "VBP", "G": "RANGE"}),
-    ("XRP1", "rppd", 0.5, 8, 0, {"A": "VBP", "B": "PG1"}),
-    ("XRP2", "rppd", 0.5, 10, 0, {"A": "PG2F", "B": "PG2"}),
+    ("XSL", {"S": "VDD", "D": "IN", "G": "VBS"}),
+    ("XSH", {"S": "VDD", "D": "IN", "G": "SHG"}),
+    ("XSU", {"S": "VDD", "D": "SHG", "G": "RANGE"}),
+    ("XSP", {"S": "VBS", "D": "SHG", "G": "RANGE_B"}),
+    ("XPU", {"S": "VDD", "D": "PG2", "G": "RANGE"}),
+    ("XTP", {"S": "PG2F", "D": "VBP", "G": "RANGE_B"}),
+    ("XSN", {"S": "VBS", "D": "SHG", "G": "RANGE"}),
+    ("XTN", {"S": "PG2F", "D": "VBP", "G": "RANGE"}),
+    ("XRP1", {"A": "VBP", "B": "PG1"}),
+    ("XRP2", {"A": "PG2F", "B": "PG2"}),
 ]
-BPD_SIZE = {("pmosHV", 12): 12.1, ("pmosHV", 6): 6.82, ("pmosHV", 1): 2.32,
-            ("pmosHV", 2): 3.1, ("nmosHV", 1): 1.67, ("rppd", 0): 0.9}
+
+BPD_SOURCE_PAD = {True: 2.6, False: 4.0}   # slot room left of a device with its source on VDD, or not
+BPD_DRAIN_PAD = {True: 2.2, False: 0.6}    # slot room right of a device of one or two fingers, or more
 
 
-def bpd(d, x, y):
-    width = BPD_MAIN_X + BPD_MAIN_W + 1.0
-    top = BPD_HEIGHT
-    xm = BPD_MAIN_X
+def bpd(d, sch, x, y):
+    xm = BPD_LEFT
+    driver_dev = sch.take("bpd", "XMN")
+    load_cap_dev = sch.take("bpd", "XMC")
+    loads = [sch.take("bpd", "XMP1"), sch.take("bpd", "XMP2")]
+    replica_dev = sch.take("bias_d", "Xrep")
+    if replica_dev.finger != loads[0].finger or replica_dev.l != loads[0].l:
+        raise LayoutError(f"{replica_dev} must be drawn with the load's own finger "
+                          f"({loads[0].finger:g}u, l={loads[0].l:g}u)")
 
     def rect(layer, x0, y0, x1, y1):
         return d.rect(layer, x + x0, y + y0, x + x1, y + y1)
@@ -490,14 +702,13 @@ def bpd(d, x, y):
         return db.DBox(box.left - x, box.bottom - y, box.right - x, box.top - y)
 
     def place(kind, params, x0, y0):
-        cell, t = d.pcell(kind, params, x + x0, y + y0)
-        return cell, t
+        return d.pcell(kind, params, x + x0, y + y0)
 
     def shapes(cell, t, layer):
         return [local(b) for b in d.shapes_of(cell, t, layer)]
 
-    def mos(kind, w, l, ng, x0, y0):
-        m = Mos(d, kind, w, l, ng, x + x0, y + y0)
+    def mos(device, x0, y0, **kw):
+        m = place_mos(d, device, x + x0, y + y0, **kw)
         m.S, m.D, m.G = local(m.S), local(m.D), local(m.G)
         m.body, m.bbox = local(m.body), local(m.bbox)
         return m
@@ -510,7 +721,7 @@ def bpd(d, x, y):
         via(max(x0, box.left), box.bottom, min(x1, box.right), box.top, "Metal2", "Metal3")
 
     def ptap_frame(x0, y0, x1, y1):
-        t = 1.06
+        t = TAP
         place("ptap1", {"w": f"{x1 - x0 - 0.06:.2f}u", "l": "1u"}, x0, y0)
         place("ptap1", {"w": f"{x1 - x0 - 0.06:.2f}u", "l": "1u"}, x0, y1 - t)
         side = y1 - y0 - 2 * t - 0.8
@@ -520,178 +731,234 @@ def bpd(d, x, y):
             rect("pSD", sx, y0 + 0.5, sx + t, y1 - 0.5)
             rect("Metal1", sx + 0.11, y0 + 0.5, sx + t - 0.11, y1 - 0.5)
 
-    ports = {}
-    pads = {}
-
-    # CAPACITORS
-    cp2_right = xm - 26.3
-    cp2_left = cp2_right - 44.2
-    cp1_right = cp2_left - 3.0
-    cp1_left = cp1_right - 47.2
-    cap_top = top - BPD_RAIL - 1.0
-    place("cmim", {"w": "46u", "l": "46u"}, cp1_left, cap_top - 47.2)
-    place("cmim", {"w": "43u", "l": "43u"}, cp2_left, cap_top - 44.2)
-    rect("TopMetal1", cp1_right - 2.0, 30.0, cp2_left + 2.0, 33.0)
-
-    pg1_y = (BPD_PMOS1_Y + 5.89, BPD_PMOS1_Y + 6.19)
-    pg2_y = (BPD_PMOS2_Y + 5.89, BPD_PMOS2_Y + 6.19)
-    rect("Metal5", cp1_right - 0.5, pg1_y[0] - 0.8, cp1_right + 2.2, pg1_y[1] + 0.8)
-    via(cp1_right + 0.4, pg1_y[0] - 0.8, cp1_right + 2.2, pg1_y[1] + 0.8, "Metal2", "Metal5")
-    rect("Metal5", cp2_right - 0.5, pg2_y[0] - 0.8, cp2_right + 1.6, pg2_y[1] + 0.8)
-    via(cp2_right + 0.2, pg2_y[0] - 0.8, cp2_right + 1.6, pg2_y[1] + 0.8, "Metal2", "Metal5")
-
-    # LEFT CHANNEL
-    fb_x = (xm - 24.0, xm - 22.8)
-    in_x = (xm - 7.3, xm - 5.3)
-    pg1_x = (xm - 4.5, xm - 3.5)
-    pg2_x = (xm - 2.7, xm - 1.7)
-
-    # feedback capacitor and resistor
-    cf_left = xm - 14.6
-    place("cmim", {"w": "6u", "l": "6u"}, cf_left, BPD_NMOS_Y)
-    rect("Metal5", cf_left - 1.8, BPD_NMOS_Y, cf_left + 0.5, BPD_NMOS_Y + 1.8)
-    via(cf_left - 1.8, BPD_NMOS_Y, cf_left - 0.2, BPD_NMOS_Y + 1.8, "Metal3", "Metal5")
-    cell, t = place("rppd", {"w": "2u", "l": "5.2u"}, xm - 21.8, BPD_NMOS_Y)
-    heads = sorted(shapes(cell, t, "Metal1"), key=lambda b: b.bottom)
-    via(fb_x[0], BPD_NMOS_Y, fb_x[1], BPD_NMOS_Y + 0.8, "Metal1", "Metal3")
-    rect("Metal1", fb_x[0], heads[0].bottom, heads[0].right, heads[0].top)
-    rect("Metal3", fb_x[0], BPD_NMOS_Y, cf_left - 0.2, BPD_NMOS_Y + 1.0)
-    via(xm - 19.0, 11.0, xm - 16.8, 13.4, "Metal1", "TopMetal1")
-    rect("Metal1", heads[-1].left, heads[-1].bottom, xm - 18.0, heads[-1].top)
-    rect("Metal3", fb_x[0], BPD_NMOS_Y, fb_x[1], top)
-    pads["FB"] = (fb_x[0] - 0.6, fb_x[0] - 0.6 + BPD_PAD_W)
-
-    # gate feeds run under XCP2 to the load rows
-    rect("Metal2", cp1_right + 0.4, pg1_y[0], xm + 3.5, pg1_y[1])
-    rect("Metal2", cp2_right + 0.2, pg2_y[0], xm + 3.5, pg2_y[1])
-    via(pg1_x[0], pg1_y[0], pg1_x[1], pg1_y[1], "Metal2", "Metal3")
-    via(pg2_x[0], pg2_y[0], pg2_x[1], pg2_y[1], "Metal2", "Metal3")
-
-    # IN from the top plates to the driver gates
-    rect("TopMetal1", cp2_right - 2.0, 40.0, in_x[1] + 0.2, 42.5)
-    via(in_x[0] - 0.2, 40.0, in_x[1] + 0.2, 42.5, "Metal3", "TopMetal1")
-    gate_y = (BPD_NMOS_Y + 4.79, BPD_NMOS_Y + 5.09)
-    via(in_x[0], gate_y[0] - 0.5, in_x[1], gate_y[1] + 0.4, "Metal2", "Metal3")
-    rect("Metal2", in_x[0], gate_y[0] - 0.5, xm + 2.0, gate_y[1] + 0.4)
-    rect("Metal2", xm + 1.0, gate_y[0], xm + 3.2, gate_y[1])
-    rect("Metal3", in_x[0], gate_y[0] - 0.5, in_x[1], top)
-    pads["IN"] = (in_x[0] - 0.2, in_x[0] - 0.2 + BPD_PAD_W)
+    # ROW HEIGHTS
+    driver_w = mos_size(d, driver_dev)[0]
+    driver_body = BPD_RAIL + GATE_CLEAR + GATE_STRAP[1]
+    driver_y = driver_body - active_bottom(d, *mos_params(driver_dev))
+    frame_top = driver_body + driver_dev.finger + BPD_FRAME_CLEAR + TAP
+    load_w = [mos_size(d, dev)[0] for dev in loads]
+    load_h = max(mos_size(d, dev)[1] for dev in loads)
+    row1_y = frame_top + BPD_LOAD_CLEAR
+    ntap_y = row1_y + load_h + BPD_NTAP_CLEAR
+    row2_y = ntap_y + BPD_NTAP_ROW
+    control_y = row2_y + load_h + TGO_SPACE
 
     # DRIVER AND MOS LOAD CAPACITOR
     # The cells abut: a gap under 0.86 um between their ThickGateOx fails TGO.e.
-    driver = [mos("nmosHV", 100, 0.45, 25, xm + 2.26 + k * 21.59, BPD_NMOS_Y) for k in range(8)]
-    load_cap = mos("nmosHV", 40, 0.45, 10, xm + 2.26 + 8 * 21.59, BPD_NMOS_Y)
+    # XMC has both straps on VSS, so its drain strap is tied to the source
+    # strap and its OUT column lands on its gate strap, which faces the bus.
+    x0 = xm + BPD_MARGIN
+    driver = [mos(driver_dev, x0 + k * driver_w, driver_y, gate="bottom") for k in range(driver_dev.m)]
+    if load_cap_dev.m != 1:
+        raise LayoutError(f"{load_cap_dev}: the drawing has room for one load capacitor cell")
+    load_cap = mos(load_cap_dev, x0 + driver_dev.m * driver_w, driver_y, drain="near")
     bridge([m.S for m in driver] + [load_cap.S])
     bridge([m.D for m in driver])
     bridge([m.G for m in driver])
-    # XMC has both straps on VSS, so its drain strap is tied to the source strap
-    # here and its OUT column lands on the gate strap instead.
     rect("Metal2", load_cap.S.right - 0.6, load_cap.S.bottom, load_cap.S.right, load_cap.D.top)
-    ptap_frame(xm, 4.9, xm + BPD_MAIN_W, 14.36)
 
-    # LOAD PAIR
-    row1 = [mos("pmosHV", 50, 0.4, 10, xm + 2.26 + k * 9.34, BPD_PMOS1_Y) for k in range(19)]
-    row2 = [mos("pmosHV", 100, 0.4, 20, xm + 2.26 + k * 17.14, BPD_PMOS2_Y) for k in range(8)]
-    for row in (row1, row2):
+    # LOAD ROWS
+    rows = [[mos(dev, x0 + k * w, row_y) for k in range(dev.m)]
+            for dev, w, row_y in zip(loads, load_w, (row1_y, row2_y))]
+    row1, row2 = rows
+    rights = [x0 + dev.m * w for dev, w in zip(loads, load_w)]
+    for row in rows:
         bridge([m.S for m in row])
         bridge([m.D for m in row])
         bridge([m.G for m in row])
-    row1_right = xm + 2.26 + 19 * 9.34
-    row2_right = xm + 2.26 + 8 * 17.14
-    cell, t = place("ntap1", {"w": f"{row1_right - xm - 2.26 - 0.48:.2f}u", "l": "1u"},
-                    xm + 2.26, BPD_NTAP_Y)
-    row_tap = max(shapes(cell, t, "Metal1"), key=lambda b: b.area())
-    rect("NWell", xm + 2.26, BPD_PMOS1_Y, row1_right, BPD_PMOS2_Y)
-    rect("NWell", xm + 2.26, BPD_PMOS2_Y - 0.5, row2_right, BPD_PMOS2_Y + 6.24)
 
     # CONTROL ROW
     # Every control device sits in a slot between two kept VDD columns. Single
     # and double finger devices carry source and drain out sideways on Metal2.
     stubs = []
     dropped = set(BPD_PAD_COLUMNS.values())
-    column = 39
+    column = BPD_CONTROL_START
     spans = {"pmosHV": [], "other": []}
-    for name, kind, w, l, ng, nets in BPD_CONTROL:
-        size = BPD_SIZE[(kind, ng)]
-        small = ng <= 2
-        left_pad = 2.6 if nets.get("S") == "VDD" else 4.0
-        right_pad = 2.2 if small else 0.6
-        slots = 1
-        while left_pad + size + right_pad > slots * BPD_PITCH:
-            slots += 1
-        dropped.update(column + 6 * k for k in range(1, slots))
-        x0 = xm + column + left_pad
-        c0 = xm + column
-        if kind == "rppd":
-            cell, t = place("rppd", {"w": f"{w:g}u", "l": f"{l:g}u"}, x0, BPD_CONTROL_Y - 0.4)
-            heads = sorted(shapes(cell, t, "Metal1"), key=lambda b: b.bottom)
-            low, high = heads[0], heads[-1]
-            rect("Metal1", low.left - 1.6, low.bottom, low.right, low.top)
-            via(low.left - 1.6, low.bottom - 0.25, low.left - 0.8, low.bottom + 0.55, "Metal1", "Metal3")
-            stubs.append((nets["A"], low.left - 1.6, low.bottom - 0.25))
-            rect("Metal1", high.left, high.bottom, high.right + 1.6, high.top)
-            via(high.right + 0.8, high.bottom - 0.25, high.right + 1.6, high.bottom + 0.55, "Metal1", "Metal3")
-            stubs.append((nets["B"], high.right + 0.8, high.bottom - 0.25))
-            spans["other"].append((x0, x0 + size))
-        else:
-            m = mos(kind, w, l, ng, x0, BPD_CONTROL_Y)
-            spans["pmosHV" if kind == "pmosHV" else "other"].append((x0, x0 + size))
-            if nets["S"] == "VDD":
-                rect("Metal2", c0, m.S.bottom, m.S.left + 0.2, m.S.top)
-                via(c0, m.S.bottom, c0 + BPD_COLUMN, m.S.top, "Metal2", "Metal3")
+    tallest = 0.0
+    for name, nets in BPD_CONTROL:
+        dev = sch.take("bpd", name)
+        for _ in range(dev.m):
+            if dev.pcell == "rppd":
+                params = rppd_params(dev, 1e9, bends=False)
+                size, height = d.size("rppd", params)
+                small = True
             else:
-                sx = m.S.left - 1.2
-                rect("Metal2", sx, m.S.bottom, m.S.left + 0.2, m.S.top)
-                via(sx, m.S.bottom, sx + BPD_STUB, m.S.top, "Metal2", "Metal3")
-                stubs.append((nets["S"], sx, m.S.bottom))
-            if small:
-                dx = m.D.right + 0.4
-                rect("Metal2", m.D.right - 0.2, m.D.bottom, dx + BPD_STUB, m.D.top)
+                size, height = mos_size(d, dev)
+                small = dev.ng <= 2
+            tallest = max(tallest, height)
+            left_pad = BPD_SOURCE_PAD[nets.get("S") == "VDD"]
+            right_pad = BPD_DRAIN_PAD[small]
+            slots = 1
+            while left_pad + size + right_pad > slots * BPD_PITCH:
+                slots += 1
+            dropped.update(column + 6 * k for k in range(1, slots))
+            sx = xm + column + left_pad
+            c0 = xm + column
+            if dev.pcell == "rppd":
+                cell, t = place("rppd", params, sx, control_y - 0.4)
+                heads = sorted(shapes(cell, t, "Metal1"), key=lambda b: b.bottom)
+                low, high = heads[0], heads[-1]
+                rect("Metal1", low.left - 1.6, low.bottom, low.right, low.top)
+                via(low.left - 1.6, low.bottom - 0.25, low.left - 0.8, low.bottom + 0.55, "Metal1", "Metal3")
+                stubs.append((nets["A"], low.left - 1.6, low.bottom - 0.25))
+                rect("Metal1", high.left, high.bottom, high.right + 1.6, high.top)
+                via(high.right + 0.8, high.bottom - 0.25, high.right + 1.6, high.bottom + 0.55, "Metal1", "Metal3")
+                stubs.append((nets["B"], high.right + 0.8, high.bottom - 0.25))
+                spans["other"].append((sx, sx + size))
             else:
-                dx = m.D.right - 0.2 - BPD_STUB
-            via(dx, m.D.bottom, dx + BPD_STUB, m.D.top, "Metal2", "Metal3")
-            stubs.append((nets["D"], dx, m.D.bottom))
-            if ng == 1:
-                rect("Metal2", m.G.left - 0.3, m.G.bottom, m.G.right + 0.3, m.G.top)
-                gx = (m.G.left + m.G.right - BPD_STUB) / 2
-            else:
-                gx = m.G.left
-            via(max(gx, m.G.left), m.G.bottom, min(gx + BPD_STUB, m.G.right), m.G.top, "Metal2", "Metal3")
-            stubs.append((nets["G"], gx, m.G.bottom))
-        column += slots * 6
+                m = mos(dev, sx, control_y, drain="near")
+                spans["pmosHV" if dev.pcell == "pmosHV" else "other"].append((sx, sx + size))
+                if nets["S"] == "VDD":
+                    rect("Metal2", c0, m.S.bottom, m.S.left + 0.2, m.S.top)
+                    via(c0, m.S.bottom, c0 + BPD_COLUMN, m.S.top, "Metal2", "Metal3")
+                else:
+                    stub_x = m.S.left - 1.2
+                    rect("Metal2", stub_x, m.S.bottom, m.S.left + 0.2, m.S.top)
+                    via(stub_x, m.S.bottom, stub_x + BPD_STUB, m.S.top, "Metal2", "Metal3")
+                    stubs.append((nets["S"], stub_x, m.S.bottom))
+                if small:
+                    dx = m.D.right + 0.4
+                    rect("Metal2", m.D.right - 0.2, m.D.bottom, dx + BPD_STUB, m.D.top)
+                else:
+                    dx = m.D.right - 0.2 - BPD_STUB
+                via(dx, m.D.bottom, dx + BPD_STUB, m.D.top, "Metal2", "Metal3")
+                stubs.append((nets["D"], dx, m.D.bottom))
+                if dev.ng == 1:
+                    rect("Metal2", m.G.left - 0.3, m.G.bottom, m.G.right + 0.3, m.G.top)
+                    gx = (m.G.left + m.G.right - BPD_STUB) / 2
+                else:
+                    gx = m.G.left
+                via(max(gx, m.G.left), m.G.bottom, min(gx + BPD_STUB, m.G.right), m.G.top, "Metal2", "Metal3")
+                stubs.append((nets["G"], gx, m.G.bottom))
+            column += slots * 6
+
+    # load replica at the end of the first load row, clear of the control
+    # row's slots, so that its drain and gate rise straight to their pads
+    replica = mos(replica_dev, max(rights[0], xm + column + 1.0), row1_y)
+    bridge([row1[-1].S, replica.S])
+    main_w = max(load_cap.bbox.right, replica.bbox.right, rights[1]) - xm + BPD_FRAME_RIGHT
+    width = xm + main_w + 1.0
+    cell, t = place("ntap1", {"w": f"{replica.bbox.right - x0 - 0.48:.2f}u", "l": "1u"}, x0, ntap_y)
+    row_tap = max(shapes(cell, t, "Metal1"), key=lambda b: b.area())
+    rect("NWell", x0, row1_y, replica.bbox.right, row2_y)
+    rect("NWell", x0, row2_y - 0.5, rights[1], row2_y + load_h)
+    ptap_frame(xm, BPD_FRAME_Y, xm + main_w, frame_top)
 
     # wells and taps of the control row
+    tap_y = control_y + tallest + BPD_TAP_CLEAR
     p0 = min(a for a, b in spans["pmosHV"]) - 2.0
     p1 = max(b for a, b in spans["pmosHV"]) + 2.4
     n0 = min(a for a, b in spans["other"]) - 2.0
-    cell, t = place("ntap1", {"w": f"{p1 - p0 - 0.48:.2f}u", "l": "1u"}, p0, BPD_CONTROL_TAP_Y)
+    cell, t = place("ntap1", {"w": f"{p1 - p0 - 0.48:.2f}u", "l": "1u"}, p0, tap_y)
     control_tap = max(shapes(cell, t, "Metal1"), key=lambda b: b.area())
-    rect("NWell", p0, BPD_CONTROL_Y - 0.9, p1, BPD_CONTROL_TAP_Y + 1.48)
-    tap_x0 = xm + BPD_MAIN_W - 1.06
-    place("ptap1", {"w": f"{tap_x0 - n0 - 0.4:.2f}u", "l": "1u"}, n0, BPD_CONTROL_TAP_Y)
-    place("ptap1", {"w": "1u", "l": f"{BPD_CONTROL_TAP_Y - 14.36 - 0.8 - 0.06:.2f}u"},
-          tap_x0, 14.36 + 0.4)
-    rect("Activ", n0 + 0.5, BPD_CONTROL_TAP_Y + 0.03, xm + BPD_MAIN_W - 0.03, BPD_CONTROL_TAP_Y + 1.03)
-    rect("pSD", n0 + 0.5, BPD_CONTROL_TAP_Y, xm + BPD_MAIN_W, BPD_CONTROL_TAP_Y + 1.06)
-    rect("Metal1", n0 + 0.5, BPD_CONTROL_TAP_Y + 0.11, xm + BPD_MAIN_W - 0.11, BPD_CONTROL_TAP_Y + 0.95)
-    rect("Activ", tap_x0 + 0.03, 13.5, tap_x0 + 1.03, BPD_CONTROL_TAP_Y + 0.5)
-    rect("pSD", tap_x0, 13.5, tap_x0 + 1.06, BPD_CONTROL_TAP_Y + 0.5)
-    rect("Metal1", tap_x0 + 0.11, 13.5, tap_x0 + 0.95, BPD_CONTROL_TAP_Y + 0.5)
+    rect("NWell", p0, control_y - 0.9, p1, tap_y + 1.48)
+    tap_x0 = xm + main_w - 1.06
+    place("ptap1", {"w": f"{tap_x0 - n0 - 0.4:.2f}u", "l": "1u"}, n0, tap_y)
+    place("ptap1", {"w": "1u", "l": f"{tap_y - frame_top - 0.8 - 0.06:.2f}u"}, tap_x0, frame_top + 0.4)
+    rect("Activ", n0 + 0.5, tap_y + 0.03, xm + main_w - 0.03, tap_y + 1.03)
+    rect("pSD", n0 + 0.5, tap_y, xm + main_w, tap_y + 1.06)
+    rect("Metal1", n0 + 0.5, tap_y + 0.11, xm + main_w - 0.11, tap_y + 0.95)
+    rect("Activ", tap_x0 + 0.03, frame_top - 0.86, tap_x0 + 1.03, tap_y + 0.5)
+    rect("pSD", tap_x0, frame_top - 0.86, tap_x0 + 1.06, tap_y + 0.5)
+    rect("Metal1", tap_x0 + 0.11, frame_top - 0.86, tap_x0 + 0.95, tap_y + 0.5)
+
+    # HEIGHT AND LEFT CHANNEL
+    track_y = tap_y + TAP + BPD_TRACK_CLEAR
+    track = {net: track_y + i * BPD_TRACK_PITCH for i, net in enumerate(BPD_TRACKS)}
+    top = track[BPD_TRACKS[-1]] + BPD_TRACK_W + BPD_TOP_CLEAR + BPD_RAIL
+    ports = {}
+    pads = {}
+    fb_x = (xm - 24.0, xm - 22.8)
+    in_x = (xm - 7.3, xm - 5.3)
+    pg_x = {"PG1": (xm - 4.5, xm - 3.5), "PG2": (xm - 2.7, xm - 1.7)}
+
+    # OUT BUS
+    # Over the drains of the driver and of the first load row, clear of the
+    # gate straps of both.
+    bus = (driver[0].D.bottom, max(driver[0].D.bottom + BPD_OUT_BUS, row1[0].D.top))
+    if bus[1] > row1[0].G.bottom - GATE_CLEAR:
+        raise LayoutError("bpd: the OUT bus reaches the first load row's gate strap")
+    rect("TopMetal1", xm - 19.0, bus[0], xm + main_w - 1.0, bus[1])
+    out_x = xm + main_w / 2 - BPD_OUT_PORT_W / 2
+    rect("TopMetal1", out_x, 0.0, out_x + BPD_OUT_PORT_W, bus[0] + 1.0)
+    ports["OUT"] = ("TopMetal1", db.DBox(x + out_x, y, x + out_x + BPD_OUT_PORT_W, y + bus[0]))
+
+    # feedback capacitor and resistor
+    feedback_cap = sch.take("bpd", "XCF")
+    cf_left = xm - 14.6
+    cell, t = place("cmim", cap_params(feedback_cap), cf_left, driver_y)
+    if cell.dbbox().width() + cf_left > in_x[0] or feedback_cap.m != 1:
+        raise LayoutError(f"{feedback_cap} does not fit the driver's left channel")
+    rect("Metal5", cf_left - 1.8, driver_y, cf_left + 0.5, driver_y + 1.8)
+    via(cf_left - 1.8, driver_y, cf_left - 0.2, driver_y + 1.8, "Metal3", "Metal5")
+    plate = shapes(cell, t, "TopMetal1")[0]
+    rect("TopMetal1", plate.left, min(plate.top - 1.0, bus[0]), plate.right, bus[0] + 1.0)
+    feedback = sch.take("bpd", "XRF")
+    cell, t = place("rppd", rppd_params(feedback, top - 2 * BPD_RAIL - driver_y, bends=False), xm - 21.8, driver_y)
+    heads = sorted(shapes(cell, t, "Metal1"), key=lambda b: b.bottom)
+    via(fb_x[0], driver_y, fb_x[1], driver_y + 0.8, "Metal1", "Metal3")
+    rect("Metal1", fb_x[0], heads[0].bottom, heads[0].right, heads[0].top)
+    rect("Metal3", fb_x[0], driver_y, cf_left - 0.2, driver_y + 1.0)
+    head = heads[-1]
+    stack = (head.bottom - 0.9, head.top + 0.9)
+    via(xm - 19.0, stack[0], xm - 16.8, stack[1], "Metal1", "TopMetal1")
+    rect("TopMetal1", xm - 19.0, min(stack[0], bus[0]), xm - 16.8, max(stack[1], bus[1]))
+    rect("Metal1", head.left, head.bottom, xm - 18.0, head.top)
+    rect("Metal3", fb_x[0], driver_y, fb_x[1], top)
+    pads["FB"] = (fb_x[0] - 0.6, fb_x[0] - 0.6 + BPD_PAD_W)
+
+    # gate coupling capacitors
+    couplings = [sch.take("bpd", "XCP1"), sch.take("bpd", "XCP2")]
+    cap_top = top - BPD_RAIL - 1.0
+    right = xm - BPD_CAP_CLEAR
+    plates = []
+    for dev, row in zip(reversed(couplings), reversed(rows)):
+        if dev.m != 1:
+            raise LayoutError(f"{dev}: the drawing has room for one plate")
+        params = cap_params(dev)
+        w, h = d.size("cmim", params)
+        bottom = min(cap_top - h, row[0].G.bottom - 2.0)
+        cell, t = place("cmim", params, right - w, bottom)
+        plates.append((shapes(cell, t, "Metal5")[0], shapes(cell, t, "TopMetal1")[0]))
+        if right - w < 0:
+            raise LayoutError(f"bpd: {dev} runs past the group's left edge")
+        right -= w + BPD_CAP_GAP
+    plates.reverse()
+    lower = max(tm1.bottom for m5, tm1 in plates) + 1.0
+    upper = min(tm1.top for m5, tm1 in plates) - 1.0
+    if upper - lower < 2.5:
+        raise LayoutError("bpd: the gate coupling capacitors' top plates do not overlap for the IN strap")
+    rect("TopMetal1", plates[0][1].right - 2.0, upper - 4.0, plates[1][1].left + 2.0, upper - 1.0)
+
+    # load gate lines
+    for net, (m5, tm1), row, reach in zip(("PG1", "PG2"), plates, rows, (2.2, 1.6)):
+        gy = (row[0].G.bottom, row[0].G.top)
+        rect("Metal5", m5.right - 0.5, gy[0] - 0.8, m5.right + reach, gy[1] + 0.8)
+        via(m5.right + reach - 1.4, gy[0] - 0.8, m5.right + reach, gy[1] + 0.8, "Metal2", "Metal5")
+        rect("Metal2", m5.right + reach - 1.4, gy[0], xm + 3.5, gy[1])
+        via(pg_x[net][0], gy[0], pg_x[net][1], gy[1], "Metal2", "Metal3")
+        rect("Metal3", pg_x[net][0], gy[0], pg_x[net][1], track[net] + BPD_TRACK_W)
+
+    # IN from the top plates to the driver gates
+    rect("TopMetal1", plates[1][1].right - 2.0, upper - 2.5, in_x[1] + 0.2, upper)
+    via(in_x[0] - 0.2, upper - 2.5, in_x[1] + 0.2, upper, "Metal3", "TopMetal1")
+    gate_y = (driver[0].G.bottom, driver[0].G.top)
+    via(in_x[0], gate_y[0] - 0.5, in_x[1], gate_y[1] + 0.4, "Metal2", "Metal3")
+    rect("Metal2", in_x[0], gate_y[0] - 0.5, xm + 2.0, gate_y[1] + 0.4)
+    rect("Metal2", xm + 1.0, gate_y[0], driver[0].G.left + 0.5, gate_y[1])
+    rect("Metal3", in_x[0], gate_y[0] - 0.5, in_x[1], top)
+    pads["IN"] = (in_x[0] - 0.2, in_x[0] - 0.2 + BPD_PAD_W)
 
     # SIGNAL TRACKS
-    track = {net: BPD_TRACK_Y + i * BPD_TRACK_PITCH for i, net in enumerate(BPD_TRACKS)}
     reach = {net: [] for net in BPD_TRACKS}
     for net, sx, sy in stubs:
         ty = track[net]
         rect("Metal3", sx, sy, sx + BPD_STUB, ty + BPD_TRACK_W)
         via(sx, ty, sx + BPD_STUB, ty + BPD_TRACK_W, "Metal2", "Metal3")
         reach[net] += [sx, sx + BPD_STUB]
-    for net, (x0, x1), y0 in (("IN", in_x, None), ("PG1", pg1_x, pg1_y[0]), ("PG2", pg2_x, pg2_y[0])):
-        ty = track[net]
-        if y0 is not None:
-            rect("Metal3", x0, y0, x1, ty + BPD_TRACK_W)
-        via(x0, ty, x1, ty + BPD_TRACK_W, "Metal2", "Metal3")
-        reach[net] += [x0, x1]
+    for net, (x0_, x1_) in [("IN", in_x)] + list(pg_x.items()):
+        via(x0_, track[net], x1_, track[net] + BPD_TRACK_W, "Metal2", "Metal3")
+        reach[net] += [x0_, x1_]
     for net, s in BPD_PAD_COLUMNS.items():
         px = xm + s - 0.2
         ty = track[net]
@@ -702,68 +969,75 @@ def bpd(d, x, y):
     for net in BPD_TRACKS:
         if reach[net]:
             rect("Metal2", min(reach[net]), track[net], max(reach[net]), track[net] + BPD_TRACK_W)
+    if max(max(r) for r in reach.values() if r) > replica.bbox.left - 1.0:
+        raise LayoutError("bpd: the signal tracks run over the load replica's risers")
+
+    # replica drain and gate pads
+    for net, strap, xc, grow in (("load_drain", replica.D, replica.D.left + 0.3, -1), ("load_gate", replica.G, replica.G.right - 0.3, 1)):
+        via(xc - BPD_STUB / 2, strap.bottom, xc + BPD_STUB / 2, strap.top, "Metal2", "Metal3")
+        rect("Metal3", xc - BPD_STUB / 2, strap.bottom, xc + BPD_STUB / 2, top)
+        pads[net] = tuple(sorted((xc - grow * BPD_STUB / 2, xc + grow * (BPD_PAD_W - BPD_STUB / 2))))
 
     # SUPPLY AND OUT COLUMNS
-    # The VDD columns are 0.7 um wider than the others because the control
-    # slots leave only 13 of them: 35 um of Metal3, 70 mA at 2 mA/um.
-    out_top = BPD_OUT_BUS[1]
-    for k in range(31):
-        s = 3.0 + 6 * k
+    row_span = {"row1": (x0 + 0.64, rights[0] - 0.62), "row2": (x0 + 0.64, rights[1] - 0.62)}
+    columns = int((main_w - BPD_PITCH) / BPD_PITCH) + 1
+    metal3 = {net: 0.0 for net in BPD_METAL3}
+    for k in range(columns):
+        s = 3.0 + BPD_PITCH * k
         c0, c1 = xm + s, xm + s + BPD_COLUMN
 
         # VSS from the driver sources down into the rail
         if c1 < load_cap.S.right:
+            metal3["VSS"] += BPD_COLUMN
             rect("Metal3", c0, 1.0, c1, driver[0].S.top)
             tap(db.DBox(xm + 2.5, driver[0].S.bottom, load_cap.S.right, driver[0].S.top), c0, c1)
 
         # VDD from the load sources up into the rail
-        if s in dropped or c1 > row1_right - 0.7:
+        if s in dropped or c1 > row_span["row1"][1] - 0.1:
             continue
-        c0, c1 = c0 - 0.35, c1 + 0.35
+        c0, c1 = c0 - (BPD_VDD_COLUMN - BPD_COLUMN) / 2, c1 + (BPD_VDD_COLUMN - BPD_COLUMN) / 2
+        metal3["VDD"] += BPD_VDD_COLUMN
         rect("Metal3", c0, row1[0].S.bottom, c1, top - 1.0)
-        tap(db.DBox(xm + 2.9, row1[0].S.bottom, row1_right - 0.62, row1[0].S.top), c0, c1)
+        tap(db.DBox(row_span["row1"][0], row1[0].S.bottom, row_span["row1"][1], row1[0].S.top), c0, c1)
         via(c0, row_tap.bottom, c1, row_tap.top, "Metal1", "Metal3")
-        if c1 < row2_right - 0.7:
-            tap(db.DBox(xm + 2.9, row2[0].S.bottom, row2_right - 0.62, row2[0].S.top), c0, c1)
+        if c1 < row_span["row2"][1]:
+            tap(db.DBox(row_span["row2"][0], row2[0].S.bottom, row_span["row2"][1], row2[0].S.top), c0, c1)
         if p0 < c0 and c1 < p1:
             via(c0, control_tap.bottom, c1, control_tap.top, "Metal1", "Metal3")
 
-    for k in range(30):
-        o = 6.0 + 6 * k
+    for k in range(columns):
+        o = BPD_PITCH * (k + 1)
         c0, c1 = xm + o, xm + o + BPD_COLUMN
         if c1 < driver[-1].D.right:
             tap(db.DBox(xm + 2.5, driver[0].D.bottom, driver[-1].D.right, driver[0].D.top), c0, c1)
-            col_top = row2[0].D.top if c1 < row2_right - 0.7 else row1[0].D.top
+            in_row2 = c1 < row_span["row2"][1]
+            col_top = row2[0].D.top if in_row2 else row1[0].D.top
+            metal3["OUT"] += BPD_COLUMN
             rect("Metal3", c0, driver[0].D.bottom, c1, col_top)
-            tap(db.DBox(xm + 2.9, row1[0].D.bottom, row1_right - 0.62, row1[0].D.top), c0, c1)
-            if c1 < row2_right - 0.7:
-                tap(db.DBox(xm + 2.9, row2[0].D.bottom, row2_right - 0.62, row2[0].D.top), c0, c1)
-            via(c0, driver[0].D.bottom, c1, out_top, "Metal3", "TopMetal1")
+            tap(db.DBox(row_span["row1"][0], row1[0].D.bottom, row_span["row1"][1], row1[0].D.top), c0, c1)
+            if in_row2:
+                tap(db.DBox(row_span["row2"][0], row2[0].D.bottom, row_span["row2"][1], row2[0].D.top), c0, c1)
+            via(c0, bus[0], c1, bus[1], "Metal3", "TopMetal1")
         elif c0 > load_cap.G.left and c1 < load_cap.G.right:
             tap(load_cap.G, c0, c1)
-            via(c0, load_cap.G.bottom, c1, out_top, "Metal3", "TopMetal1")
-
-    # OUT BUS AND PORT
-    rect("TopMetal1", xm - 19.0, BPD_OUT_BUS[0], xm + BPD_MAIN_W - 1.0, BPD_OUT_BUS[1])
-    out_x = xm + BPD_MAIN_W / 2 - BPD_OUT_PORT_W / 2
-    rect("TopMetal1", out_x, 0.0, out_x + BPD_OUT_PORT_W, BPD_OUT_BUS[0] + 1.0)
-    ports["OUT"] = ("TopMetal1", db.DBox(x + out_x, y, x + out_x + BPD_OUT_PORT_W, y + BPD_OUT_BUS[0]))
+            via(c0, load_cap.G.bottom, c1, bus[1], "Metal3", "TopMetal1")
+    for net, least in BPD_METAL3.items():
+        if metal3[net] < least:
+            raise LayoutError(f"bpd: {metal3[net]:g} um of {net} columns, {least:g} needed")
 
     # RAILS
     via(0.0, 0.0, width, BPD_RAIL, "Metal1", "Metal2")
     via(0.0, 0.0, width, BPD_RAIL, "Metal2", "Metal3")
     via(0.0, top - BPD_RAIL, width, top, "Metal1", "Metal2")
-    edges = [0.0]
-    for net, (x0, x1) in pads.items():
-        rect("Metal3", x0, top - BPD_RAIL, x1, top)
-        ports[net] = ("Metal3", db.DBox(x + x0, y + top - BPD_RAIL, x + x1, y + top))
-        edges += [x0 - BPD_PAD_CLEAR, x1 + BPD_PAD_CLEAR]
-    edges.append(width)
-    edges = sorted(edges)
+    for net, (x0_, x1_) in pads.items():
+        rect("Metal3", x0_, top - BPD_RAIL, x1_, top)
+        ports[net] = ("Metal3", db.DBox(x + x0_, y + top - BPD_RAIL, x + x1_, y + top))
+    gaps = rail_gaps(pads.values(), BPD_PAD_CLEAR)
+    edges = [0.0] + [v for gap in gaps for v in gap] + [width]
     segments = list(zip(edges[::2], edges[1::2]))
     for a, b in segments:
         via(a, top - BPD_RAIL, b, top, "Metal2", "Metal3")
-    a, b = max(segments, key=lambda s: s[1] - s[0])
+    a, b = segments[-1]
     ports["VSS"] = ("Metal3", db.DBox(x, y, x + width, y + BPD_RAIL))
     ports["VDD"] = ("Metal3", db.DBox(x + a, y + top - BPD_RAIL, x + b, y + top))
     return {"bbox": db.DBox(x, y, x + width, y + top), "ports": ports}
@@ -777,15 +1051,11 @@ PAD_CLEAR = 1.0         # rail Metal3 kept back from a port pad
 WIRE = 0.6              # Metal2 tracks
 RISER = 0.8             # Metal3 verticals
 TRACK_PITCH = 1.2
+TRACK_Y = 15.6          # first track above the VSS rail
 PLATE_TAP = 2.4         # TopMetal1 to Metal3 stack beside a MIM
 BIAS_H = 82.0           # both bias groups share this height
-DIODE_CELL_H = 11.24     # pmosHV 10u/0.5u, one finger
-HIGH_CELL_H = 7.99       # pmosHV 108u/1u/16
-
-# The kit's LVS counts a bend as ps + 2w, the rppd model as ps + 2w/1.85, so
-# the stripe length puts the schematic's l between the two, within 1 % of each.
-SHIFT_D = ("46.245u", {"b": "3", "ps": "0.8u"})   # 192 um
-SHIFT_M = ("65.83u", {"b": "1", "ps": "0.8u"})    # 134 um
+ROW_Y = RAIL_H + 0.6    # nmos row's box above the VSS rail
+PMOS_CLEAR = 0.8        # pmos boxes below the VDD rail
 
 
 def rail(d, x0, x1, y0, gaps=()):
@@ -794,7 +1064,7 @@ def rail(d, x0, x1, y0, gaps=()):
     abutting groups merge without a via spacing error."""
     d.rect("Metal1", x0, y0, x1, y0 + RAIL_H)
     d.via(x0 + RAIL_END, y0, x1 - RAIL_END, y0 + RAIL_H, "Metal1", "Metal2")
-    edges = [x0] + [v for gap in sorted(gaps) for v in gap] + [x1]
+    edges = [x0] + [v for gap in rail_gaps(gaps, 0.0) for v in gap] + [x1]
     pieces = []
     for k in range(0, len(edges), 2):
         if edges[k + 1] - edges[k] > 1.0:
@@ -814,10 +1084,6 @@ def hwire(d, layer, x0, x1, yc, w=WIRE):
     return d.rect(layer, x0, yc - w / 2, x1, yc + w / 2)
 
 
-def vwire(d, layer, xc, y0, y1, w=RISER):
-    return d.rect(layer, xc - w / 2, y0, xc + w / 2, y1)
-
-
 def drop(d, xc, yc, bottom="Metal2", top="Metal3", w=RISER, h=WIRE):
     d.via(xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2, bottom, top)
 
@@ -834,23 +1100,20 @@ def source_drop(d, m, rail_top):
     d.rect("Metal2", m.S.left, rail_top - 0.5, m.S.right, m.S.top)
 
 
-def head_drop(d, head, yc):
-    """Resistor head down or up on Metal1 to a via onto Metal2 at yc."""
-    d.rect("Metal1", head.left, min(head.bottom, yc - WIRE / 2), head.right, max(head.top, yc + WIRE / 2))
-    d.via(head.left, yc - WIRE / 2, head.right, yc + WIRE / 2, "Metal1", "Metal2")
-
-
-def rppd(d, l, x, y, bends=None, rot=0):
-    params = {"w": "1u", "l": l}
-    if bends:
-        params.update(bends)
-    cell, t = d.pcell("rppd", params, x, y, rot)
+def resistor(d, device, x, y, longest, rot=0, bends=True):
+    """A schematic rppd; returns its box and its two heads, lower or left first."""
+    cell, t = d.pcell("rppd", rppd_params(device, longest, bends), x, y, rot)
     heads = sorted(d.shapes_of(cell, t, "Metal1"), key=lambda b: (b.bottom, b.left))
+    if len(heads) != 2:
+        raise LayoutError(f"{device}: the PCell drew {len(heads)} heads")
     return cell.dbbox().transformed(t), heads
 
 
-def cmim(d, side, x, y):
-    cell, t = d.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
+def capacitor(d, device, x, y):
+    """A schematic cap_cmim of one plate; returns its box and top plate."""
+    if device.m != 1:
+        raise LayoutError(f"{device}: the drawing has room for one plate")
+    cell, t = d.pcell("cmim", cap_params(device), x, y)
     plate = d.shapes_of(cell, t, "TopMetal1")[0]
     return cell.dbbox().transformed(t), plate
 
@@ -878,11 +1141,6 @@ def ntap_row(d, x0, x1, y0):
     """Returns the ntap's NWell box; the tap sits in the middle of a rail."""
     cell, t = d.pcell("ntap1", {"w": f"{x1 - x0:g}u", "l": "1u"}, x0, y0 + RAIL_H / 2 - 0.74)
     return max(d.shapes_of(cell, t, "NWell"), key=lambda b: b.area())
-
-
-def pmos_sources_up(d, m, rail_y, xs):
-    for xc in xs:
-        strap_riser(d, m.S, xc, rail_y + 0.5)
 
 
 class Channel:
@@ -946,242 +1204,282 @@ def along(strap, fraction):
     return strap.left + RISER / 2 + fraction * (strap.width() - RISER)
 
 
-# BIAS_D
-def bias_d(d, x, y):
-    width = 115.5
-    top = y + BIAS_H
-    track = [y + 15.6 + k * TRACK_PITCH for k in range(4)]   # IREF_D and VBS, gate, drain, VBP
+def centre(box):
+    return (box.left + box.right) / 2
 
-    # nmos mirror row
-    row_y = y + RAIL_H + 0.6
-    xin = Mos(d, "nmosHV", 200, 2, 20, x + 1.0, row_y)
-    xsink = Mos(d, "nmosHV", 10, 2, 1, xin.bbox.right, row_y)
-    xsink_shift = Mos(d, "nmosHV", 20, 2, 2, xsink.bbox.right, row_y)
-    xout = Mos(d, "nmosHV", 190, 2, 19, xsink_shift.bbox.right, row_y)
-    mirror = (xin, xsink, xsink_shift, xout)
-    d.rect("Metal2", xin.G.left, xin.G.bottom, xout.G.right, xin.G.top)
-    for m in mirror:
+
+# MATCHED MIRRORS
+def nmos_mirror(d, sch, cell, names, x, y, ch):
+    """An NMOS mirror on the VSS rail as one-finger units in a common-centroid
+    row, with a dummy at each end. Sources drop to the rail on Metal2, the
+    gates share one bar, each unit's drain rises to its own net's track, and
+    the diode's units also tie the bar. Returns the units of each device and
+    the row's right edge."""
+    devices = {name: sch.take(cell, name) for name in names}
+    first = devices[names[0]]
+    for dev in devices.values():
+        mos_params(dev)
+        if (dev.pcell, dev.finger, dev.l, dev.nets[1:]) != (first.pcell, first.finger, first.l, first.nets[1:]):
+            raise LayoutError(f"{dev} must share {first.name}'s finger, length, gate and source to be interdigitated")
+    if first.pcell != "nmosHV" or first.nets[2] != "VSS":
+        raise LayoutError(f"{first}: the mirror row is drawn for NMOS on VSS")
+    counts = {name: dev.ng * dev.m for name, dev in devices.items()}
+    order = common_centroid(counts, 1, sum(counts.values()))[0]
+    unit = ("nmosHV", first.finger, first.l, 1)
+    unit_w = d.size("nmosHV", {"w": f"{first.finger:g}u", "l": f"{first.l:g}u", "ng": 1})[0]
+    units = {name: [] for name in names}
+    live = []
+    for k, name in enumerate([None] + order + [None]):
+        m = Mos(d, *unit, x + k * unit_w, y + ROW_Y, drain="near")
+        if name is None:
+            d.rect("Metal2", m.S.left, y + RAIL_H - 0.5, m.S.right, m.G.top)
+            continue
+        units[name].append(m)
+        live.append(m)
         source_drop(d, m, y + RAIL_H)
-    ptap_row(d, x + 0.5, x + width - 0.5, y)
+    bar = d.rect("Metal2", live[0].G.left, live[0].G.bottom, live[-1].G.right, live[0].G.top)
+    gate = first.nets[1]
+    for name, dev in devices.items():
+        for m in units[name]:
+            xc = centre(m.D)
+            ch.riser(dev.nets[0], m.D, xc)
+            if dev.nets[0] == gate:
+                drop(d, xc, (bar.bottom + bar.top) / 2, h=bar.height())
+    return units, x + (len(order) + 2) * unit_w
 
-    # ports on the rails
-    iref = db.DBox(x + 1.0, top - RAIL_H, x + 1.0 + PAD_W, top)
-    vbs_x = (xsink_shift.body.left + xsink_shift.body.right) / 2
-    vbs = db.DBox(vbs_x - PAD_W / 2, y, vbs_x + PAD_W / 2, y + RAIL_H)
-    vbp = db.DBox(x + width - 1.0 - PAD_W, y, x + width - 1.0, y + RAIL_H)
-    vss = rail(d, x, x + width, y, [pad_gap(vbs), pad_gap(vbp)])
-    vdd = rail(d, x, x + width, top - RAIL_H, [pad_gap(iref)])
 
-    # input mirror diode
-    iref_x = (iref.left + iref.right) / 2
-    d.rect("Metal3", iref.left, track[0] - WIRE / 2, iref.right, top)
-    ties = [xin.body.left + 4.0 + k * 10.5 for k in range(5)]
-    for xc in ties:
-        strap_riser(d, xin.D, xc, track[0] + WIRE / 2)
-        drop(d, xc, (xin.G.bottom + xin.G.top) / 2, h=xin.G.height())
-        drop(d, xc, track[0])
-    hwire(d, "Metal2", iref.left, ties[-1] + RISER / 2, track[0])
-    drop(d, iref_x, track[0], w=PAD_W)
+def unit_pad(d, ch, net, m, y):
+    """A unit's drain riser carried on down to a pad in the VSS rail."""
+    xc = centre(m.D)
+    pad = db.DBox(xc - PAD_W / 2, y, xc + PAD_W / 2, y + RAIL_H)
+    ch.note(net, d.rect("Metal3", pad.left, pad.bottom, pad.right, pad.top))
+    ch.note(net, d.rect("Metal3", xc - RISER / 2, y, xc + RISER / 2, m.D.bottom + 0.1))
+    return pad
 
-    # drains into the channel
-    sink_x = (xsink.body.left + xsink.body.right) / 2
-    strap_riser(d, xsink.D, sink_x, track[1] + WIRE / 2)
-    drop(d, sink_x, track[1])
-    d.rect("Metal3", vbs.left, y, vbs.right, track[0] + WIRE / 2)
-    d.via(vbs.left, xsink_shift.D.bottom, vbs.right, xsink_shift.D.top, "Metal2", "Metal3")
-    drop(d, vbs_x, track[0], w=PAD_W)
-    outs = [xout.body.left + 6.0 + k * 8.0 for k in range(5)]
-    for xc in outs:
-        strap_riser(d, xout.D, xc, track[2] + WIRE / 2)
-        drop(d, xc, track[2])
+
+# BIAS_D
+# The input mirror runs along the VSS rail, the tracks above it carry its nets
+# across the group, and the capacitors and resistors stand over them. The
+# level-shift diode sits under the VDD rail. The load replica Xrep is drawn
+# beside the driver's load rows, and its gate and drain leave here on pads.
+def bias_d(d, sch, x, y):
+    top = y + BIAS_H
+    rail_y = top - RAIL_H
+    ch = Channel(d, y + TRACK_Y, ["IREF_D", "gate", "drain", "VBS", "VBP"])
+
+    # input mirror
+    units, row_right = nmos_mirror(d, sch, "bias_d", ("Xin", "Xout", "Xsink", "Xsink_shift"), x + 1.0, y, ch)
+    width = row_right - x + 3.5
+    middle = x + width / 2
+    pads = {"VBS": unit_pad(d, ch, "VBS", units["Xsink_shift"][0], y),
+            "load_gate": unit_pad(d, ch, "gate", units["Xsink"][0], y),
+            "load_drain": unit_pad(d, ch, "drain", min(units["Xout"], key=lambda m: abs(centre(m.D) - middle)), y)}
+    pads["VBP"] = db.DBox(x + width - 1.0 - PAD_W, y, x + width - 1.0, y + RAIL_H)
+    iref = db.DBox(x + 1.0, rail_y, x + 1.0 + PAD_W, top)
+
+    # input current down to its track
+    ch.note("IREF_D", d.rect("Metal3", iref.left, ch.y["IREF_D"] - WIRE / 2, iref.right, top))
+    ch.reach("IREF_D", iref.left, iref.right)
+    d.via(iref.left, ch.y["IREF_D"] - WIRE / 2, iref.right, ch.y["IREF_D"] + WIRE / 2, "Metal2", "Metal3")
 
     # capacitors
-    band_y = track[3] + WIRE / 2 + 0.8
-    cap_box, cap_plate = cmim(d, 52, x + 3.5, band_y)
+    band_y = ch.top + 0.8
+    cap_box, cap_plate = capacitor(d, sch.take("bias_d", "Xcap"), x + 3.5, band_y)
     lane1 = cap_box.right + 1.7
-    shift_box, shift_plate = cmim(d, 36, lane1 + PLATE_TAP + 2.2, band_y)
+    shift_box, shift_plate = capacitor(d, sch.take("bias_d", "Xcap_shift"), lane1 + PLATE_TAP + 2.2, band_y)
     vbs_lane = lane1 + PLATE_TAP + 1.0
-
-    # vbp tap and vbs tap in the lane between the plates
     vbp_tap = plate_tap(d, lane1, band_y + 1.5, cap_plate.right - 1.0)
-    d.rect("Metal3", vbp_tap.left, track[3] - WIRE / 2, vbp_tap.right, vbp_tap.bottom + 0.1)
-    drop(d, vbp_tap.left + PLATE_TAP / 2, track[3], w=PLATE_TAP)
+    ch.column("VBP", centre(vbp_tap), vbp_tap.bottom + 0.1, w=PLATE_TAP)
     vbs_tap = plate_tap(d, lane1, shift_box.top - 5.0, shift_plate.left + 1.0)
     d.rect("Metal3", vbs_tap.left, vbs_tap.bottom, vbs_lane + RISER / 2, vbs_tap.bottom + 1.0)
-    hwire(d, "Metal2", vbs.left, vbs_lane + RISER / 2, track[0])
-    drop(d, vbs_lane, track[0])
 
     # bottom plates up to the VDD rail
     for box in (cap_box, shift_box):
         ext = db.DBox(box.left + 6.0, box.top - 1.0, box.right - 6.0, top - 0.3)
         d.rect("Metal5", ext.left, ext.bottom, ext.right, ext.top)
-        d.via(ext.left, top - RAIL_H + 0.3, ext.right, top - 0.3, "Metal3", "Metal5")
-
-    # pmos row over the level-shift capacitor
-    lane2 = shift_box.right + 0.4
-    drain_lane, gate_lane = lane2 + RISER / 2, lane2 + RISER * 1.5 + 0.6
-    pmos_y = top - RAIL_H - 0.8 - DIODE_CELL_H
-    xshift_diode = Mos(d, "pmosHV", 10, 0.5, 1, shift_box.left + 2.0, pmos_y, flip_sd=True)
-    xrep = Mos(d, "pmosHV", 20, 0.4, 4, shift_box.right - 6.0, pmos_y, flip_sd=True)
-    tap_well = ntap_row(d, shift_box.left + 0.5, shift_box.right - 0.5, top - RAIL_H)
-    d.rect("NWell", shift_box.left, pmos_y, shift_box.right, tap_well.top)
-    pmos_sources_up(d, xshift_diode, top - RAIL_H, [(xshift_diode.S.left + xshift_diode.S.right) / 2])
-    pmos_sources_up(d, xrep, top - RAIL_H, [xrep.S.left + 1.0, xrep.S.right - 1.0])
+        d.via(ext.left, rail_y + 0.3, ext.right, top - 0.3, "Metal3", "Metal5")
 
     # level-shift diode
-    d.rect("Metal2", vbs_lane - RISER / 2, xshift_diode.D.bottom, xshift_diode.D.right, xshift_diode.D.top)
-    gate_tab(d, xshift_diode.G, vbs_lane)
-    vwire(d, "Metal3", vbs_lane, track[0] - WIRE / 2, xshift_diode.G.bottom + WIRE)
-    drop(d, vbs_lane, (xshift_diode.D.bottom + xshift_diode.D.top) / 2)
-    drop(d, vbs_lane, xshift_diode.G.bottom + WIRE / 2)
-
-    # replica and its lanes
-    d.rect("Metal2", xrep.D.left, xrep.D.bottom, drain_lane + RISER / 2, xrep.D.top)
-    gate_tab(d, xrep.G, gate_lane)
-    vwire(d, "Metal3", drain_lane, track[2] - WIRE / 2, xrep.D.top)
-    vwire(d, "Metal3", gate_lane, track[1] - WIRE / 2, xrep.G.bottom + WIRE)
-    drop(d, drain_lane, track[2])
-    drop(d, drain_lane, (xrep.D.bottom + xrep.D.top) / 2)
-    drop(d, gate_lane, track[1])
-    drop(d, gate_lane, xrep.G.bottom + WIRE / 2)
+    diode_dev = sch.take("bias_d", "Xshift_diode")
+    diode = place_mos(d, diode_dev, shift_box.left + 2.0, rail_y - PMOS_CLEAR - mos_size(d, diode_dev)[1])
+    tap_well = ntap_row(d, shift_box.left + 0.5, shift_box.right - 0.5, rail_y)
+    d.rect("NWell", shift_box.left, diode.bbox.bottom, shift_box.right, tap_well.top)
+    strap_riser(d, diode.S, centre(diode.S), rail_y + 0.5)
+    d.rect("Metal2", vbs_lane - RISER / 2, diode.D.bottom, diode.D.right, diode.D.top)
+    gate_tab(d, diode.G, vbs_lane)
+    ch.column("VBS", vbs_lane, diode.G.bottom + WIRE)
+    drop(d, vbs_lane, (diode.D.bottom + diode.D.top) / 2)
+    drop(d, vbs_lane, diode.G.bottom + WIRE / 2)
 
     # resistors
-    shift_bb, shift_heads = rppd(d, SHIFT_D[0], gate_lane + 1.2, band_y, SHIFT_D[1])
-    _, filter_heads = rppd(d, "7.7u", shift_bb.right + 0.6, band_y)
-    head_drop(d, shift_heads[0], track[2])
-    head_drop(d, shift_heads[1], track[1])
-    head_drop(d, filter_heads[0], track[1])
+    room = rail_y - 1.0 - band_y - 1.22
+    shift_bb, shift_heads = resistor(d, sch.take("bias_d", "Xshift"), shift_box.right + 1.6, band_y, room)
+    filter_bb, filter_heads = resistor(d, sch.take("bias_d", "Xfilter"), shift_bb.right + 0.6, band_y, room,
+                                       bends=False)
+    ch.head("drain", shift_heads[0], centre(shift_heads[0]))
+    ch.head("gate", shift_heads[1], centre(shift_heads[1]))
+    ch.head("gate", filter_heads[0], centre(filter_heads[0]))
 
     # vbp line down the right edge
-    vbp_x = (vbp.left + vbp.right) / 2
+    vbp = pads["VBP"]
     head = filter_heads[1]
     d.rect("Metal1", head.left, head.bottom, head.right, head.top + 0.7)
     d.via(head.left, head.top - 0.3, head.right, head.top + 0.7, "Metal1", "Metal3")
-    d.rect("Metal3", head.left, head.top - 0.3, vbp.right, head.top + 0.7)
-    d.rect("Metal3", vbp.left, y, vbp.right, head.top + 0.7)
-    hwire(d, "Metal2", vbp_tap.left, vbp.right, track[3])
-    drop(d, vbp_x, track[3], w=PAD_W)
+    ch.note("VBP", d.rect("Metal3", head.left, head.top - 0.3, vbp.right, head.top + 0.7))
+    ch.note("VBP", d.rect("Metal3", vbp.left, y, vbp.right, head.top + 0.7))
+    ch.column("VBP", centre(vbp), y, w=PAD_W)
+    if filter_bb.right > vbp.left - 1.0:
+        raise LayoutError("bias_d: the resistors run into the VBP line")
 
-    # wires along the channel
-    hwire(d, "Metal2", sink_x - RISER / 2, filter_heads[0].right, track[1])
-    hwire(d, "Metal2", outs[0] - RISER / 2, shift_heads[0].right, track[2])
-
-    return {
-        "bbox": db.DBox(x, y, x + width, top),
-        "ports": {
-            "IREF_D": ("Metal3", iref),
-            "VBP": ("Metal3", vbp),
-            "VBS": ("Metal3", vbs),
-            "VDD": ("Metal3", max(vdd, key=lambda b: b.width())),
-            "VSS": ("Metal3", max(vss, key=lambda b: b.width())),
-        },
-    }
+    ptap_row(d, x + 0.5, x + width - 0.5, y)
+    vss = rail(d, x, x + width, y, [pad_gap(p) for p in pads.values()])
+    vdd = rail(d, x, x + width, rail_y, [pad_gap(iref)])
+    ch.wires()
+    ports = {net: ("Metal3", pad) for net, pad in pads.items()}
+    ports.update({
+        "IREF_D": ("Metal3", iref),
+        "VDD": ("Metal3", max(vdd, key=lambda b: b.width())),
+        "VSS": ("Metal3", max(vss, key=lambda b: b.width())),
+    })
+    return {"bbox": db.DBox(x, y, x + width, top), "ports": ports}
 
 
 # BIAS_M
-def bias_m(d, x, y):
-    width = 155.5
+# The input mirror runs along the VSS rail with the RANGE switches and the
+# inverter's NMOS after it. The PMOS mirror stands under the VDD rail, the
+# diode in the middle and the low-range and high-range sides split either
+# side of it, with the PMOS switches after it. The line capacitors and the
+# bypass capacitor sit over the tracks and the middle wiring. The right-hand
+# part (switches, pads, filters, Xgate_p) keeps its spacing from the first
+# NMOS switch.
+BIAS_M_GAP = 14.5       # nmos mirror to the first switch, room for the VBA and RANGE pads
+PMOS_GAP = 3.1          # pmos mirror to its switches
+PMOS_STEP = 5.5         # between the pmos switches
+SWITCH_CLEAR = 7.4      # last pmos switch to the first nmos switch
+
+
+def pmos_mirror(d, sch, x, rail_y, ch):
+    """Xlow and Xhigh split in halves either side of Xdiode, a dummy at each
+    end, top edges level under the VDD rail. Returns the devices by name, the
+    tallest box and the right edge."""
+    devices = {name: sch.take("bias_m", name) for name in ("Xlow", "Xdiode", "Xhigh")}
+    for dev in devices.values():
+        if dev.pcell != "pmosHV" or dev.m != 1 or dev.nets[2] != "VDD":
+            raise LayoutError(f"{dev}: the mirror row is drawn for single PMOS cells on VDD")
+        mos_params(dev)
+    parts = []
+    for name in ("Xlow", "Xhigh"):
+        dev = devices[name]
+        half = dev.ng // 2
+        parts.append([(name, dev.finger * n, n) for n in (half, dev.ng - half) if n])
+    low, high = parts
+    dev = devices["Xdiode"]
+    sequence = low[:1] + high[:1] + [("Xdiode", dev.w, dev.ng)] + high[1:] + low[1:]
+    edge = devices["Xlow"]
+    dummy = (None, edge.finger * 2, 2)
+    sequence = [dummy] + sequence + [dummy]
+    placed = {name: [] for name in devices}
+    sx = x
+    tallest = 0.0
+    for name, w, ng in sequence:
+        ref = devices[name] if name else edge
+        params = {"w": f"{w:g}u", "l": f"{ref.l:g}u", "ng": ng}
+        box_w, box_h = d.size("pmosHV", params)
+        tallest = max(tallest, box_h)
+        m = Mos(d, "pmosHV", w, ref.l, ng, sx, rail_y - PMOS_CLEAR - box_h)
+        sx += box_w
+        if name is None:
+            d.rect("Metal2", m.S.left, min(m.S.bottom, m.D.bottom), m.S.right, m.G.top)
+            ch.note("VDD", strap_riser(d, m.S, centre(m.S), rail_y + 0.5))
+            continue
+        placed[name].append(m)
+        for fraction in (0.05, 0.5, 0.95):
+            ch.note("VDD", strap_riser(d, m.S, along(m.S, fraction), rail_y + 0.5))
+        ch.riser(devices[name].nets[0], m.D, along(m.D, 0.3))
+        ch.riser(devices[name].nets[1], m.G, along(m.G, 0.7))
+    return placed, tallest, sx
+
+
+def bias_m(d, sch, x, y):
     top = y + BIAS_H
     rail_y = top - RAIL_H
-    ch = Channel(d, y + 15.6, ["IREF_M", "diode_drain", "mirror_gate", "high_gate", "RANGE",
-                               "RANGE_B", "replica", "vbb_feed", "VBB"])
+    ch = Channel(d, y + TRACK_Y, ["IREF_M", "diode_drain", "mirror_gate", "high_gate", "RANGE",
+                                  "RANGE_B", "replica", "vbb_feed", "VBB"])
     middle_y = ch.top + 0.8
+    switches = {name: sch.take("bias_m", name) for name in (
+        "Xpass_n", "Xinv_n", "Xgate_n", "Xpulldown", "Xpass_p", "Xpullup", "Xinv_p", "Xgate_p")}
 
-    # nmos mirror row
-    row_y = y + RAIL_H + 0.6
-    xin = Mos(d, "nmosHV", 200, 2, 20, x + 1.0, row_y)
-    xout = Mos(d, "nmosHV", 90, 2, 9, xin.bbox.right, row_y)
-    xsink = Mos(d, "nmosHV", 10, 2, 1, xout.bbox.right, row_y)
-    d.rect("Metal2", xin.G.left, xin.G.bottom, xsink.G.right, xin.G.top)
-    for m in (xin, xout, xsink):
-        source_drop(d, m, y + RAIL_H)
-    ptap_row(d, x + 0.5, x + width - 0.5, y)
+    # mirrors
+    nmos_right = nmos_mirror(d, sch, "bias_m", ("Xin", "Xout", "Xsink"), x + 1.0, y, ch)[1]
+    mirror, tallest, pmos_right = pmos_mirror(d, sch, x + 5.0, rail_y, ch)
+    for name in ("Xpass_p", "Xpullup", "Xinv_p"):
+        tallest = max(tallest, mos_size(d, switches[name])[1])
+    pmos_y = rail_y - PMOS_CLEAR - tallest
 
-    # range switches and inverter
-    xpass_n = Mos(d, "nmosHV", 2, 0.45, 1, x + 100.5, row_y)
-    xinv_n = Mos(d, "nmosHV", 6, 0.45, 1, x + 105.0, row_y)
-    xgate_n = Mos(d, "nmosHV", 10, 0.45, 2, x + 109.5, row_y)
-    xpulldown = Mos(d, "nmosHV", 10, 0.45, 2, x + 115.0, row_y)
+    # range switches on the pmos side
+    xpass_p = place_mos(d, switches["Xpass_p"], pmos_right + PMOS_GAP, pmos_y, drain="near")
+    xpullup = place_mos(d, switches["Xpullup"], xpass_p.bbox.left + PMOS_STEP, pmos_y)
+    xinv_p = place_mos(d, switches["Xinv_p"], xpullup.bbox.left + PMOS_STEP, pmos_y)
+    switch_x = max(nmos_right + BIAS_M_GAP, xinv_p.bbox.right + SWITCH_CLEAR)
+
+    # range switches and inverter on the nmos side
+    row_y = y + ROW_Y
+    xpass_n = place_mos(d, switches["Xpass_n"], switch_x, row_y, drain="near")
+    xinv_n = place_mos(d, switches["Xinv_n"], switch_x + 4.5, row_y, drain="near")
+    xgate_n = place_mos(d, switches["Xgate_n"], switch_x + 9.0, row_y, drain="near")
+    xpulldown = place_mos(d, switches["Xpulldown"], switch_x + 14.5, row_y, drain="near")
     for m in (xinv_n, xpulldown):
         source_drop(d, m, y + RAIL_H)
+    width = switch_x + 55.0 - x
 
     # ports
     iref = db.DBox(x + 1.0, rail_y, x + 1.0 + PAD_W, top)
-    range_x = x + 98.0
+    range_x = switch_x - 2.5
     range_pad = db.DBox(range_x - PAD_W / 2, rail_y, range_x + PAD_W / 2, top)
-    vba_x = x + 94.9
+    vba_x = switch_x - 5.6
     vba = db.DBox(vba_x - PAD_W / 2, y, vba_x + PAD_W / 2, y + RAIL_H)
-    replica = db.DBox(x + 119.0, y, x + 119.0 + PAD_W, y + RAIL_H)
-    range_b = db.DBox(x + 130.0, y, x + 130.0 + PAD_W, y + RAIL_H)
-    vbb_x = x + 152.9
+    replica = db.DBox(switch_x + 18.5, y, switch_x + 18.5 + PAD_W, y + RAIL_H)
+    range_b = db.DBox(switch_x + 29.5, y, switch_x + 29.5 + PAD_W, y + RAIL_H)
+    vbb_x = switch_x + 52.4
     vbb = db.DBox(vbb_x - PAD_W / 2, y, vbb_x + PAD_W / 2, y + RAIL_H)
     vss = rail(d, x, x + width, y, [pad_gap(p) for p in (vba, replica, range_b, vbb)])
     vdd = rail(d, x, x + width, rail_y, [pad_gap(iref), pad_gap(range_pad)])
 
-    # input mirror diode
+    # input current down to its track
     ch.note("IREF_M", d.rect("Metal3", iref.left, ch.y["IREF_M"] - WIRE / 2, iref.right, top))
     ch.reach("IREF_M", iref.left, iref.right)
     d.via(iref.left, ch.y["IREF_M"] - WIRE / 2, iref.right, ch.y["IREF_M"] + WIRE / 2, "Metal2", "Metal3")
-    for k in range(5):
-        xc = xin.body.left + 4.0 + k * 10.5
-        ch.riser("IREF_M", xin.D, xc)
-        drop(d, xc, (xin.G.bottom + xin.G.top) / 2, h=xin.G.height())
-
-    # mirror outputs
-    for fraction in (0.15, 0.5, 0.85):
-        ch.riser("diode_drain", xout.D, along(xout.D, fraction))
-    ch.riser("mirror_gate", xsink.D, (xsink.D.left + xsink.D.right) / 2)
 
     # switch and inverter terminals
     ch.riser("mirror_gate", side(d, xpass_n.S, xpass_n.S.left - 1.0), xpass_n.S.left - 1.0)
-    ch.riser("RANGE", xpass_n.G, (xpass_n.G.left + xpass_n.G.right) / 2)
+    ch.riser("RANGE", xpass_n.G, centre(xpass_n.G))
     ch.riser("high_gate", side(d, xpass_n.D, xpass_n.D.right + 1.0), xpass_n.D.right + 1.0)
     ch.riser("RANGE", side(d, xinv_n.G, xinv_n.S.left - 1.0), xinv_n.S.left - 1.0)
-    ch.riser("RANGE_B", xinv_n.D, (xinv_n.D.left + xinv_n.D.right) / 2)
+    ch.riser("RANGE_B", xinv_n.D, centre(xinv_n.D))
     ch.riser("replica", side(d, xgate_n.S, xgate_n.S.left - 1.0), xgate_n.S.left - 1.0)
-    ch.riser("vbb_feed", xgate_n.D, (xgate_n.D.left + xgate_n.D.right) / 2)
+    ch.riser("vbb_feed", xgate_n.D, centre(xgate_n.D))
     ch.riser("RANGE", side(d, xgate_n.G, xgate_n.D.right + 1.0), xgate_n.D.right + 1.0)
-    ch.riser("VBB", xpulldown.D, (xpulldown.D.left + xpulldown.D.right) / 2)
+    ch.riser("VBB", xpulldown.D, centre(xpulldown.D))
     ch.riser("RANGE_B", side(d, xpulldown.G, xpulldown.D.right + 1.0), xpulldown.D.right + 1.0)
 
-    # pmos mirror row
-    pmos_y = rail_y - 0.8 - HIGH_CELL_H
-    xlow = Mos(d, "pmosHV", 52, 1, 16, x + 5.0, pmos_y, flip_sd=True)
-    xdiode = Mos(d, "pmosHV", 80, 1, 16, xlow.bbox.right, pmos_y, flip_sd=True)
-    xhigh = Mos(d, "pmosHV", 108, 1, 16, xdiode.bbox.right, pmos_y, flip_sd=True)
-    for m in (xlow, xdiode, xhigh):
-        for fraction in (0.05, 0.5, 0.95):
-            ch.note("VDD", strap_riser(d, m.S, along(m.S, fraction), rail_y + 0.5))
-    low_gate = ch.riser("mirror_gate", xlow.G, along(xlow.G, 0.7))
-    ch.riser("replica", xlow.D, along(xlow.D, 0.3))
-    diode_drain = ch.riser("diode_drain", xdiode.D, along(xdiode.D, 0.3))
-    ch.riser("mirror_gate", xdiode.G, along(xdiode.G, 0.7))
-    ch.riser("replica", xhigh.D, along(xhigh.D, 0.3))
-    ch.riser("high_gate", xhigh.G, along(xhigh.G, 0.7))
-
-    # range switches on the pmos side
-    xpass_p = Mos(d, "pmosHV", 2, 0.4, 1, x + 79.0, pmos_y)
-    xpullup = Mos(d, "pmosHV", 2, 0.4, 1, x + 84.5, pmos_y, flip_sd=True)
-    xinv_p = Mos(d, "pmosHV", 12, 0.4, 2, x + 90.0, pmos_y, flip_sd=True)
     ch.riser("mirror_gate", side(d, xpass_p.S, xpass_p.S.left - 1.0), xpass_p.S.left - 1.0)
-    ch.riser("RANGE_B", xpass_p.G, (xpass_p.G.left + xpass_p.G.right) / 2)
+    ch.riser("RANGE_B", xpass_p.G, centre(xpass_p.G))
     ch.riser("high_gate", side(d, xpass_p.D, xpass_p.D.right + 1.0), xpass_p.D.right + 1.0)
     pull_source = side(d, xpullup.S, xpullup.S.left - 1.0)
     ch.note("VDD", strap_riser(d, pull_source, xpullup.S.left - 1.0, rail_y + 0.5))
-    ch.riser("RANGE", xpullup.G, (xpullup.G.left + xpullup.G.right) / 2)
+    ch.riser("RANGE", xpullup.G, centre(xpullup.G))
     ch.riser("high_gate", side(d, xpullup.D, xpullup.D.right + 1.0), xpullup.D.right + 1.0)
     inv_source = side(d, xinv_p.S, xinv_p.S.left - 1.0)
     ch.note("VDD", strap_riser(d, inv_source, xinv_p.S.left - 1.0, rail_y + 0.5))
-    ch.riser("RANGE_B", xinv_p.D, (xinv_p.D.left + xinv_p.D.right) / 2)
+    ch.riser("RANGE_B", xinv_p.D, centre(xinv_p.D))
     ch.riser("RANGE", side(d, xinv_p.G, range_x), range_x)
     ch.note("RANGE", d.rect("Metal3", range_pad.left, xinv_p.G.bottom, range_pad.right, top))
-    tap_well = ntap_row(d, xlow.bbox.left + 0.5, xinv_p.bbox.right - 0.5, rail_y)
-    d.rect("NWell", xlow.bbox.left, pmos_y, xinv_p.bbox.right, tap_well.top)
+    tap_well = ntap_row(d, x + 5.5, xinv_p.bbox.right - 0.5, rail_y)
+    d.rect("NWell", x + 5.0, pmos_y, xinv_p.bbox.right, tap_well.top)
 
     # replica well switch
     # Xgate_p has its own NWell island, tapped to replica rather than VDD.
-    gate_p_y = middle_y + 2.0
-    xgate_p = Mos(d, "pmosHV", 80, 0.4, 8, x + 121.0, gate_p_y)
+    xgate_p = place_mos(d, switches["Xgate_p"], switch_x + 20.5, middle_y + 2.0, drain="near")
     cell, t = d.pcell("ntap1", {"w": "6u", "l": "1u"}, xgate_p.body.left, middle_y)
     well_tap = d.shapes_of(cell, t, "Metal1")[0]
     island = max(d.shapes_of(cell, t, "NWell"), key=lambda b: b.area())
@@ -1194,7 +1492,8 @@ def bias_m(d, x, y):
     ch.riser("RANGE_B", xgate_p.G, along(xgate_p.G, 0.95))
 
     # level-shift resistor
-    shift_bb, shift_heads = rppd(d, SHIFT_M[0], x + 6.0, middle_y, SHIFT_M[1], rot=90)
+    shift_bb, shift_heads = resistor(d, sch.take("bias_m", "Xshift"), x + 6.0, middle_y,
+                                     range_x - x - 30.0, rot=90)
     lower, upper = sorted(shift_heads, key=lambda b: b.bottom)
     ch.head("mirror_gate", lower, shift_bb.right + 0.6)
     ch.head("diode_drain", upper, shift_bb.right + 1.8)
@@ -1202,16 +1501,23 @@ def bias_m(d, x, y):
     # capacitors
     # The plates sit over the channel and the middle wiring, which the kit
     # allows. Only bias nets run under Xbypass, whose Metal5 plate is mirror_gate.
-    bypass_box, bypass_plate = cmim(d, 36, x + 1.0, y + 15.5)
-    cap_a_box, cap_a_plate = cmim(d, 52, bypass_box.right + 1.3, y + 15.5)
-    cap_b_box, cap_b_plate = cmim(d, 52, cap_a_box.right + 4.8, y + 15.5)
+    plate_y = y + TRACK_Y - 0.1
+    caps = {name: sch.take("bias_m", name) for name in ("Xcap_a", "Xcap_b", "Xbypass")}
+    cap_w = {name: d.size("cmim", cap_params(dev))[0] for name, dev in caps.items()}
+    cap_b_box, cap_b_plate = capacitor(d, caps["Xcap_b"], vbb_x - PLATE_TAP / 2 - 1.0 - cap_w["Xcap_b"], plate_y)
+    cap_a_box, cap_a_plate = capacitor(d, caps["Xcap_a"], vba_x - PLATE_TAP / 2 - 1.0 - cap_w["Xcap_a"], plate_y)
+    bypass_box, bypass_plate = capacitor(d, caps["Xbypass"], cap_a_box.left - 1.3 - cap_w["Xbypass"], plate_y)
+    if cap_b_box.left < vba_x + PLATE_TAP / 2 + 1.0 or bypass_box.left < x + 1.0:
+        raise LayoutError("bias_m: the line and bypass capacitors do not fit between their taps")
 
-    # bypass plates onto the pmos mirror risers
+    # bypass plates onto the diode's gate and drain risers
+    diode = mirror["Xdiode"][0]
+    gate_x, drain_x = along(diode.G, 0.7), along(diode.D, 0.3)
+    if not (bypass_box.left + PLATE_TAP < min(gate_x, drain_x) and max(gate_x, drain_x) < bypass_box.right - PLATE_TAP):
+        raise LayoutError("bias_m: Xbypass does not lie under Xdiode's gate and drain risers")
     stack_y = bypass_box.top + 0.9
-    gate_x = (low_gate.left + low_gate.right) / 2
     d.rect("Metal5", gate_x - PLATE_TAP / 2, bypass_box.top - 0.6, gate_x + PLATE_TAP / 2, stack_y + PLATE_TAP)
     d.via(gate_x - PLATE_TAP / 2, stack_y, gate_x + PLATE_TAP / 2, stack_y + PLATE_TAP, "Metal3", "Metal5")
-    drain_x = (diode_drain.left + diode_drain.right) / 2
     plate_tap(d, drain_x - PLATE_TAP / 2, stack_y, drain_x)
     d.rect("TopMetal1", drain_x - PLATE_TAP / 2, bypass_plate.top - 1.0, drain_x + PLATE_TAP / 2, stack_y)
 
@@ -1224,10 +1530,11 @@ def bias_m(d, x, y):
     plate_tap(d, vbb_x - PLATE_TAP / 2, tap_y, cap_b_plate.right - 1.0)
 
     # filters
-    _, filter_a = rppd(d, "7.7u", x + 100.0, middle_y + 0.8)
-    _, filter_b = rppd(d, "7.7u", x + 140.0, middle_y + 0.8)
-    ch.head("replica", filter_a[0], (filter_a[0].left + filter_a[0].right) / 2)
-    ch.head("vbb_feed", filter_b[0], (filter_b[0].left + filter_b[0].right) / 2)
+    room = pmos_y - middle_y - 3.0
+    _, filter_a = resistor(d, sch.take("bias_m", "Xfilter_a"), switch_x - 0.5, middle_y + 0.8, room, bends=False)
+    _, filter_b = resistor(d, sch.take("bias_m", "Xfilter_b"), switch_x + 39.5, middle_y + 0.8, room, bends=False)
+    ch.head("replica", filter_a[0], centre(filter_a[0]))
+    ch.head("vbb_feed", filter_b[0], centre(filter_b[0]))
     for head, line in ((filter_a[1], vba_line), (filter_b[1], vbb)):
         d.rect("Metal1", head.left, head.bottom, head.right, head.top + 0.6)
         d.via(head.left, head.top, head.right, head.top + 0.6, "Metal1", "Metal2")
@@ -1236,12 +1543,13 @@ def bias_m(d, x, y):
 
     # bottom plates of the line capacitors to VSS
     d.rect("Metal5", cap_a_box.right - 1.0, cap_a_box.top - 3.0, cap_b_box.left + 1.0, cap_a_box.top)
-    d.rect("Metal5", x + 134.0, y + 0.3, x + 148.0, cap_b_box.bottom + 1.0)
-    d.via(x + 134.0, y + 0.3, x + 148.0, y + RAIL_H - 0.3, "Metal3", "Metal5")
+    d.rect("Metal5", switch_x + 33.5, y + 0.3, switch_x + 47.5, cap_b_box.bottom + 1.0)
+    d.via(switch_x + 33.5, y + 0.3, switch_x + 47.5, y + RAIL_H - 0.3, "Metal3", "Metal5")
 
     # ports to the bottom edge
-    ch.column("replica", (replica.left + replica.right) / 2, y, w=PAD_W)
-    ch.column("RANGE_B", (range_b.left + range_b.right) / 2, y, w=PAD_W)
+    ch.column("replica", centre(replica), y, w=PAD_W)
+    ch.column("RANGE_B", centre(range_b), y, w=PAD_W)
+    ptap_row(d, x + 0.5, x + width - 0.5, y)
     ch.wires()
 
     return {
@@ -1260,47 +1568,55 @@ def bias_m(d, x, y):
 
 
 # CORE FLOORPLAN (um)
-# pa_main at the bottom with its caps on top, the driver right above the caps,
-# both bias cells on top. Signals between the groups run in the channel
+# pa_main at the bottom with its capacitors either side, the driver right above
+# it, both bias cells on top. Signals between the groups run in the channel
 # between the driver and the bias cells, bias lines for the array down the left
 # side and under it. VSS comes down the left side, VDD down the right side.
 WIRE_W = 1.0                # Metal3 and Metal4 signal wires
 TRACK = 2.5
-PA_AT = (0.0, 0.0)
-BPD_AT = (-5.0, 211.7)      # OUT lands on the caps' top plates
-CHANNEL_Y = 276.7           # first track above the driver's top pads
-BIAS_Y = 300.0
-TOP_TRACK_Y = 385.0
-CORE_TOP = 388.0
+GROUP_GAP = 4.0             # between pa_main and the driver
+CHANNEL_GAP = 3.0           # driver top to the first track, last track to the bias cells
+BPD_X = -5.0
 CORE_BOTTOM = -12.5
 CORE_LEFT = -44.0
 VSS_TRUNK = (-26.0, -8.0)   # Metal3 and Metal5
-VDD_TRUNK = (290.0, 302.0)  # Metal3 to Metal5
 LEFT_LANES = {"RANGE": -30.0, "VBA": -33.0, "VBB": -36.0, "replica": -39.0}
 UNDER_TRACKS = {"VBA": -4.0, "replica": -7.0, "VBB": -10.0}
-MID_TRACKS = ["VBP", "VBS", "RANGE_B", "RANGE", "VBA", "VBB", "replica", "IN", "FB"]
+MID_TRACKS = ["RANGE_B", "RANGE", "VBS", "VBP", "load_drain", "load_gate", "VBA", "VBB", "replica", "IN", "FB"]
+VDD_TRUNK_W = 12.0          # Metal3 to Metal5
+VDD_TRUNK_CLEAR = 4.0       # bias_m to the VDD trunk
 
 # Trunk currents: the driver's 60 mA design current at the LEF's 2 mA/um on
 # Metal3 plus Metal5 needs 15 um for VSS; three layers need 10 um for VDD.
 
 
-def run(d, points):
-    """A wire along points: vertical legs on Metal3, horizontal on Metal4."""
+def run(d, points, legs, net):
+    """A wire along points: vertical legs on Metal3, horizontal on Metal4.
+    Every leg is kept in legs, so that crossings of two nets on one metal
+    can be found."""
     h = WIRE_W / 2
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
         if x0 == x1:
-            d.rect("Metal3", x0 - h, min(y0, y1) - h, x0 + h, max(y0, y1) + h)
+            box = d.rect("Metal3", x0 - h, min(y0, y1) - h, x0 + h, max(y0, y1) + h)
         else:
-            d.rect("Metal4", min(x0, x1) - h, y0 - h, max(x0, x1) + h, y0 + h)
+            box = d.rect("Metal4", min(x0, x1) - h, y0 - h, max(x0, x1) + h, y0 + h)
+        legs.append((net, "Metal3" if x0 == x1 else "Metal4", box))
     for x, y in points[1:-1]:
         d.via(x - h, y - h, x + h, y + h, "Metal3", "Metal4")
+
+
+def check_legs(legs):
+    for i, (net, layer, box) in enumerate(legs):
+        for other, layer2, box2 in legs[i + 1:]:
+            if net != other and layer == layer2 and box.enlarged(0.21, 0.21).overlaps(box2):
+                raise LayoutError(f"core: {net} and {other} cross on {layer} at {box} / {box2}")
 
 
 def centre_x(port):
     return port[1].center().x
 
 
-def trunks(d, groups):
+def trunks(d, groups, plan):
     pa, bpd, bias = groups["pa_main"], groups["bpd"], groups["bias_d"]
     x0, x1 = VSS_TRUNK
     top = bias["bbox"].bottom + RAIL_H
@@ -1312,72 +1628,80 @@ def trunks(d, groups):
         d.rect("Metal3", x1 - 0.5, y0, group["bbox"].left + 0.5, y0 + RAIL_H)
         d.via(x0, y0, x1, y0 + RAIL_H, "Metal3", "Metal5")
 
-    x0, x1 = VDD_TRUNK
+    x0 = groups["bias_m"]["bbox"].right + VDD_TRUNK_CLEAR
+    x1 = x0 + VDD_TRUNK_W
     low = bpd["ports"]["VDD"][1]
     high = groups["bias_m"]["ports"]["VDD"][1]
     edge = groups["bias_m"]["bbox"].right
-    d.via(x0, low.bottom, x1, CORE_TOP, "Metal3", "Metal5")
+    d.via(x0, low.bottom, x1, plan["core_top"], "Metal3", "Metal5")
+    d.rect("Metal3", low.right - 0.5, low.bottom, x0 + 0.5, low.top)
     d.rect("Metal3", edge - 0.5, high.bottom, x0 + 0.5, high.top)
-    return db.DBox(x0, high.top, x1, CORE_TOP)
+    return db.DBox(x0, high.top, x1, plan["core_top"])
 
 
-def channel(d, groups):
+def channel(d, groups, plan):
     """Bias lines and RANGE between the bias cells, the driver and the array."""
     pa, bpd = groups["pa_main"]["ports"], groups["bpd"]["ports"]
     bias = dict(groups["bias_d"]["ports"])
     bias.update(groups["bias_m"]["ports"])
-    track = {net: CHANNEL_Y + k * TRACK for k, net in enumerate(MID_TRACKS)}
+    track = {net: plan["channel"] + k * TRACK for k, net in enumerate(MID_TRACKS)}
     up = bpd["VBP"][1].top
     down = bias["VBP"][1].bottom
+    legs = []
 
-    for net in ("VBP", "VBS", "RANGE_B"):
+    for net in ("VBP", "VBS", "RANGE_B", "load_gate", "load_drain"):
         y = track[net]
         run(d, [(centre_x(bias[net]), down), (centre_x(bias[net]), y),
-                (centre_x(bpd[net]), y), (centre_x(bpd[net]), up)])
+                (centre_x(bpd[net]), y), (centre_x(bpd[net]), up)], legs, net)
 
     for net in ("VBA", "VBB", "replica"):
         lane, pad = LEFT_LANES[net], pa[net][1]
         run(d, [(centre_x(bias[net]), down), (centre_x(bias[net]), track[net]),
                 (lane, track[net]), (lane, UNDER_TRACKS[net]),
-                (pad.center().x, UNDER_TRACKS[net]), (pad.center().x, pad.top)])
+                (pad.center().x, UNDER_TRACKS[net]), (pad.center().x, pad.top)], legs, net)
 
     pad = bias["RANGE"][1]
     lane = LEFT_LANES["RANGE"]
-    run(d, [(pad.center().x, pad.bottom), (pad.center().x, TOP_TRACK_Y), (lane, TOP_TRACK_Y),
+    run(d, [(pad.center().x, pad.bottom), (pad.center().x, plan["top_track"]), (lane, plan["top_track"]),
             (lane, track["RANGE"]), (centre_x(bpd["RANGE"]), track["RANGE"]),
-            (centre_x(bpd["RANGE"]), up)])
+            (centre_x(bpd["RANGE"]), up)], legs, "RANGE")
 
     pins = {}
     for net in ("IN", "FB"):
         y = track[net]
-        run(d, [(centre_x(bpd[net]), up), (centre_x(bpd[net]), y), (CORE_LEFT + 1.0, y)])
+        run(d, [(centre_x(bpd[net]), up), (centre_x(bpd[net]), y), (CORE_LEFT + 1.0, y)], legs, net)
         pins[net] = d.rect("Metal3", CORE_LEFT, y - 1.0, CORE_LEFT + 2.0, y + 1.0)
         d.via(CORE_LEFT, y - 1.0, CORE_LEFT + 2.0, y + 1.0, "Metal3", "Metal4")
+    check_legs(legs)
     return pins
 
 
-def core(d):
-    groups = {
-        "pa_main": pa_main(d, *PA_AT),
-        "bpd": bpd(d, *BPD_AT),
-        "bias_d": bias_d(d, 0.0, BIAS_Y),
-    }
-    groups["bias_m"] = bias_m(d, groups["bias_d"]["bbox"].right, BIAS_Y)
+def core(d, sch):
+    for name in ("XPA", "XBPD", "XBD", "XBM"):
+        sch.take("sutarc_core", name)
+    groups = {"pa_main": pa_main(d, sch, 0.0, 0.0)}
+    groups["bpd"] = bpd(d, sch, BPD_X, groups["pa_main"]["bbox"].top + GROUP_GAP)
+    plan = {"channel": groups["bpd"]["bbox"].top + CHANNEL_GAP}
+    bias_y = plan["channel"] + (len(MID_TRACKS) - 1) * TRACK + WIRE_W / 2 + CHANNEL_GAP
+    groups["bias_d"] = bias_d(d, sch, 0.0, bias_y)
+    groups["bias_m"] = bias_m(d, sch, groups["bias_d"]["bbox"].right, bias_y)
+    plan["top_track"] = groups["bias_d"]["bbox"].top + CHANNEL_GAP
+    plan["core_top"] = plan["top_track"] + CHANNEL_GAP
 
-    # driver output onto the caps' top plates
+    # driver output onto the X bar
     out = groups["bpd"]["ports"]["OUT"][1]
-    plates = groups["pa_main"]["ports"]["IN"][1]
-    d.rect("TopMetal1", out.left, plates.bottom, out.right, out.top)
+    bar = groups["pa_main"]["ports"]["IN"][1]
+    d.rect("TopMetal1", out.left, bar.bottom, out.right, out.top)
 
-    vdd = trunks(d, groups)
-    pins = channel(d, groups)
+    vdd = trunks(d, groups, plan)
+    pins = channel(d, groups, plan)
 
     # PORTS
     # Reference and RANGE pins go up to the top edge, the drain and the
     # source return down to the bottom edge.
     for net, group in (("IREF_D", "bias_d"), ("IREF_M", "bias_m"), ("RANGE", "bias_m")):
         pad = groups[group]["ports"][net][1]
-        pins[net] = d.rect("Metal3", pad.left, pad.top - 0.5, pad.right, CORE_TOP)
+        pins[net] = d.rect("Metal3", pad.left, pad.top - 0.5, pad.right, plan["core_top"])
     for net, key in (("D", "D"), ("VSS", "VSS_TM1_LEFT"), (None, "VSS_TM1_RIGHT")):
         foot = groups["pa_main"]["ports"][key][1]
         box = d.rect("TopMetal1", foot.left, CORE_BOTTOM, foot.right, foot.top)
@@ -1390,6 +1714,11 @@ def core(d):
     for net in ("D", "VSS"):
         b = pins[net]
         d.label(net, "TopMetal1", b.left, b.bottom, b.right, b.bottom + 3.0)
+
+    left = sch.left_out("sutarc_core")
+    if left:
+        raise LayoutError("devices of the schematic with no place in the drawing: "
+                          + ", ".join(str(dev) for dev in left))
     return groups
 
 
@@ -1422,5 +1751,5 @@ def stamp(png, text):
 
 
 drawing = Drawing("sutarc_core")
-core(drawing)
+core(drawing, Schematic(globals().get("schematic", "ip")))
 write(drawing, globals().get("out", "build/layout"), globals().get("png", ""))

@@ -58,7 +58,7 @@ All figures are from the extracted core (the drawn sutarc_core, Magic's
 netlist with its fingers joined back into the drawn cells, inside the
 macro's passives), or from the model fitted to its sweeps where the row
 says model, made by `signoff run signoff/sutarc.toml` on 2026-12-21
-on the circuit and layout of this commit, at the corners tt (1.5 V, 27 C),
+on the circuit and layout of commit df0e0f8, at the corners tt (1.5 V, 27 C),
 ss_hot (1.35 V, 85 C), ss_cold (1.35 V, -40 C) and ff_cold (1.65 V,
 -40 C). Worst is the worst corner's figure.
 
@@ -265,30 +265,66 @@ fingers back into the drawn cells with `sutarc/merge.py`.
 
 | Figure | Value | Source |
 |---|---|---|
-| Core size | 351.3 x 400.5 um (0.141 mm2) | GDS bounding box; signoff's sutarc_core.area_um2 = 140,690 |
-| MOS fingers from Magic | 1,589 | `make layout` |
+| Core size | 411.2 x 359.3 um (0.148 mm2) | GDS bounding box; signoff's sutarc_core.area_um2 = 147,721 |
+| MOS fingers from Magic | 1,741 | `make layout` |
 | MOS devices simulated | 35, one per schematic device with its m cells | `sutarc/merge.py` |
-| Wiring capacitance | 4,378 fF in all | signoff's sutarc_core.wiring_fF (pex) |
-| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml` in the CI run of commit df0e0f8 |
-| LVS (Magic and netgen) | matched | same run |
+| Wiring capacitance | 4,259 fF in all | signoff's sutarc_core.wiring_fF (pex) |
+| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml`, 2026-12-21 |
+| LVS (Magic and netgen) | 60 devices and 8 ports match | same run |
 
-The floorplan is a column. The main stage's 32 cells sit at the bottom in
-one array of four rows, with segments A and B interleaved point-symmetric
-about the centre, the replica finger of bias_m in the middle of the second
-row, and a dummy at both ends and in the middle of every row, all inside a
-substrate ring. The seven coupling capacitors sit above the array, the
-driver and its load pair right above them, so the driver's output lands on
-the capacitors' top plates. The two bias cells sit on top. Bias lines and
-RANGE run in the channel between the driver and the bias cells, the three
-lines to the array down the left side and under it. VSS comes down the left
-side, VDD down the right.
+Every device size is read from `ip/*.spice` (`sutarc/schematic.py`), and
+the drawing stops with an error that names the device when a schematic
+device has no place in it or a size cannot be drawn (a finger outside the
+kit's 0.3 to 10 um, a cmim above 8 pF, a resistor longer than its room,
+segments A and B of different cells). The array's pattern comes from
+`sutarc/floorplan.py` for any cell counts. A copy of the circuit with
+pa_main at m=21 and m=27, four 66 um plates on GA and four 72 um and one
+50 um plate on GB was drawn the same way and matched in LVS (59 devices and
+8 ports, `signoff run signoff/core.toml --only drc,lvs` on that copy,
+2026-12-21).
+
+The main stage's cells sit in two columns with a dummy at both ends and in
+the middle of every row. Rows go in pairs, the upper one mirrored, so that
+both rows' gate straps face one channel with the GA and GB lines 2 um apart,
+and the drains of two pairs face each other across a ptap row. Segments A
+and B are interleaved point-symmetric about the array's centre, and the
+replica finger of bias_m sits in the middle column at the centre. Segment
+A's coupling capacitors stand left of the array and B's right, each with its
+feed resistor and trunk between them and the cells, and the driver's output
+meets the capacitors' top plates on a TopMetal1 bar above. The driver is
+mirrored so that its gate strap faces the VSS rail and its drains face the
+load rows' drains under its output bus. The load replica of bias_d (Xrep)
+sits at the end of the first load row, 4.3 um from the last load cell
+against 127 um before. The NMOS mirrors of both bias cells are one-finger
+units in common-centroid rows with a dummy at each end, and bias_m's PMOS
+mirror has the diode in the middle with the low-range and high-range sides
+split either side and a dummy at each end. Every gate strap keeps 1 um from
+the source and drain straps. Bias lines and RANGE run in the channel between
+the driver and the bias cells, the three lines to the array down the left
+side and under it. VSS comes down the left side, VDD down the right.
+
+Couplings between nets, from the extracted netlists of `make layout`
+(2026-12-21) on the drawing of commit df0e0f8 and on this one:
+
+| Nets | Before | After |
+|---|---|---|
+| Driver gate IN to its drain X | 63.0 fF | 24.3 fF |
+| GA to GB | 114.7 fF | 25.2 fF |
+| D to GA, D to GB | 53.7, 84.3 fF | 47.9, 61.0 fF |
+| X to GA, X to GB (besides the capacitors) | 36.6, 46.8 fF | 36.8, 49.6 fF |
+| All wiring on X, GA, GB | 695, 612, 735 fF | 598, 468, 589 fF |
+
+The Results and Stage gains above come from the drawing of commit df0e0f8.
+On this drawing the function row of `signoff/core.toml` reads 16.0 dB at tt
+(15.5 dB before).
 
 The drain bus and the source return are TopMetal1, sized for the main
 stage's 200 mA design current at the kit's 15 mA/um (the sizing's 185 mA
-peak at the knee at ss_hot, rounded up), with 52 Via1 and 10 TopVia1 cuts
-on each cell's drain and source paths. The driver's buses take 60 mA on
-Metal3 columns and the supply trunks 60 mA on Metal3 to Metal5, at the
-kit's 2 mA/um.
+peak at the knee at ss_hot, rounded up), with 39 Via1 and 10 TopVia1 cuts
+on each cell's drain and source paths (52 Via1 before the 1 um gate
+clearance shortened the straps). The driver's buses take
+60 mA on Metal3 columns and the supply trunks 60 mA on Metal3 to Metal5, at
+the kit's 2 mA/um.
 
 | Pin | Layer | Edge |
 |---|---|---|
@@ -306,7 +342,7 @@ commit df0e0f8). Its planted fault swaps the bias lines of segments A and B
 between bias_m and the array in the layout script; LVS catches it. `signoff/sutarc.toml` lists the core
 alone, with its layout and the merged netlist (`extracted =`), so every
 bench simulates the extracted core. Magic extracts one transistor a finger
-(1,589 in all); at that count a pin run would take far over the CPU budget
+(1,741 in all); at that count a pin run would take far over the CPU budget
 (design note "Magic extracts one transistor a finger"), and the merged
 netlist keeps each drawn cell as one instance because the kit's model adds a
 gate resistance to each.
@@ -335,7 +371,9 @@ minutes on the extracted core and 9.3 on the schematic, so the drawing does
 not slow it; the power sweeps are over the architecture plan's budget of 6
 minutes (design note "The power sweeps take 9 CPU minutes against a budget
 of 6", and `signoff/pending`). The func row of `signoff/core.toml` runs on
-Magic's own netlist of 1,589 transistors and takes about 7 CPU minutes.
+Magic's own netlist, 1,741 transistors on this drawing, and took 296 s of
+wall time in `signoff run signoff/core.toml` on 2026-12-21 (about 7 CPU
+minutes on the 1,589 transistors of the drawing of commit df0e0f8).
 
 Design runs that gate nothing are make targets on the design configuration
 `benches/design.toml`, which includes the sign-off configuration and adds

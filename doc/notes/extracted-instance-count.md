@@ -45,6 +45,11 @@ group as one instance, was replaced before any figure was taken from it.
 Dummy fingers with all four terminals on VSS are left out, and every wiring
 capacitor that Magic extracted is kept. The core's 1,589 fingers come back
 as 35 devices (`make layout`, 2026-12-21), which is the schematic's count.
+The redrawn core, with the array in two columns, a dummy at both ends and in
+the middle of every row and one-finger mirror units in the bias cells, has
+1,741 fingers, which come back as the same 35 devices; a copy of the circuit
+with pa_main at m=21 and m=27 gave 2,237 fingers and 35 devices (`make
+layout`, 2026-12-21).
 `signoff/sutarc.toml` simulates this netlist through `extracted =`, which
 signoff holds to the schematic by LVS and to at least half of Magic's
 capacitance. `signoff/core.toml` runs Magic's own netlist.

@@ -28,3 +28,7 @@ rail, the RANGE and RANGE_B risers of the segment B switches swapped), with
 before its row runs. Both are caught again (function_tt and pq_lo). The
 layout fault, which LVS must catch, rebuilds the drawing alone (`make
 drawing`). The stages bench probes `v(xdut.xcore.xpa_ga)`.
+
+The drawing now reads every device size from the schematic, so a fault that
+only resizes a device (main_mirror_width, bias_m's Xhigh at Xlow's width)
+patches `ip/bias_m.spice` alone and is drawn by the same `make layout`.

@@ -1,8 +1,10 @@
 # Rule and kit traps met in the drawn core
 
 Each of these broke a group's DRC or LVS while the core was drawn
-(`signoff run` with `--only drc,lvs` on each group alone, 2026-12-21), and
-the layout script keeps the fix.
+(`signoff run` with `--only drc,lvs` on each group alone, 2026-12-21), or
+the whole core's when the drawing was made to read its sizes from the
+schematic (`signoff run signoff/core.toml --only drc,lvs` and the faults'
+`make layout`, 2026-12-21), and the layout script keeps the fix.
 
 | Trap | Seen as | Fix in the script |
 |---|---|---|
@@ -14,6 +16,9 @@ the layout script keeps the fix.
 | The rppd PCell fails for ps of about 0.36 to 0.67 um with two or more bends | a NameError and a broken cell | ps = 0.8 um with an odd bend count |
 | PMOS farther than 20 um from an ntap (LU.a) | bias rows below a tall PMOS | PMOS rows directly under the VDD rail and its ntap |
 | Via1 cuts at the side of a rail | two bias groups abutted | rail cuts stay 0.2 um in from each side |
+| Via cuts snapped to the grid one by one | TopVia1 0.415 um apart (TV1.b) on the main stage's VSS arms once the array moved | the first cut is snapped and the rest keep the exact pitch |
+| VDD columns of the driver widened to 3.2 um | Metal3 0.02 um from a control-row resistor's stub (M3.b) | the columns keep 2.7 um, and the load replica's nets leave on pads of their own instead of taking two VDD columns |
+| A PMOS row placed by the mirror's height alone | RANGE shorted to VDD in the build of the mirror-width fault: with Xhigh at 52 um the mirror was shorter than the inverter's PMOS, which ran into the VDD rail | the row's height is the tallest of the mirror halves and the switches |
 
 Magic also reports one floating poly piece at the end of most rppd, tied to
 ground through 1e15 ohm in the extracted netlist (`make layout`, 2026-12-21), with at most 29 fF to
