@@ -131,3 +131,23 @@ falls from 21.8 to 15.6 dB, which the band still carries. Against
 the point before, the study gives 0.43 dB more P1dB, 2.0 points more PAE
 and 0.52 dB more band-edge gain, with S11 0.05 dB worse. The headline stays
 about 1 dB short, and p1db_hi and gain_hi stay on the pending list.
+
+## The cancellation on the built point
+
+`make bpd_sweep main_sweep SWEEP_CORNERS=tt,ss_hot` on the built point
+(`benches/blocks.toml`, leaves as schematics, 2026-12-21), with out/in fitted
+as g1 (1 + c3 |v_in|^2) over the steps within 1 dB of small signal:
+
+| c3 (1/V^2) | tt | ss_hot |
+|---|---|---|
+| Driver, gate to X, in the amplifier | -0.59 + 0.71j | -0.77 + 0.36j |
+| Main stage, X to RFOUT, in the amplifier | -1.09 - 0.07j | -0.93 - 0.10j |
+| Main stage alone from the driver's impedance | -1.06 - 0.04j | -0.98 - 0.07j |
+| Main stage alone on a stiff drain | -0.02 - 0.02j | -0.02 - 0.02j |
+| Whole amplifier, at the EMF | -0.34 + 0.04j | -0.29 + 0.02j |
+
+The AM-PM terms still cancel (the amplifier's imaginary part is within
+0.04 of zero at both corners), and the AM-AM terms still add. The main
+stage's own transfer curve is flat on a stiff drain, so its compression is
+the drain's, and no bias within the quiescent row makes it expand in its
+load (stage table above).
