@@ -4,8 +4,8 @@
 * The driver's own input capacitance, about 3.3 pF at 2.8 GHz, is the last
 * shunt arm behind XL.
 XRS RFIN SH VSS rppd w=80u l=0.5u                                ; 2 ohm, keeps |S11 S22 - S12 S21| below 0.9 near 10 GHz
-XCS SH VSS cap_cmim w=28.3u l=28.3u                              ; 1.21 pF
-XL RFIN MID ind_q10 l=2.83n fa=fa
+XCS SH VSS cap_cmim w=27.64u l=27.64u                            ; 1.15 pF
+XL RFIN MID ind_q10 l=3.0n fa=fa
 
 * DAMPING
 * The series inductor confines the damping to the bottom of the band, where

@@ -62,3 +62,18 @@ run (`signoff run signoff/sutarc.toml`, schematic, 2026-12-20) gave s11_hi
 of -7.47 dB at ss_hot, -7.78 at tt, -7.74 at ss_cold and -8.13 at ff_cold.
 The row is met at every corner with 0.47 dB of margin at ss_hot, less than
 the 1 dB that the extracted core was meant to have.
+
+## After the core was drawn again
+
+The core drawn from the schematic's sizes, with the driver's drains turned
+away from its gate, has less wiring on the driver's output, so the driver's
+gain and its Miller input conductance rise. On that core and the 18 ohm
+ladder on a 3 nH choke, s11_hi fell to -6.99 dB at ss_hot (`signoff sim
+signoff/sutarc.toml sp_hi --corner tt,ss_hot,ss_cold,ff_cold`, extracted,
+2026-12-21), and -7.01 dB with the old ladder and choke on the same core,
+so the drawing moved it. The input ladder's first shunt capacitor and
+series inductor were swept on that core at ss_hot (0.9 to 1.4 pF, 2.5 to
+3.2 nH, 16 runs, same command on copies): 1.15 pF and 3.0 nH (from 1.21 pF
+and 2.83 nH) give -7.72 dB at ss_hot, -8.05 at tt, -7.97 at ss_cold and
+-8.45 at ff_cold, for 0.11 dB of band-edge gain (8.28 against 8.39 dB at
+ss_hot).
