@@ -16,13 +16,13 @@ the core.
 ```
                    VDD              VDD                  VDD
                     |                |                    |
- IREF_D ------> bias_d   IREF_M -> bias_m <- RANGE      choke 6 nH
+ IREF_D ------> bias_d   IREF_M -> bias_m <- RANGE      choke 3 nH
                     | VBP, VBS       | VBA, VBB, RANGE_B   |
                     v                v                    |
  RFIN --[in_match]--+-> bpd ----------> pa_main (A | B) --+--[out_match]-- RFOUT
    (pi ladder,          (RC feedback,   (3200 um,          (two-section
     inductive damping)   push-pull       25-finger cells)   low-pass ladder,
-                         P/N load)                          14 ohm, DC block)
+                         P/N load)                          18 ohm, DC block)
           |<------------------- sutarc_core ------------------>|
 ```
 
@@ -404,21 +404,23 @@ place (X to RFOUT) and the whole amplifier. main_sweep drives pa_main through
 out_match and once with its drain held at VDD, which parts the transfer
 curve from the knee. The measurement is `sutarc/sweep.py`.
 
-At ss_hot on this circuit (`make bpd_sweep SWEEP_CORNERS=ss_hot` and
-`make main_sweep SWEEP_CORNERS=ss_hot`, schematic, 2026-12-20) the fitted
-third-order terms, out/in = g1 (1 + c3 |v_in|^2), are:
+At tt and ss_hot on this circuit (`make bpd_sweep main_sweep
+SWEEP_CORNERS=tt,ss_hot`, schematic, 2026-12-21) the fitted third-order
+terms, out/in = g1 (1 + c3 |v_in|^2), are:
 
-| Block | c3 (1/V^2) |
-|---|---|
-| Driver, gate to X | -0.80 + 0.40j |
-| Main stage in place, X to RFOUT | -0.79 - 0.13j |
-| Whole amplifier | -0.28 + 0.01j |
-| Main stage alone into the choke and out_match | -0.91 - 0.10j |
-| Main stage alone on a stiff drain | +0.01 - 0.03j |
+| Block | c3 at tt (1/V^2) | c3 at ss_hot (1/V^2) |
+|---|---|---|
+| Driver, gate to X | -0.59 + 0.71j | -0.77 + 0.36j |
+| Main stage in place, X to RFOUT | -1.09 - 0.07j | -0.93 - 0.10j |
+| Whole amplifier | -0.34 + 0.04j | -0.29 + 0.02j |
+| Main stage alone into the choke and out_match | -1.06 - 0.04j | -0.98 - 0.07j |
+| Main stage alone on a stiff drain | -0.02 - 0.02j | -0.02 - 0.02j |
 
 Both stages compress (negative real parts), so their AM-PM cancels and their
 AM-AM adds. The main stage's transfer curve alone is almost linear; its
-compression comes from the drain side.
+compression comes from the drain side. No width, density or load line
+within the quiescent row makes it expand in its load (design note "The high
+range's output power against its quiescent budget").
 
 The whole `signoff run`, run by `.ci/run`, prints its wall and CPU minutes
 at the end; see the CI figure below.
@@ -440,6 +442,7 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 | `make results` | `make layout`, then func, idle, sp_hi, sp_lo, bpd_loop, pin_hi and pin_lo at tt on the extracted core, their tables in `build/results.md`; fails on a bench with no table or a row not measured |
 | `make sim BENCH=pin_hi CORNER=ss_hot` | `make layout`, then one bench at one corner |
 | `make sizing` | the load line, output ladder, choke, widths and mirror ratios |
+| `python3 -m sutarc.study` | the main stage alone at a grid of widths, densities and load lines at ss_hot (`--cells`, `--density`, `--load`), or with `amplifier CELLS:DENSITY:LOAD:K:Z28:CHOKE_NH ...` the whole amplifier at each point (pin_hi and sp_hi at ss_hot, idle at tt), on schematic copies in `build/study/` |
 | `make stages`, `make bpd_sweep`, `make main_sweep`, `make two_tone`, `make crossings` | the design runs above (all but the block sweeps build the layout first) |
 | `make model_sweeps` | the model bench and the stages bench at tt and ss_hot, then the model's power sweep, two-tone and band sweep as CSV files in `build/model/` |
 | `make datasheet` | `make layout` and `make model_sweeps`, then sp_hi, sp_lo, pin_hi and pin_lo on the extracted core at tt and ss_hot, and the datasheet's plots in `doc/plots/` from them, the stages bench and the model's sweeps (`python3 -m sutarc.datasheet`) |
