@@ -12,11 +12,7 @@ the same rows on the extracted core.
 R16 to R20 come from a review of the plan as revised after the whole
 amplifier was built, drawn and modelled (main-stage ceiling study, headline
 precedence, low-range options, settled power steps). Their figures are
-today's, on the drawn 3200 um core: the README's results (sign-off run of
-2026-12-21 on the extracted core) and the design notes named in each row.
-The frontier study of the main stage's width, density and load line and the
-settled power steps are in progress, so the runs that would show those
-fixes are marked "not yet run".
+from the design notes named in each row and the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -239,19 +235,17 @@ fixes are marked "not yet run".
        measured soft knee a driver 0.3 dB compressed at the P1dB drive
        costs 0.7 to 0.8 dB of P1dB, not 0.3.
      - blocker
-     - In progress with the frontier study of the main stage's width,
-       density and load line. main_sweep is being rewritten to drive the
-       stage through its coupling capacitors from the driver's output
-       impedance (rdrv, cdrv, drive_db); a point counts only with its
-       P1dB at least 14.5 dBm at about 0.35 V pk of gate, w C_in V_g is
-       printed beside it, and the coupling capacitor stays at least three
-       times the gate's input capacitance. Nothing is changed in the
-       circuit yet: the drawn array is 3200 um on 14 ohm.
-     - The study's table in a design note: not yet run. pin_hi at ss_hot
-       on the chosen point: not yet run. Today, on the 3200 um array,
-       p1db_hi is 11.5 dBm at ss_hot and 13.2 dBm at tt (README), and
-       11.19 dBm at ss_hot with settled steps (design note "The power
-       steps end before the main-stage bias lines settle").
+     - main_sweep drives the stage through the driver's output impedance
+       (rdrv, cdrv, drive_db), and the frontier study (``python3 -m
+       sutarc.study``) prints each point's P1dB, gate swing, C_in at 1.7
+       and 2.8 GHz and w C_in V_g, with the coupling capacitors at about
+       3.3 times the gate's input capacitance. Of 33 stage points (3200 to
+       6400 um, 6 to 12.5 uA/um, 8 to 14 ohm) only 6400 um at 12.5 uA/um
+       reaches 14.5 dBm at about 0.3 V pk, and it idles 79 mA, 118 mW at
+       tt for the main stage alone. The array stays at 3200 um.
+     - The study's tables in the design note "The high range's output
+       power against its quiescent budget" (schematic, ss_hot). p1db_hi on
+       the built point: see the README's results (pending).
    * - R17
      - The band-edge gain falls with a wider array, and the precedence
        rule could hide it. At the same total current the main stage's gm
@@ -259,17 +253,17 @@ fixes are marked "not yet run".
        14 pF and its wiring from 1.65 to 2.3 to 2.9 pF, so with the driver
        unchanged gain_hi falls from 7.4 dB to 2 to 5 dB.
      - major
-     - In progress with the same study. The driver's current is an axis,
-       bounded by the 120 mW row at tt and the 15 % PAE row at ss_hot;
-       each point prints P1dB, least gain over the band, PAE and quiescent
-       power. Precedence applies only among points that meet p1db_hi
-       within the other rows' limits, and a row is out of reach only when
-       no such point meets it.
-     - The frontier table: not yet run. gain_hi and pae_hi at ss_hot on
-       the built point: not yet run. Today, on the 3200 um array, gain_hi
-       is 7.4 dB and pae_hi 14.3 % at ss_hot, and the high range's
-       quiescent power 94.4 mW at tt (97.4 mW over 10 mismatch samples)
-       (README).
+     - The driver's size is an axis of the same study (every bpd
+       instance scaled by 1 to 1.5), and each whole-amplifier point prints
+       P1dB, PAE, least gain from 0.4 to 2.8 GHz, S11 and both quiescent
+       powers. No point meets p1db_hi within the other rows. Wider arrays
+       lose 1.2 to 5.4 dB of band-edge gain and the S11 row, and a larger
+       driver costs gain, PAE and the low range's 30 mW. The point built
+       keeps the array and driver and moves the output ladder to 18 ohm on
+       a 3 nH choke, which raises P1dB, PAE and band-edge gain together.
+     - The frontier table in the same note (22 whole-amplifier points,
+       schematic, pin_hi and sp_hi at ss_hot, idle at tt). gain_hi and
+       pae_hi on the built point: see the README's results.
    * - R18
      - Segment B at its threshold in the low range breaks the 30 mW row.
        At ss_hot the threshold is about 0.75 V, where the device runs
