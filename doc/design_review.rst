@@ -239,7 +239,7 @@ from the design notes named in each row and the README's results.
        (rdrv, cdrv, drive_db), and the frontier study (``python3 -m
        sutarc.study``) prints each point's P1dB, gate swing, C_in at 1.7
        and 2.8 GHz and w C_in V_g, with the coupling capacitors at about
-       3.3 times the gate's input capacitance. Of 33 stage points (3200 to
+       3.3 times the gate's input capacitance. Of 29 stage points (3200 to
        6400 um, 6 to 12.5 uA/um, 8 to 14 ohm) only 6400 um at 12.5 uA/um
        reaches 14.5 dBm at about 0.3 V pk, and it idles 79 mA, 118 mW at
        tt for the main stage alone. The array stays at 3200 um.

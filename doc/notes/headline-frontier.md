@@ -14,7 +14,8 @@ Every figure in this note is from the schematic (no wire loads), made on
 
 ## The main stage alone
 
-`python3 -m sutarc.study --cells 32,48,56,64 --density 12.5,9,7.5,6 --load 14,11,8 --drive-db 11`
+`python3 -m sutarc.study --cells 32,48,64 --density 12.5,9,6 --load 14,11,8 --drive-db 11`
+and `--cells 56 --density 9,7.5 --load 11,8`
 runs pa_main with its own bias_m (replica ratio set for the density) into
 the choke (6 nH in these runs) and out_match refitted by `sutarc/sizing.py`
 for each load line (24.7 ohm kept at 2.8 GHz), at ss_hot. The stage is
@@ -45,8 +46,9 @@ the idle point, and w C_in V_g is the driver's RF current at the P1dB.
 | 6400 | 9 | 11 | 58.4 | 14.29 | 0.320 | 13.96 / 16.89 | 47.7 | 5.81 |
 | 6400 | 6 | 11 | 40.5 | 13.59 | 0.358 | 12.98 / 15.53 | 49.7 | 5.00 |
 
-The full grid is 35 points; two (3200 um at 12.5 uA/um on 11 ohm, 3200 um
-at 9 uA/um on 14 ohm) stopped with "timestep too small" and were not run
+The grid is 31 points (the table lists 18 of them, the rest are in the
+study's output); two (3200 um at 12.5 uA/um on 11 ohm, 3200 um at 9 uA/um
+on 14 ohm) stopped with "timestep too small" and were not run
 again. No point's gain rises above its first step, so the stage never
 expands in its load at any density tried.
 
