@@ -16,8 +16,8 @@ Xshift drain gate VSS rppd w=1u l=192u                    ; 50 kohm, replica kee
 
 * OUTPUT FILTER
 * The BPD hangs about 10 pF of load gates and coupling capacitors on VBP behind its 5 kohm feeds.
-* The filter resistor is kept at 2 kohm so that the load current still settles within 1 us of power-up and of a RANGE edge.
-Xfilter gate VBP VSS rppd w=1u l=7.7u                     ; 2 kohm
+* The filter is kept small, because the replica's own 4 kohm already sets how fast VBP returns when the drive moves the load gates.
+Xfilter gate VBP VSS rppd w=2u l=0.5u                     ; 100 ohm
 Xcap VBP VDD cap_cmim w=52u l=52u                         ; 4 pF to VDD holds the load gate drive at RF
 
 * LEVEL-SHIFT DIODE

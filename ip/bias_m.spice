@@ -18,34 +18,35 @@ Xdiode diode_drain mirror_gate VDD VDD sg13_hv_pmos w=80u l=1u ng=16     ; 100 u
 Xshift diode_drain mirror_gate VSS rppd w=1u l=134u                      ; 35 kohm
 Xbypass diode_drain mirror_gate cap_cmim w=36u l=36u                     ; 2 pF lifts the diode loop phase margin above 90 degrees
 
-* Widths are 80 um per 100 uA of Xdiode's current: 65 uA (Xlow) in the low range,
-* 200 uA with Xhigh in the high range. The low range's 65 uA idles segment A at
-* 6 mA (ss_hot), which leaves room for a 10 mA driver within the low range's
-* quiescent power. Literal widths, so that LVS reads them as drawn.
-Xlow replica mirror_gate VDD VDD sg13_hv_pmos w=52u l=1u ng=16
-Xhigh replica high_gate VDD VDD sg13_hv_pmos w=108u l=1u ng=16
-
-* Xhigh is switched at its gate, so no switch sits in its current path and takes its drain headroom.
+* Xhigh and Xhigh_b are switched at their gate, so no switch sits in their current path and takes its drain headroom.
 Xpass_n high_gate RANGE mirror_gate VSS sg13_hv_nmos w=2u l=0.45u ng=1   ; gate charge only
 Xpass_p high_gate RANGE_B mirror_gate VDD sg13_hv_pmos w=2u l=0.4u ng=1
 Xpullup high_gate RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
-* REPLICA
-Xreplica replica replica VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4         ; pa_main unit finger
+* REPLICAS
+* pa_main hangs 24 pF (segment A) and 33 pF (segment B) of gate and coupling capacitance on these lines behind its feeds.
+* Each line has its own replica of 16 um units, each a copy of pa_main's finger at its idle current:
+* 200 uA in the high range and 65 uA in the low range (segment A at 6 mA at ss_hot, which leaves room
+* for a 10 mA driver within the low range's quiescent power). The PMOS sources take 80 um per 100 uA,
+* so a unit needs 52 um of Xlow, 160 um of Xlow and Xhigh together, or 160 um of Xhigh_b.
+* A unit is about 0.9 kohm at ss_hot, and with the 100 ohm filters both lines settle with about 12 ns.
+* Literal widths, so that LVS reads them as drawn.
 
 * VBA LINE
-* pa_main hangs 24 pF (segment A) and 33 pF (segment B) of gate and coupling capacitance on these lines behind its feeds.
-* The filter resistors are kept at 2 kohm so that both lines still settle within 1 us of a RANGE edge.
-Xfilter_a replica VBA VSS rppd w=1u l=7.7u                               ; 2 kohm
+* Three units in both ranges. One unit would leave the low range's line at about 56 ns, which the
+* 70 ns power steps do not settle; the other two cost 130 uA there.
+Xlow replica mirror_gate VDD VDD sg13_hv_pmos w=156u l=1u ng=48          ; 3.25 um fingers, with which the low range's density was set
+Xhigh replica high_gate VDD VDD sg13_hv_pmos w=324u l=1u ng=65
+Xreplica replica replica VSS VSS sg13_hv_nmos w=48u l=0.45u ng=12        ; three units
+Xfilter_a replica VBA VSS rppd w=2u l=0.5u                               ; 100 ohm
 Xcap_a VBA VSS cap_cmim w=52u l=52u                                      ; 4 pF
 
 * VBB LINE
-* The well of Xgate_p is tied to the replica node to remove its body effect.
-* With the well at VDD the gate is too weak near 0.9 V, and VBB takes 1.5 us to settle at ss_cold.
-Xgate_n vbb_feed RANGE replica VSS sg13_hv_nmos w=10u l=0.45u ng=2
-Xgate_p vbb_feed RANGE_B replica replica sg13_hv_pmos w=80u l=0.4u ng=8  ; 0.5 kohm near 0.95 V at ss_cold
-Xfilter_b vbb_feed VBB VSS rppd w=1u l=7.7u                              ; 2 kohm
+* Five units, fed in the high range only, so no switch sits between the replica and the line.
+Xhigh_b replica_b high_gate VDD VDD sg13_hv_pmos w=400u l=1u ng=80 m=2
+Xreplica_b replica_b replica_b VSS VSS sg13_hv_nmos w=80u l=0.45u ng=20  ; five units
+Xfilter_b replica_b VBB VSS rppd w=2u l=0.5u                             ; 100 ohm
 Xcap_b VBB VSS cap_cmim w=52u l=52u                                      ; 4 pF
-Xpulldown VBB RANGE_B VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2            ; discharges 33 pF of segment B gate in 0.2 us
+Xpulldown VBB RANGE_B VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2            ; holds segment B off, discharges its 33 pF in 0.2 us
 
 .ends bias_m

@@ -12,11 +12,11 @@ near compression before it has settled, and its output P1dB of 11.45 dBm is
 
 ## Runs
 
-All figures below are from hand ngspice runs of the sign-off deck of pin_hi
-(the extracted core, as in the README's results), one thread each, with only
-the source, the saved nodes and the ideal hold sources changed. A hold source
-is an ideal voltage source from the named net to ground at the level given,
-placed in a diagnostic copy of the deck only. Gains are the bench's own
+The figures up to the section Fix are from hand ngspice runs of the
+sign-off deck of pin_hi (the extracted core, as in the README's results),
+one thread each, with only the source, the saved nodes and the ideal hold
+sources changed. A hold source is an ideal voltage source from the named net
+to ground at the level given, placed in a diagnostic copy of the deck only. Gains are the bench's own
 (output power over available power, 16-period windows).
 
 | Run | Corner | Drive | Held nets | Simulated | CPU |
@@ -127,43 +127,143 @@ under drive there, the gates are kicked down by 4 to 5 mV, and the
 main-stage lines return with 190 to 240 ns (run H). The settled output P1dB
 at tt is 13.28 to 13.30 dBm (runs G and H) against 13.23 dBm from pin_hi.
 
-The other corners, pin_lo and the schematic were not run.
+These runs were made before the fix, on the extracted core. pin_lo and the
+other corners were not run then.
 
 ## Fix
 
-Nothing is changed yet. There are two ways to get settled figures.
+We now drive the main-stage lines from a low impedance and step the
+sweeps faster (design note "The power sweeps take 9 CPU minutes against a
+budget of 6").
 
-Longer steps. After a step of length T the slow part left is 0.10 to 0.13 dB
-times exp(-T / 128 ns), plus what earlier steps leave. Near P1dB the gain
-falls 0.23 to 0.29 dB per dB of drive, so the P1dB error is about four times
-the gain error. The rows for 200 to 400 ns are estimates from the fitted
-decay, not sweeps. At tt the lines are slower but the error is smaller, and
-400 ns steps leave about 0.02 dB there as well.
+bias_m gives each line its own replica, made of units. A unit is a 16 um
+copy of pa_main's finger at pa_main's idle density (200 uA in the high
+range, 65 uA in the low range), and is about 0.9 kohm at ss_hot. VBA has
+three units in both ranges. VBB has five units of its own, fed in the high
+range only, so VBB no longer passes through a range switch. Both filter
+resistors fall from 2 kohm to 100 ohm. In bias_d the VBP filter falls from
+2 kohm to 100 ohm as well, and the replica keeps its 200 uA.
 
-| Step | Gain error near P1dB | P1dB error at ss_hot | pin_hi CPU at tt |
+| Line | Source before | Source now | Line capacitance | Time constant now |
+|---|---|---|---|---|
+| VBA, high range | 3.1 kohm, shared with VBB | 0.39 kohm | 31 pF | 12 ns |
+| VBB, high range | 3.1 kohm and the range switch | 0.27 kohm | 40 pF | 11 ns |
+| VBA, low range | 3.9 kohm | 0.64 kohm | 31 pF | 20 ns |
+| VBP, both ranges | 6.5 kohm | 4.3 kohm | about 14 pF | 60 ns |
+
+The sources are AC runs of the bias block alone at 100 kHz at ss_hot on the
+schematic, filter included. The line capacitance is pa_main's gate and
+coupling capacitance plus the filter capacitor at the wcs corner. pa_main's
+own gate feeds are not part of a line and stay as they are.
+
+The same step as run A (-20 dBm for 100 ns, then 0 dBm for 400 ns, hand
+runs at ss_hot on the schematic, fits from 30 ns on) shows the gates
+returning within about 26 ns in the high range:
+
+| Figure | Old bias blocks | New bias blocks | New, VBA, VBB and VBP held |
 |---|---|---|---|
-| 100 ns | 0.07 dB (run D) | 0.26 dB (run D) | 9 min |
-| 200 ns | 0.03 dB | 0.12 dB | 18 min |
-| 300 ns | 0.011 dB | 0.05 dB | 27 min |
-| 400 ns | 0.005 dB | 0.02 dB | 36 min |
+| VBA 20 ns after the step, high range | +14.2 mV | +4.7 mV | 0 |
+| GA and GB, decay, high range | 107 and 132 ns | 26 ns | 15 ns |
+| Gain 100 ns after the step, above settled, high range | 0.147 dB | 0.022 dB | 0.001 dB |
+| GA, decay, low range | 225 ns | 59 ns | 32 ns (VBA and VBP held) |
+| Gain 100 ns after the step, below settled, low range | 0.375 dB | 0.037 dB | 0.009 dB (VBA and VBP held) |
 
-pin_hi and pin_lo share the step, so 400 ns steps at four corners would add
-about 220 CPU minutes to the sign-off run, against the 103 CPU minutes that
-the whole CI run takes now. Only the steps within a few dB of compression
-need the dwell, but compression falls at a different step for each range
-and corner.
+In the low range the gates also follow X, whose DC level keeps drifting
+with VBP (81 ns), so VBP is now the slowest line in both ranges.
 
-A faster line. The time constant of VBA and VBB is set by the 2 kohm filter
-(2.2 kohm at wcs), the replica's own impedance and the VBB switch, against
-the 4 pF filter capacitor and the segments' 24 pF and 33 pF. In run A the
-replica rises 7.2 mV for the 8.8 uA that the two lines return, so it looks
-like about 0.8 kohm, shared by both lines, and the switch adds about
-0.35 kohm. Settling a 100 ns step to 1 % needs about 20 ns, six times faster
-than now. Smaller filter resistors alone cannot reach that, because the
-replica's 0.8 kohm into both lines still gives about 55 ns. A stiffer source
-is needed as well, for example a replica with five times the current at the
-same density (about 1 mW more idle power at 1.35 V, where the high-range
-quiescent row has 22 mW of margin) or a follower. Either lets more of the
-replica's noise and RF ripple through to the gates, and the VBB switch and
-the 1 us settling after a RANGE edge must be checked again. The VBP line
-accounts for only 0.03 dB of the P1dB error (runs E and F) and can stay.
+pin_hi and pin_lo now take 22 steps of 70 ns (`benches/pin.inc`). A step
+holds five of the main-stage lines' high-range time constants and the
+16-period window. The levels are two coarse steps at -20 and -12 dBm
+available, then 0.5 dB steps from -6 to +3.5 dBm. On the schematic the
+sweeps cross 1 dB of compression at these available powers:
+
+| Corner | pin_hi | pin_lo |
+|---|---|---|
+| tt | -1.09 dBm | +0.84 dBm |
+| ss_hot | -0.42 dBm | +1.81 dBm |
+| ss_cold | -2.64 dBm | -0.28 dBm |
+| ff_cold | -2.25 dBm | -1.32 dBm |
+
+The last step is therefore at least 1.7 dB past every crossing, and the
+fine steps start 3.4 dB below the lowest one, which leaves room for a few
+dB more gain.
+
+The replica current is counted in both quiescent rows. The high range draws
+1.4 mA more (2.1 mW at tt) and the low range 130 uA more (0.2 mW) for the
+two extra VBA units. From the idle bench at tt with 10 mismatch samples on
+the schematic:
+
+| Figure | Old bias blocks | New bias blocks |
+|---|---|---|
+| pq_hi, nominal and worst sample | 94.41 and 98.07 mW | 96.51 and 98.78 mW |
+| pq_lo, nominal and worst sample | 27.87 and 29.07 mW | 28.07 and 28.94 mW |
+| Output RMS after the supply kick | 0.011 mV | 0.0024 mV |
+
+The mismatch draws follow the netlist, so the worst samples of the two
+runs are different draws. The low range keeps 0.06 mW of the 1 mW margin
+on the schematic. With one VBA unit in the low range no current is added
+there, but the VBA line then makes pin_lo read its P1dB 0.23 dB low at
+ss_hot, against 0.09 dB with three units (next section).
+
+The range switch still settles within 1 us (range_switch on the schematic):
+within 0.0003 and 0.0026 dB of the final output 1 us after the edges at
+ss_cold, 0.0038 and 0.0017 dB at ff_cold, and the high range returns within
+0.003 dB.
+
+## Check with the lines held
+
+A diagnostic copy of pin_hi (kept under `build/`) ties VBA, VBB and VBP to
+ideal sources through 1 mohm. The sources are set to each net's own
+operating point in the same run, and the resistors are closed only for the
+transient. All figures are from the schematic:
+
+| Figure | ss_hot | ss_hot, held | tt | tt, held |
+|---|---|---|---|---|
+| Small-signal gain | 12.829 dB | 12.835 dB | 15.448 dB | 15.456 dB |
+| Output P1dB | 11.410 dBm | 11.392 dBm | 13.361 dBm | 13.359 dBm |
+| PAE at P1dB | 14.19 % | 14.15 % | 18.37 % | 18.37 % |
+| Worst spur up to the step past P1dB | -72.6 dBc | -73.9 dBc | -73.1 dBc | -72.2 dBc |
+
+The output P1dB is within 0.018 dB of the held run and the small-signal
+gain within 0.008 dB. PAE is within 0.04 points, where 0.03 dB of output
+power is worth 0.1 point. The held sources short the lines' RF ripple and
+raise the small-signal gain by 0.006 dB at ss_hot, as in runs E and F, while
+the gains of the steps around the crossing agree within 0.001 dB. The
+higher threshold of the held run is therefore the whole 0.018 dB at ss_hot.
+At tt every held step is 0.004 to 0.008 dB higher.
+
+pin_lo at ss_hot gives 2.954 dBm unheld and 2.994 dBm held, 0.04 dB apart,
+but this is two larger errors of opposite sign. With only VBA and VBB held it
+gives 3.044 dBm, so the low range's VBA line still reads P1dB 0.09 dB low
+(0.23 dB with one unit) and VBP's lag 0.05 dB high. The same split for
+pin_hi at ss_hot gives 11.403 dBm with VBA and VBB held, so neither line
+moves it by more than 0.02 dB there.
+
+Against the old sweep (22 steps of 100 ns with the old bias blocks, same
+schematic):
+
+| Figure | ss_hot, old | ss_hot, new | tt, old | tt, new |
+|---|---|---|---|---|
+| Small-signal gain | 12.826 dB | 12.829 dB | 15.443 dB | 15.448 dB |
+| Output P1dB | 11.566 dBm | 11.410 dBm | 13.306 dBm | 13.361 dBm |
+| PAE at P1dB | 14.81 % | 14.19 % | 18.57 % | 18.37 % |
+
+The settled P1dB is 0.16 dB lower at ss_hot and 0.05 dB higher at tt, with
+the same signs as runs D, G and H on the extracted core. The 1.4 mA of
+replica current costs about 0.3 points of PAE at both corners, because PDC
+counts it. Settling takes another 0.3 points at ss_hot and gives back 0.15
+at tt.
+
+## What is left
+
+- VBP is still driven from 4.3 kohm, because bias_d's PMOS replica sits
+  behind its level shift. Its lag moves pin_lo's P1dB at ss_hot by +0.05 dB
+  and pin_hi's by +0.01 dB. A faster VBP needs several times the replica's
+  200 uA, in both ranges.
+- The low range's VBA line has 20 ns, so a 70 ns step holds three of its
+  time constants, not five, and pin_lo reads 0.09 dB low from it at ss_hot.
+  More units there cost 65 uA each in the low range's quiescent row.
+- pin_lo was checked with the lines held at ss_hot only, and pin_hi at
+  ss_hot and tt.
+- The extracted core of the new bias blocks is not drawn yet. The figures
+  above are from the schematic.
