@@ -313,6 +313,11 @@ PA_CAP_GAP = 2.4             # between cmim boxes
 PA_PLATE_INSET = 3.0         # plate joins kept off the plate corners
 PA_XBAR = 7.0                # X on TopMetal1: 100 mA at 15 mA/um
 PA_FEED_Y = 5.0              # feed resistor above the rail
+PA_REPLICA_PITCH = 4.0       # between the two replica pads, which share one rail gap
+PA_LANE_INSET = 0.3          # replica lanes in from the middle column's sides
+PA_LANE_GAP = 0.6
+PA_REPLICA_LANE = 1.0        # Metal4 for 1 mA
+REPLICAS = ("Xreplica", "Xreplica_b")
 
 
 def pa_devices(sch):
@@ -320,11 +325,12 @@ def pa_devices(sch):
     unit = mos_params(cells["A"])
     if mos_params(cells["B"]) != unit:
         raise LayoutError(f"{cells['A']} and {cells['B']} must share one cell to be interleaved")
-    replica = sch.take("bias_m", "Xreplica")
-    small = mos_params(replica)
-    if (small[0], small[2], replica.finger) != (unit[0], unit[2], cells["A"].finger):
-        raise LayoutError(f"{replica} must be drawn with the array's own finger ({cells['A'].finger:g}u, "
-                          f"l={unit[2]:g}u)")
+    replicas = {name: sch.take("bias_m", name) for name in REPLICAS}
+    for replica in replicas.values():
+        kind, w, l, ng = mos_params(replica)
+        if (kind, l, replica.finger) != (unit[0], unit[2], cells["A"].finger):
+            raise LayoutError(f"{replica} must be drawn with the array's own finger ({cells['A'].finger:g}u, "
+                              f"l={unit[2]:g}u)")
     caps, feeds = {}, {}
     for seg in "AB":
         plates = []
@@ -335,18 +341,19 @@ def pa_devices(sch):
         caps[seg] = plates
         feeds[seg] = sch.take("pa_main", "XR" + seg)
     return {"unit": unit, "count": {seg: cells[seg].m for seg in "AB"},
-            "small": small, "caps": caps, "feeds": feeds}
+            "replicas": replicas, "caps": caps, "feeds": feeds}
 
 
 def pa_plan(dev, b0):
     """Row heights from the bottom: each row's gate side and active bottom,
-    the channels' GA and GB lines and the ptap seams between pairs."""
+    the channels' GA and GB lines and the ptap seams between pairs, and the
+    replicas' slots in the middle column."""
     kind, w, l, ng = dev["unit"]
     finger = w / ng
     total = sum(dev["count"].values())
     rows = 2 * math.ceil(total / (2 * PA_COLUMNS))
     plan = {"grid": common_centroid(dev["count"], rows, PA_COLUMNS), "rows": [],
-            "channels": [], "seams": [], "replica_row": rows // 2 - 1}
+            "channels": [], "seams": [], "middle": middle_slots(dev["replicas"], rows)}
     body = b0
     for r in range(rows):
         gate = "top" if r % 2 == 0 else "bottom"
@@ -365,21 +372,48 @@ def pa_plan(dev, b0):
     return plan
 
 
+def middle_slots(replicas, rows):
+    """Finger counts of the middle column from the bottom, each with its
+    replica (None for a dummy). Every slot takes the replicas' common finger
+    count where the column has room for it, or else the fewest fingers that
+    fit, and the replicas fill the middle rows with a dummy at both ends."""
+    counts = {name: dev.ng * dev.m for name, dev in replicas.items()}
+    room = rows - 2
+    size = math.gcd(*counts.values())
+    if sum(n // size for n in counts.values()) > room:
+        size = next((k for k in range(1, max(counts.values()) + 1)
+                     if sum(math.ceil(n / k) for n in counts.values()) <= room), None)
+        if size is None:
+            raise LayoutError(f"pa_main: the replicas {counts} do not fit {room} middle slots")
+    parts = []
+    for name, n in counts.items():
+        units = math.ceil(n / size)
+        parts += [(name, n // units + (1 if k < n % units else 0)) for k in range(units)]
+    order = [name for name, n in parts]
+    pattern = common_centroid({name: order.count(name) for name in counts}, len(order), 1)
+    taken = {name: [n for other, n in parts if other == name] for name in counts}
+    column = [(taken[row[0]].pop(), row[0]) for row in pattern]
+    below = (rows - len(column)) // 2
+    return [(size, None)] * below + column + [(size, None)] * (rows - len(column) - below)
+
+
 def pa_rows(d, dev, plan, ax):
-    """Cells, the replica and dummies: an end dummy, a cell, the middle
+    """Cells, the replicas and dummies: an end dummy, a cell, the middle
     column, a cell and an end dummy in every row."""
     kind, w, l, ng = dev["unit"]
+    finger = w / ng
     bottom = active_bottom(d, kind, w, l, ng)
     cell_w = d.size(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})[0]
-    small = dev["small"]
-    small_w = d.size(small[0], {"w": f"{small[1]:g}u", "l": f"{small[2]:g}u", "ng": small[3]})[0]
+    size = max(n for n, name in plan["middle"])
+    small = (kind, finger * size, l, size)
+    small_w = d.size(kind, {"w": f"{small[1]:g}u", "l": f"{l:g}u", "ng": size})[0]
     slots, right = [], ax
     for key in ("end", 0, "mid", 1, "end"):
         slots.append((key, right))
         right += (cell_w if key in (0, 1) else small_w) + PA_GAP
     rows = []
     for r, (gate, body) in enumerate(plan["rows"]):
-        row = {"gate": gate, "cells": [], "devices": [], "live": set()}
+        row = {"gate": gate, "cells": [], "devices": [], "live": set(), "replica": None}
         for key, sx in slots:
             if key in (0, 1):
                 m = Mos(d, kind, w, l, ng, sx, body - bottom, gate=gate)
@@ -387,14 +421,17 @@ def pa_rows(d, dev, plan, ax):
                 row["cells"].append((seg, m))
                 if seg:
                     row["live"].add(id(m))
+            elif key == "mid" and plan["middle"][r][1]:
+                n, name = plan["middle"][r]
+                m = Mos(d, kind, finger * n, l, n, sx, body - bottom, gate=gate)
+                row["replica"] = (dev["replicas"][name].nets[0], m)
+                row["live"].add(id(m))
             else:
                 m = Mos(d, *small, sx, body - bottom, gate=gate)
-                if key == "mid" and r == plan["replica_row"]:
-                    row["replica"] = m
-                    row["live"].add(id(m))
             row["devices"].append(m)
         rows.append(row)
     return {"rows": rows, "width": right - PA_GAP - ax, "mid": slots[2][1] + small_w / 2,
+            "slot": (slots[2][1], slots[2][1] + small_w),
             "centres": [sx + cell_w / 2 for key, sx in slots if key in (0, 1)]}
 
 
@@ -430,17 +467,33 @@ def pa_gate_lines(d, array, plan, trunk_a, trunk_b):
             d.rect("Metal3", min(reach["B"]), ch["B"][0], trunk_b[1], ch["B"][1])
 
 
-def pa_replica(d, array, pad, rail_top):
-    """The replica diode, joined on Metal4 and run down the middle column to its pad."""
-    rep = None
+def pa_replica(d, array, pads, rail_top):
+    """The replica diodes, each slot's drain and gate taken to Metal3 and
+    joined by its net's Metal4 lane down the middle column, which jogs to
+    the net's pad in the rail. The two lanes share the column, so a slot
+    lands on its own lane only."""
+    x0, x1 = array["slot"]
+    lane_w = (x1 - x0 - 2 * PA_LANE_INSET - PA_LANE_GAP) / 2
+    lanes = {net: (x0 + PA_LANE_INSET, x0 + PA_LANE_INSET + lane_w) if k == 0
+             else (x1 - PA_LANE_INSET - lane_w, x1 - PA_LANE_INSET) for k, net in enumerate(sorted(pads))}
+    if lane_w < PA_REPLICA_LANE:
+        raise LayoutError(f"pa_main: the middle column leaves {lane_w:.2f}u a replica lane")
+    reach = {}
     for row in array["rows"]:
-        rep = row.get("replica", rep)
-    for strap in (rep.D, rep.G):
-        d.via(strap.left, strap.bottom, strap.right, strap.top, "Metal2", "Metal4")
-    d.rect("Metal4", rep.D.left, min(rep.D.bottom, rep.G.bottom), rep.D.right, max(rep.D.top, rep.G.top))
-    xc = (rep.D.left + rep.D.right) / 2
-    d.rect("Metal4", xc - PA_STUB / 2, pad.bottom, xc + PA_STUB / 2, rep.D.bottom + 0.1)
-    d.via(pad.left, pad.bottom, pad.right, rail_top, "Metal3", "Metal4")
+        if not row["replica"]:
+            continue
+        net, rep = row["replica"]
+        lane = lanes[net]
+        for strap in (rep.D, rep.G):
+            d.via(strap.left, strap.bottom, strap.right, strap.top, "Metal2", "Metal3")
+            d.via(lane[0], strap.bottom, lane[1], strap.top, "Metal3", "Metal4")
+        reach[net] = max(reach.get(net, rail_top), rep.D.top, rep.G.top)
+    for net, pad in pads.items():
+        lane = lanes[net]
+        jog = pad.bottom + (0.2 if lane[0] < pad.left else PA_PAD - 0.2 - lane_w)
+        d.rect("Metal4", lane[0], jog, lane[1], reach[net])
+        d.rect("Metal4", min(lane[0], pad.left), jog, max(lane[1], pad.right), jog + lane_w)
+        d.via(pad.left, pad.bottom, pad.right, rail_top, "Metal3", "Metal4")
 
 
 def pa_teeth(d, array, ring, y, top):
@@ -589,8 +642,12 @@ def pa_main(d, sch, x, y):
     # CELLS AND WIRING
     pa_dummies(d, array)
     pa_gate_lines(d, array, plan, trunks["A"], trunks["B"])
-    pads["replica"] = db.DBox(array["mid"] - PA_PAD / 2, y, array["mid"] + PA_PAD / 2, y + PA_PAD)
-    pa_replica(d, array, pads["replica"], rail_top)
+    replica_pads = {}
+    for k, net in enumerate(sorted({dev.nets[0] for dev in dev["replicas"].values()})):
+        xc = array["mid"] + (k - 0.5) * PA_REPLICA_PITCH
+        replica_pads[net] = db.DBox(xc - PA_PAD / 2, y, xc + PA_PAD / 2, y + PA_PAD)
+    pads.update(replica_pads)
+    pa_replica(d, array, replica_pads, rail_top)
     arms, tooth = pa_teeth(d, array, ring, y, array_top)
     pa_ring(d, ring, [base] + plan["seams"] + [ring_top], y, array_top)
 
@@ -1146,10 +1203,17 @@ def ntap_row(d, x0, x1, y0):
 class Channel:
     """Metal2 tracks, one per net, with the Metal3 risers that land on them."""
 
-    def __init__(self, d, y0, nets):
+    def __init__(self, d, y0, nets, wide=None):
         self.d = d
-        self.y = {net: y0 + k * TRACK_PITCH for k, net in enumerate(nets)}
-        self.top = y0 + (len(nets) - 1) * TRACK_PITCH + WIRE / 2
+        self.w = {net: (wide or {}).get(net, WIRE) for net in nets}
+        self.y = {}
+        y = y0
+        for k, net in enumerate(nets):
+            if k:
+                y += (self.w[nets[k - 1]] + self.w[net]) / 2 + TRACK_PITCH - WIRE
+            self.y[net] = y
+        self.y0 = y0 - self.w[nets[0]] / 2
+        self.top = y + self.w[nets[-1]] / 2
         self.span = {}
         self.metal3 = []
 
@@ -1162,32 +1226,33 @@ class Channel:
         return box
 
     def riser(self, net, strap, xc, w=RISER):
-        y = self.y[net]
-        box = self.d.rect("Metal3", xc - w / 2, min(strap.bottom, y - WIRE / 2), xc + w / 2, max(strap.top, y + WIRE / 2))
+        y, h = self.y[net], self.w[net] / 2
+        box = self.d.rect("Metal3", xc - w / 2, min(strap.bottom, y - h), xc + w / 2, max(strap.top, y + h))
         self.d.via(xc - w / 2, strap.bottom, xc + w / 2, strap.top, "Metal2", "Metal3")
-        self.d.via(xc - w / 2, y - WIRE / 2, xc + w / 2, y + WIRE / 2, "Metal2", "Metal3")
+        self.d.via(xc - w / 2, y - h, xc + w / 2, y + h, "Metal2", "Metal3")
         self.reach(net, xc - w / 2, xc + w / 2)
         return self.note(net, box)
 
     def column(self, net, xc, y1, w=RISER):
         """Metal3 from the net's track to y1, for pads and stacks."""
-        y = self.y[net]
-        box = self.d.rect("Metal3", xc - w / 2, min(y - WIRE / 2, y1), xc + w / 2, max(y + WIRE / 2, y1))
-        self.d.via(xc - w / 2, y - WIRE / 2, xc + w / 2, y + WIRE / 2, "Metal2", "Metal3")
+        y, h = self.y[net], self.w[net] / 2
+        box = self.d.rect("Metal3", xc - w / 2, min(y - h, y1), xc + w / 2, max(y + h, y1))
+        self.d.via(xc - w / 2, y - h, xc + w / 2, y + h, "Metal2", "Metal3")
         self.reach(net, xc - w / 2, xc + w / 2)
         return self.note(net, box)
 
-    def head(self, net, head, xc, w=WIRE):
+    def head(self, net, head, xc, w=None):
         """Resistor head out to xc on Metal1, then down to the net's track."""
-        y = self.y[net]
+        y, h = self.y[net], self.w[net] / 2
+        w = w or self.w[net]
         self.d.rect("Metal1", min(head.left, xc - w / 2), head.bottom, max(head.right, xc + w / 2), head.top)
-        self.d.rect("Metal1", xc - w / 2, y - WIRE / 2, xc + w / 2, head.top)
-        self.d.via(xc - w / 2, y - WIRE / 2, xc + w / 2, y + WIRE / 2, "Metal1", "Metal2")
+        self.d.rect("Metal1", xc - w / 2, y - h, xc + w / 2, head.top)
+        self.d.via(xc - w / 2, y - h, xc + w / 2, y + h, "Metal1", "Metal2")
         self.reach(net, xc - w / 2, xc + w / 2)
 
     def wires(self):
         for net, (x0, x1) in self.span.items():
-            hwire(self.d, "Metal2", x0, x1, self.y[net])
+            hwire(self.d, "Metal2", x0, x1, self.y[net], self.w[net])
         clash = [(a, b) for i, a in enumerate(self.metal3) for b in self.metal3[i + 1:]
                  if a[0] != b[0] and a[1].enlarged(0.21, 0.21).overlaps(b[1])]
         if clash:
@@ -1262,8 +1327,8 @@ def unit_pad(d, ch, net, m, y):
 # across the group, and the capacitors and resistors stand over them. The
 # level-shift diode sits under the VDD rail. The load replica Xrep is drawn
 # beside the driver's load rows, and its gate and drain leave here on pads.
-def bias_d(d, sch, x, y):
-    top = y + BIAS_H
+def bias_d(d, sch, x, y, height):
+    top = y + height
     rail_y = top - RAIL_H
     ch = Channel(d, y + TRACK_Y, ["IREF_D", "gate", "drain", "VBS", "VBP"])
 
@@ -1346,74 +1411,169 @@ def bias_d(d, sch, x, y):
 
 # BIAS_M
 # The input mirror runs along the VSS rail with the RANGE switches and the
-# inverter's NMOS after it. The PMOS mirror stands under the VDD rail, the
-# diode in the middle and the low-range and high-range sides split either
-# side of it, with the PMOS switches after it. The line capacitors and the
-# bypass capacitor sit over the tracks and the middle wiring. The right-hand
-# part (switches, pads, filters, Xgate_p) keeps its spacing from the first
-# NMOS switch.
+# inverter's NMOS after it. The PMOS mirror stands in rows under the VDD rail,
+# every row holding its share of each device: the diode in the middle, the
+# sides that feed replica_b, the high range and the low range split in halves
+# either side of it, and a dummy at each end. A VDD bus with its own ntap runs
+# over every row below the first. The PMOS switches follow the rows. The line
+# capacitors and the bypass capacitor sit over the tracks and the middle
+# wiring, below the rows. The right-hand part (switches, pads, filters) keeps
+# its spacing from the first NMOS switch.
 BIAS_M_GAP = 14.5       # nmos mirror to the first switch, room for the VBA and RANGE pads
 PMOS_GAP = 3.1          # pmos mirror to its switches
 PMOS_STEP = 5.5         # between the pmos switches
 SWITCH_CLEAR = 7.4      # last pmos switch to the first nmos switch
+PMOS_ROWS = 3
+MIRROR = ("Xdiode", "Xhigh_b", "Xhigh", "Xlow")   # from the middle of a row outwards
+BUS_RISER = 2.0         # VDD from a bus up to the rail
+RISER_SPACE = 0.3       # between risers of one row and risers passing it
+SOURCE_SPLIT = 12.0     # parts wider than this take three VDD risers, others one
+WIDE = {"replica": 1.2, "replica_b": 1.2}          # tracks carrying a replica's 1 mA
+BYPASS_STACK = 0.9 + PLATE_TAP + 1.0               # Xbypass top to the lowest row
+FILTER_JOIN = 1.0       # filter head onto its line, two via rows for 1 mA
+
+
+def pmos_plan(d, sch):
+    """Parts of the PMOS mirror as (name, fingers) a row, a row's height and
+    its widest PCell sequence, read without taking the devices."""
+    cell = sch.cell("bias_m")
+    devices = {}
+    for name in MIRROR:
+        dev = cell.get(name.upper())
+        if dev is None:
+            raise LayoutError(f"bias_m has no {name}, which the mirror rows place")
+        if dev.pcell != "pmosHV" or dev.nets[2] != "VDD" or dev.nets[3] != "VDD":
+            raise LayoutError(f"{dev}: the mirror rows are drawn for PMOS on VDD")
+        mos_params(dev)
+        devices[name] = dev
+    edge = devices[MIRROR[-1]]
+    rows = []
+    for r in range(PMOS_ROWS):
+        share = {}
+        for name, dev in devices.items():
+            total = dev.ng * dev.m
+            share[name] = total // PMOS_ROWS + (1 if r < total % PMOS_ROWS else 0)
+        left, right = [], []
+        for name in MIRROR[1:]:
+            half = share[name] // 2
+            left.insert(0, (name, share[name] - half))
+            right.append((name, half))
+        row = [(None, 2)] + left + [("Xdiode", share["Xdiode"])] + right + [(None, 2)]
+        rows.append([(name, n) for name, n in row if n])
+    height = 0.0
+    for row in rows:
+        for name, n in row:
+            ref = devices[name] if name else edge
+            height = max(height, d.size("pmosHV", {"w": f"{ref.finger * n:g}u", "l": f"{ref.l:g}u", "ng": n})[1])
+    for name in ("Xpass_p", "Xpullup", "Xinv_p"):
+        height = max(height, mos_size(d, cell[name.upper()])[1])
+    block = PMOS_ROWS * (height + PMOS_CLEAR) + (PMOS_ROWS - 1) * (RAIL_H + PMOS_CLEAR)
+    return {"devices": devices, "rows": rows, "height": height, "block": block, "edge": edge}
+
+
+def bias_height(d, sch):
+    """Both bias groups' height: bias_m's mirror rows stand clear above its
+    capacitors and the bypass stack."""
+    cell = sch.cell("bias_m")
+    caps = max(d.size("cmim", cap_params(cell[name.upper()]))[1] for name in ("Xcap_a", "Xcap_b", "Xbypass"))
+    need = TRACK_Y - 0.1 + caps + BYPASS_STACK + pmos_plan(d, sch)["block"] + RAIL_H
+    return max(BIAS_H, math.ceil(need))
+
+
+def pick(net, strap, fraction, taken, y0, y1, w=RISER, keep=None):
+    """x of a riser along a strap, as near the fraction as it stands clear of
+    the risers of other nets in taken that share its height. keep is (width,
+    top): the riser holds that width from y0 up to top, for a stack."""
+    keep, keep_top = keep or (w, y1)
+    wanted = strap.left + w / 2 + fraction * (strap.width() - w)
+    steps = int((strap.width() - w) / 0.05)
+    for xc in sorted((snap(strap.left + w / 2 + k * 0.05) for k in range(steps + 1)), key=lambda v: abs(v - wanted)):
+        if all(xc + keep / 2 + RISER_SPACE <= a0 or xc - keep / 2 - RISER_SPACE >= a1
+               for other, a0, a1, b0, b1 in taken if b0 < y1 and y0 < b1 and other != net):
+            taken.append((net, xc - w / 2, xc + w / 2, y0, y1))
+            taken.append((net, xc - keep / 2, xc + keep / 2, y0, keep_top))
+            return xc
+    raise LayoutError(f"no room for a riser on the strap at {strap}")
 
 
 def pmos_mirror(d, sch, x, rail_y, ch):
-    """Xlow and Xhigh split in halves either side of Xdiode, a dummy at each
-    end, top edges level under the VDD rail. Returns the devices by name, the
-    tallest box and the right edge."""
-    devices = {name: sch.take("bias_m", name) for name in ("Xlow", "Xdiode", "Xhigh")}
-    for dev in devices.values():
-        if dev.pcell != "pmosHV" or dev.m != 1 or dev.nets[2] != "VDD":
-            raise LayoutError(f"{dev}: the mirror row is drawn for single PMOS cells on VDD")
-        mos_params(dev)
-    parts = []
-    for name in ("Xlow", "Xhigh"):
-        dev = devices[name]
-        half = dev.ng // 2
-        parts.append([(name, dev.finger * n, n) for n in (half, dev.ng - half) if n])
-    low, high = parts
-    dev = devices["Xdiode"]
-    sequence = low[:1] + high[:1] + [("Xdiode", dev.w, dev.ng)] + high[1:] + low[1:]
-    edge = devices["Xlow"]
-    dummy = (None, edge.finger * 2, 2)
-    sequence = [dummy] + sequence + [dummy]
-    placed = {name: [] for name in devices}
-    sx = x
-    tallest = 0.0
-    for name, w, ng in sequence:
-        ref = devices[name] if name else edge
-        params = {"w": f"{w:g}u", "l": f"{ref.l:g}u", "ng": ng}
-        box_w, box_h = d.size("pmosHV", params)
-        tallest = max(tallest, box_h)
-        m = Mos(d, "pmosHV", w, ref.l, ng, sx, rail_y - PMOS_CLEAR - box_h)
-        sx += box_w
-        if name is None:
-            d.rect("Metal2", m.S.left, min(m.S.bottom, m.D.bottom), m.S.right, m.G.top)
-            ch.note("VDD", strap_riser(d, m.S, centre(m.S), rail_y + 0.5))
-            continue
-        placed[name].append(m)
-        for fraction in (0.05, 0.5, 0.95):
-            ch.note("VDD", strap_riser(d, m.S, along(m.S, fraction), rail_y + 0.5))
-        ch.riser(devices[name].nets[0], m.D, along(m.D, 0.3))
-        ch.riser(devices[name].nets[1], m.G, along(m.G, 0.7))
-    return placed, tallest, sx
+    """The mirror rows from the rail down. Returns the bypass risers
+    (Xdiode's gate and drain in the first row), the lowest row's bottom and
+    the right edge."""
+    plan = pmos_plan(d, sch)
+    devices = plan["devices"]
+    for name in MIRROR:
+        sch.take("bias_m", name)
+    taken = []
+    low = ch.y0 - 1.0
+    top = rail_y
+    right = x
+    bypass = None
+    buses = []
+    for r, row in enumerate(plan["rows"]):
+        if r:
+            bus_y = top - PMOS_CLEAR - RAIL_H
+            buses.append(bus_y)
+            top = bus_y
+        row_top = top - PMOS_CLEAR
+        supply = top + (0.5 if r == 0 else RAIL_H - 0.3)
+
+        def source(strap, fraction):
+            xc = pick("VDD", strap, fraction, taken, strap.bottom, supply)
+            ch.note("VDD", strap_riser(d, strap, xc, supply))
+            if r:
+                d.via(xc - RISER / 2, supply - RAIL_H + 0.6, xc + RISER / 2, supply, "Metal2", "Metal3")
+        sx = x
+        for name, n in row:
+            ref = devices[name] if name else plan["edge"]
+            params = {"w": f"{ref.finger * n:g}u", "l": f"{ref.l:g}u", "ng": n}
+            box_w, box_h = d.size("pmosHV", params)
+            m = Mos(d, "pmosHV", ref.finger * n, ref.l, n, sx, row_top - box_h)
+            sx += box_w
+            if name is None:
+                d.rect("Metal2", m.S.left, min(m.S.bottom, m.D.bottom), m.S.right, m.G.top)
+                source(m.S, 0.5)
+                continue
+            first_diode = r == 0 and name == "Xdiode"
+            keep = (PLATE_TAP, rail_y - plan["block"] - 0.1) if first_diode else None
+            drain_net, gate_net = devices[name].nets[:2]
+            drain = pick(drain_net, m.D, 0.3, taken, low, m.D.top, keep=keep)
+            gate = pick(gate_net, m.G, 0.7, taken, low, m.G.top, keep=keep)
+            for fraction in ((0.05, 0.5, 0.95) if m.S.width() > SOURCE_SPLIT else (0.5,)):
+                source(m.S, fraction)
+            ch.riser(drain_net, m.D, drain)
+            ch.riser(gate_net, m.G, gate)
+            if first_diode:
+                bypass = (gate, drain)
+        right = max(right, sx)
+        top = row_top - plan["height"]
+
+    # vdd buses, joined to the rail beyond the right end of the rows
+    riser_x = right + 0.4
+    for bus_y in buses:
+        d.rect("Metal1", x, bus_y, riser_x + BUS_RISER, bus_y + RAIL_H)
+        d.via(x + RAIL_END, bus_y, riser_x + BUS_RISER, bus_y + RAIL_H, "Metal1", "Metal2")
+        ntap_row(d, x + 0.5, right - 0.5, bus_y)
+    if buses:
+        ch.note("VDD", d.rect("Metal3", riser_x, min(buses), riser_x + BUS_RISER, rail_y + 0.5))
+        for bus_y in buses:
+            d.via(riser_x, bus_y, riser_x + BUS_RISER, bus_y + RAIL_H, "Metal2", "Metal3")
+    return bypass, top, riser_x + BUS_RISER
 
 
-def bias_m(d, sch, x, y):
-    top = y + BIAS_H
+def bias_m(d, sch, x, y, height):
+    top = y + height
     rail_y = top - RAIL_H
     ch = Channel(d, y + TRACK_Y, ["IREF_M", "diode_drain", "mirror_gate", "high_gate", "RANGE",
-                                  "RANGE_B", "replica", "vbb_feed", "VBB"])
+                                  "RANGE_B", "replica", "replica_b", "VBB"], WIDE)
     middle_y = ch.top + 0.8
     switches = {name: sch.take("bias_m", name) for name in (
-        "Xpass_n", "Xinv_n", "Xgate_n", "Xpulldown", "Xpass_p", "Xpullup", "Xinv_p", "Xgate_p")}
+        "Xpass_n", "Xinv_n", "Xpulldown", "Xpass_p", "Xpullup", "Xinv_p")}
 
     # mirrors
     nmos_right = nmos_mirror(d, sch, "bias_m", ("Xin", "Xout", "Xsink"), x + 1.0, y, ch)[1]
-    mirror, tallest, pmos_right = pmos_mirror(d, sch, x + 5.0, rail_y, ch)
-    for name in ("Xpass_p", "Xpullup", "Xinv_p"):
-        tallest = max(tallest, mos_size(d, switches[name])[1])
+    bypass_risers, rows_bottom, pmos_right = pmos_mirror(d, sch, x + 5.0, rail_y, ch)
+    tallest = max(mos_size(d, switches[name])[1] for name in ("Xpass_p", "Xpullup", "Xinv_p"))
     pmos_y = rail_y - PMOS_CLEAR - tallest
 
     # range switches on the pmos side
@@ -1426,7 +1586,6 @@ def bias_m(d, sch, x, y):
     row_y = y + ROW_Y
     xpass_n = place_mos(d, switches["Xpass_n"], switch_x, row_y, drain="near")
     xinv_n = place_mos(d, switches["Xinv_n"], switch_x + 4.5, row_y, drain="near")
-    xgate_n = place_mos(d, switches["Xgate_n"], switch_x + 9.0, row_y, drain="near")
     xpulldown = place_mos(d, switches["Xpulldown"], switch_x + 14.5, row_y, drain="near")
     for m in (xinv_n, xpulldown):
         source_drop(d, m, y + RAIL_H)
@@ -1439,10 +1598,11 @@ def bias_m(d, sch, x, y):
     vba_x = switch_x - 5.6
     vba = db.DBox(vba_x - PAD_W / 2, y, vba_x + PAD_W / 2, y + RAIL_H)
     replica = db.DBox(switch_x + 18.5, y, switch_x + 18.5 + PAD_W, y + RAIL_H)
+    replica_b = db.DBox(switch_x + 9.0, y, switch_x + 9.0 + PAD_W, y + RAIL_H)
     range_b = db.DBox(switch_x + 29.5, y, switch_x + 29.5 + PAD_W, y + RAIL_H)
     vbb_x = switch_x + 52.4
     vbb = db.DBox(vbb_x - PAD_W / 2, y, vbb_x + PAD_W / 2, y + RAIL_H)
-    vss = rail(d, x, x + width, y, [pad_gap(p) for p in (vba, replica, range_b, vbb)])
+    vss = rail(d, x, x + width, y, [pad_gap(p) for p in (vba, replica, replica_b, range_b, vbb)])
     vdd = rail(d, x, x + width, rail_y, [pad_gap(iref), pad_gap(range_pad)])
 
     # input current down to its track
@@ -1456,9 +1616,6 @@ def bias_m(d, sch, x, y):
     ch.riser("high_gate", side(d, xpass_n.D, xpass_n.D.right + 1.0), xpass_n.D.right + 1.0)
     ch.riser("RANGE", side(d, xinv_n.G, xinv_n.S.left - 1.0), xinv_n.S.left - 1.0)
     ch.riser("RANGE_B", xinv_n.D, centre(xinv_n.D))
-    ch.riser("replica", side(d, xgate_n.S, xgate_n.S.left - 1.0), xgate_n.S.left - 1.0)
-    ch.riser("vbb_feed", xgate_n.D, centre(xgate_n.D))
-    ch.riser("RANGE", side(d, xgate_n.G, xgate_n.D.right + 1.0), xgate_n.D.right + 1.0)
     ch.riser("VBB", xpulldown.D, centre(xpulldown.D))
     ch.riser("RANGE_B", side(d, xpulldown.G, xpulldown.D.right + 1.0), xpulldown.D.right + 1.0)
 
@@ -1475,25 +1632,12 @@ def bias_m(d, sch, x, y):
     ch.riser("RANGE", side(d, xinv_p.G, range_x), range_x)
     ch.note("RANGE", d.rect("Metal3", range_pad.left, xinv_p.G.bottom, range_pad.right, top))
     tap_well = ntap_row(d, x + 5.5, xinv_p.bbox.right - 0.5, rail_y)
-    d.rect("NWell", x + 5.0, pmos_y, xinv_p.bbox.right, tap_well.top)
-
-    # replica well switch
-    # Xgate_p has its own NWell island, tapped to replica rather than VDD.
-    xgate_p = place_mos(d, switches["Xgate_p"], switch_x + 20.5, middle_y + 2.0, drain="near")
-    cell, t = d.pcell("ntap1", {"w": "6u", "l": "1u"}, xgate_p.body.left, middle_y)
-    well_tap = d.shapes_of(cell, t, "Metal1")[0]
-    island = max(d.shapes_of(cell, t, "NWell"), key=lambda b: b.area())
-    d.rect("NWell", min(island.left, xgate_p.bbox.left), island.bottom,
-           max(island.right, xgate_p.bbox.right), xgate_p.bbox.top)
-    tie_x = along(xgate_p.S, 0.05)
-    ch.riser("replica", xgate_p.S, tie_x)
-    d.via(tie_x - RISER / 2, well_tap.bottom, tie_x + RISER / 2, well_tap.top, "Metal1", "Metal3")
-    ch.riser("vbb_feed", xgate_p.D, along(xgate_p.D, 0.5))
-    ch.riser("RANGE_B", xgate_p.G, along(xgate_p.G, 0.95))
+    d.rect("NWell", x + 5.0, min(pmos_y, rows_bottom), xinv_p.bbox.right, tap_well.top)
 
     # level-shift resistor
-    shift_bb, shift_heads = resistor(d, sch.take("bias_m", "Xshift"), x + 6.0, middle_y,
-                                     range_x - x - 30.0, rot=90)
+    # Xshift keeps at least one bend, so that both heads come out at its left end.
+    shift = sch.take("bias_m", "Xshift")
+    shift_bb, shift_heads = resistor(d, shift, x + 6.0, middle_y, min(range_x - x - 30.0, shift.l / 2), rot=90)
     lower, upper = sorted(shift_heads, key=lambda b: b.bottom)
     ch.head("mirror_gate", lower, shift_bb.right + 0.6)
     ch.head("diode_drain", upper, shift_bb.right + 1.8)
@@ -1506,13 +1650,15 @@ def bias_m(d, sch, x, y):
     cap_w = {name: d.size("cmim", cap_params(dev))[0] for name, dev in caps.items()}
     cap_b_box, cap_b_plate = capacitor(d, caps["Xcap_b"], vbb_x - PLATE_TAP / 2 - 1.0 - cap_w["Xcap_b"], plate_y)
     cap_a_box, cap_a_plate = capacitor(d, caps["Xcap_a"], vba_x - PLATE_TAP / 2 - 1.0 - cap_w["Xcap_a"], plate_y)
-    bypass_box, bypass_plate = capacitor(d, caps["Xbypass"], cap_a_box.left - 1.3 - cap_w["Xbypass"], plate_y)
+    gate_x, drain_x = bypass_risers
+    bypass_x = min(cap_a_box.left - 1.3 - cap_w["Xbypass"], (gate_x + drain_x - cap_w["Xbypass"]) / 2)
+    bypass_box, bypass_plate = capacitor(d, caps["Xbypass"], bypass_x, plate_y)
     if cap_b_box.left < vba_x + PLATE_TAP / 2 + 1.0 or bypass_box.left < x + 1.0:
         raise LayoutError("bias_m: the line and bypass capacitors do not fit between their taps")
+    if max(cap_a_box.top, cap_b_box.top, bypass_box.top) + BYPASS_STACK > rows_bottom + 1e-6:
+        raise LayoutError("bias_m: the capacitors run into the mirror rows")
 
     # bypass plates onto the diode's gate and drain risers
-    diode = mirror["Xdiode"][0]
-    gate_x, drain_x = along(diode.G, 0.7), along(diode.D, 0.3)
     if not (bypass_box.left + PLATE_TAP < min(gate_x, drain_x) and max(gate_x, drain_x) < bypass_box.right - PLATE_TAP):
         raise LayoutError("bias_m: Xbypass does not lie under Xdiode's gate and drain risers")
     stack_y = bypass_box.top + 0.9
@@ -1534,12 +1680,12 @@ def bias_m(d, sch, x, y):
     _, filter_a = resistor(d, sch.take("bias_m", "Xfilter_a"), switch_x - 0.5, middle_y + 0.8, room, bends=False)
     _, filter_b = resistor(d, sch.take("bias_m", "Xfilter_b"), switch_x + 39.5, middle_y + 0.8, room, bends=False)
     ch.head("replica", filter_a[0], centre(filter_a[0]))
-    ch.head("vbb_feed", filter_b[0], centre(filter_b[0]))
+    ch.head("replica_b", filter_b[0], centre(filter_b[0]))
     for head, line in ((filter_a[1], vba_line), (filter_b[1], vbb)):
-        d.rect("Metal1", head.left, head.bottom, head.right, head.top + 0.6)
-        d.via(head.left, head.top, head.right, head.top + 0.6, "Metal1", "Metal2")
-        d.rect("Metal2", min(head.left, line.left), head.top, max(head.right, line.right), head.top + 0.6)
-        d.via(line.left, head.top, line.right, head.top + 0.6, "Metal2", "Metal3")
+        d.rect("Metal1", head.left, head.bottom, head.right, head.top + FILTER_JOIN)
+        d.via(head.left, head.top, head.right, head.top + FILTER_JOIN, "Metal1", "Metal2")
+        d.rect("Metal2", min(head.left, line.left), head.top, max(head.right, line.right), head.top + FILTER_JOIN)
+        d.via(line.left, head.top, line.right, head.top + FILTER_JOIN, "Metal2", "Metal3")
 
     # bottom plates of the line capacitors to VSS
     d.rect("Metal5", cap_a_box.right - 1.0, cap_a_box.top - 3.0, cap_b_box.left + 1.0, cap_a_box.top)
@@ -1548,6 +1694,7 @@ def bias_m(d, sch, x, y):
 
     # ports to the bottom edge
     ch.column("replica", centre(replica), y, w=PAD_W)
+    ch.column("replica_b", centre(replica_b), y, w=PAD_W)
     ch.column("RANGE_B", centre(range_b), y, w=PAD_W)
     ptap_row(d, x + 0.5, x + width - 0.5, y)
     ch.wires()
@@ -1561,6 +1708,7 @@ def bias_m(d, sch, x, y):
             "VBA": ("Metal3", vba),
             "VBB": ("Metal3", vbb),
             "replica": ("Metal3", replica),
+            "replica_b": ("Metal3", replica_b),
             "VDD": ("Metal3", max(vdd, key=lambda b: b.width())),
             "VSS": ("Metal3", max(vss, key=lambda b: b.width())),
         },
@@ -1577,12 +1725,14 @@ TRACK = 2.5
 GROUP_GAP = 4.0             # between pa_main and the driver
 CHANNEL_GAP = 3.0           # driver top to the first track, last track to the bias cells
 BPD_X = -5.0
-CORE_BOTTOM = -12.5
-CORE_LEFT = -44.0
+CORE_BOTTOM = -15.5
+CORE_LEFT = -47.0
 VSS_TRUNK = (-26.0, -8.0)   # Metal3 and Metal5
-LEFT_LANES = {"RANGE": -30.0, "VBA": -33.0, "VBB": -36.0, "replica": -39.0}
-UNDER_TRACKS = {"VBA": -4.0, "replica": -7.0, "VBB": -10.0}
-MID_TRACKS = ["RANGE_B", "RANGE", "VBS", "VBP", "load_drain", "load_gate", "VBA", "VBB", "replica", "IN", "FB"]
+LEFT_LANES = {"RANGE": -30.0, "VBA": -33.0, "VBB": -36.0, "replica": -39.0, "replica_b": -42.0}
+UNDER_TRACKS = {"VBA": -4.0, "replica": -7.0, "VBB": -10.0, "replica_b": -13.0}
+MID_TRACKS = ["RANGE_B", "RANGE", "VBS", "VBP", "load_drain", "load_gate", "VBA", "VBB", "replica", "replica_b",
+              "IN", "FB"]
+REPLICA_W = 1.6             # replica lines, 1 mA
 VDD_TRUNK_W = 12.0          # Metal3 to Metal5
 VDD_TRUNK_CLEAR = 4.0       # bias_m to the VDD trunk
 
@@ -1590,11 +1740,11 @@ VDD_TRUNK_CLEAR = 4.0       # bias_m to the VDD trunk
 # Metal3 plus Metal5 needs 15 um for VSS; three layers need 10 um for VDD.
 
 
-def run(d, points, legs, net):
+def run(d, points, legs, net, w=WIRE_W):
     """A wire along points: vertical legs on Metal3, horizontal on Metal4.
     Every leg is kept in legs, so that crossings of two nets on one metal
     can be found."""
-    h = WIRE_W / 2
+    h = w / 2
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
         if x0 == x1:
             box = d.rect("Metal3", x0 - h, min(y0, y1) - h, x0 + h, max(y0, y1) + h)
@@ -1654,11 +1804,12 @@ def channel(d, groups, plan):
         run(d, [(centre_x(bias[net]), down), (centre_x(bias[net]), y),
                 (centre_x(bpd[net]), y), (centre_x(bpd[net]), up)], legs, net)
 
-    for net in ("VBA", "VBB", "replica"):
+    for net in ("VBA", "VBB", "replica", "replica_b"):
         lane, pad = LEFT_LANES[net], pa[net][1]
         run(d, [(centre_x(bias[net]), down), (centre_x(bias[net]), track[net]),
                 (lane, track[net]), (lane, UNDER_TRACKS[net]),
-                (pad.center().x, UNDER_TRACKS[net]), (pad.center().x, pad.top)], legs, net)
+                (pad.center().x, UNDER_TRACKS[net]), (pad.center().x, pad.top)], legs, net,
+            REPLICA_W if net.startswith("replica") else WIRE_W)
 
     pad = bias["RANGE"][1]
     lane = LEFT_LANES["RANGE"]
@@ -1683,8 +1834,9 @@ def core(d, sch):
     groups["bpd"] = bpd(d, sch, BPD_X, groups["pa_main"]["bbox"].top + GROUP_GAP)
     plan = {"channel": groups["bpd"]["bbox"].top + CHANNEL_GAP}
     bias_y = plan["channel"] + (len(MID_TRACKS) - 1) * TRACK + WIRE_W / 2 + CHANNEL_GAP
-    groups["bias_d"] = bias_d(d, sch, 0.0, bias_y)
-    groups["bias_m"] = bias_m(d, sch, groups["bias_d"]["bbox"].right, bias_y)
+    height = bias_height(d, sch)
+    groups["bias_d"] = bias_d(d, sch, 0.0, bias_y, height)
+    groups["bias_m"] = bias_m(d, sch, groups["bias_d"]["bbox"].right, bias_y, height)
     plan["top_track"] = groups["bias_d"]["bbox"].top + CHANNEL_GAP
     plan["core_top"] = plan["top_track"] + CHANNEL_GAP
 
