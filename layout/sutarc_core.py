@@ -1110,7 +1110,8 @@ RISER = 0.8             # Metal3 verticals
 TRACK_PITCH = 1.2
 TRACK_Y = 15.6          # first track above the VSS rail
 PLATE_TAP = 2.4         # TopMetal1 to Metal3 stack beside a MIM
-BIAS_H = 82.0           # both bias groups share this height
+BIAS_H = 82.0           # both bias groups share this height, at least
+PLATE_EXT = 28.0        # bias_d's bottom plates up to the VDD rail, Metal5
 ROW_Y = RAIL_H + 0.6    # nmos row's box above the VSS rail
 PMOS_CLEAR = 0.8        # pmos boxes below the VDD rail
 
@@ -1360,7 +1361,9 @@ def bias_d(d, sch, x, y, height):
 
     # bottom plates up to the VDD rail
     for box in (cap_box, shift_box):
-        ext = db.DBox(box.left + 6.0, box.top - 1.0, box.right - 6.0, top - 0.3)
+        # Kept under 30 um wide, because the taller group made it need slits.
+        half = min(box.width() / 2 - 6.0, PLATE_EXT / 2)
+        ext = db.DBox(box.center().x - half, box.top - 1.0, box.center().x + half, top - 0.3)
         d.rect("Metal5", ext.left, ext.bottom, ext.right, ext.top)
         d.via(ext.left, rail_y + 0.3, ext.right, top - 0.3, "Metal3", "Metal5")
 
@@ -1487,9 +1490,18 @@ def pick(net, strap, fraction, taken, y0, y1, w=RISER, keep=None):
     keep, keep_top = keep or (w, y1)
     wanted = strap.left + w / 2 + fraction * (strap.width() - w)
     steps = int((strap.width() - w) / 0.05)
-    for xc in sorted((snap(strap.left + w / 2 + k * 0.05) for k in range(steps + 1)), key=lambda v: abs(v - wanted)):
+    shared = sorted({snap((a0 + a1) / 2) for other, a0, a1, b0, b1 in taken
+                     if other == net and abs(a1 - a0 - w) < 1e-6 and b0 < y1 and y0 < b1
+                     and strap.left + w / 2 <= (a0 + a1) / 2 <= strap.right - w / 2},
+                    key=lambda v: abs(v - wanted))
+    scan = sorted((snap(strap.left + w / 2 + k * 0.05) for k in range(steps + 1)), key=lambda v: abs(v - wanted))
+
+    # A riser of the same net is either landed on exactly or kept clear,
+    # because two offset boxes leave notches and merged via cuts.
+    for xc in shared + scan:
         if all(xc + keep / 2 + RISER_SPACE <= a0 or xc - keep / 2 - RISER_SPACE >= a1
-               for other, a0, a1, b0, b1 in taken if b0 < y1 and y0 < b1 and other != net):
+               or (other == net and abs((a0 + a1) / 2 - xc) < 1e-6)
+               for other, a0, a1, b0, b1 in taken if b0 < y1 and y0 < b1):
             taken.append((net, xc - w / 2, xc + w / 2, y0, y1))
             taken.append((net, xc - keep / 2, xc + keep / 2, y0, keep_top))
             return xc

@@ -49,7 +49,9 @@ The redrawn core, with the array in two columns, a dummy at both ends and in
 the middle of every row and one-finger mirror units in the bias cells, has
 1,741 fingers, which come back as the same 35 devices; a copy of the circuit
 with pa_main at m=21 and m=27 gave 2,237 fingers and 35 devices (`make
-layout`, 2026-12-21).
+layout`, 2026-12-21). With bias_m's second replica and its mirror output
+drawn, the core has 1,975 fingers, which come back as the same 35 devices
+(`make layout`, with Xhigh drawn at w=324u ng=60).
 `signoff/sutarc.toml` simulates this netlist through `extracted =`, which
 signoff holds to the schematic by LVS and to at least half of Magic's
 capacitance. `signoff/core.toml` runs Magic's own netlist.

@@ -4,7 +4,8 @@ Each of these broke a group's DRC or LVS while the core was drawn
 (`signoff run` with `--only drc,lvs` on each group alone, 2026-12-21), or
 the whole core's when the drawing was made to read its sizes from the
 schematic (`signoff run signoff/core.toml --only drc,lvs` and the faults'
-`make layout`, 2026-12-21), and the layout script keeps the fix.
+`make layout`, 2026-12-21), or when bias_m's second replica was drawn
+(`make drawing` and `signoff run signoff/core.toml`), and the layout script keeps the fix.
 
 | Trap | Seen as | Fix in the script |
 |---|---|---|
@@ -19,6 +20,9 @@ schematic (`signoff run signoff/core.toml --only drc,lvs` and the faults'
 | Via cuts snapped to the grid one by one | TopVia1 0.415 um apart (TV1.b) on the main stage's VSS arms once the array moved | the first cut is snapped and the rest keep the exact pitch |
 | VDD columns of the driver widened to 3.2 um | Metal3 0.02 um from a control-row resistor's stub (M3.b) | the columns keep 2.7 um, and the load replica's nets leave on pads of their own instead of taking two VDD columns |
 | A PMOS row placed by the mirror's height alone | RANGE shorted to VDD in the build of the mirror-width fault: with Xhigh at 52 um the mirror was shorter than the inverter's PMOS, which ran into the VDD rail | the row's height is the tallest of the mirror halves and the switches |
+| Metal5 over 30 um in both directions needs slits (Slt.c.M5) | bias_d's bottom-plate extension to VDD once the bias groups grew taller for bias_m's mirror rows | the extension is at most 28 um wide |
+| Two risers of one net a little apart | Metal3 notches (M3.b) and merged Via2 cuts (V2.a) where risers from two mirror rows met on one track | a riser lands exactly on a passing riser of its net or keeps clear of it |
+| A finger that is no multiple of 10 nm | the first delivered bias_m with Xhigh at w=324u ng=65 (4.985 um) | none: the drawing stops with a LayoutError naming the device, and the schematic must give a drawable finger |
 
 Magic also reports one floating poly piece at the end of most rppd, tied to
 ground through 1e15 ohm in the extracted netlist (`make layout`, 2026-12-21), with at most 29 fF to
