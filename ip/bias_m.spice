@@ -36,7 +36,7 @@ Xpullup high_gate RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * Three units in both ranges. One unit would leave the low range's line at about 56 ns, which the
 * 70 ns power steps do not settle; the other two cost 130 uA there.
 Xlow replica mirror_gate VDD VDD sg13_hv_pmos w=156u l=1u ng=48          ; 3.25 um fingers, with which the low range's density was set
-Xhigh replica high_gate VDD VDD sg13_hv_pmos w=324u l=1u ng=65
+Xhigh replica high_gate VDD VDD sg13_hv_pmos w=324u l=1u ng=60          ; 5.4 um fingers, the nearest the PCell draws
 Xreplica replica replica VSS VSS sg13_hv_nmos w=48u l=0.45u ng=12        ; three units
 Xfilter_a replica VBA VSS rppd w=2u l=0.5u                               ; 100 ohm
 Xcap_a VBA VSS cap_cmim w=52u l=52u                                      ; 4 pF
