@@ -29,8 +29,11 @@ from the design notes named in each row and the README's results.
        (gain about 1 dB there).
      - blocker
      - ind_q10 holds Q = 10 at the analysis frequency and takes its 0.4 GHz
-       loss as DC resistance. The choke is 6 nH (15 ohm at 0.4 GHz,
-       1.5 ohm DC) and is the output ladder's shunt inductance.
+       loss as DC resistance. The choke is 3 nH (7.5 ohm at 0.4 GHz,
+       0.75 ohm DC) and is the output ladder's shunt inductance; it was
+       6 nH until the frontier study showed that a smaller choke gives more
+       output power and band-edge gain (attempts record for p1db_hi,
+       attempts 8 and 10).
      - sp_hi with exact points at 0.4 and 2.8 GHz at every corner. gain_hi
        is unmet (pending, 7.5 dB at ss_hot); the shortfall is at 2.8 GHz,
        and 0.4 GHz has 21.7 dB at ss_hot (stages bench).
