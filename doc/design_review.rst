@@ -107,14 +107,14 @@ from the design notes named in each row and the README's results.
    * - R9
      - Long sweeps on an extracted array would take about 40 minutes a run.
      - blocker from the layout step
-     - Gate-feed time constants of 18 ns, 22 steps of 100 ns, faults aimed
+     - Gate-feed time constants of 18 ns, 22 steps of 70 ns, faults aimed
        at func, idle and LVS, and the extracted core simulated as its 35
        drawn devices with Magic's wiring capacitance (README, section
        Layout).
      - CPU minutes of each bench at tt on the extracted core in the README.
-       pin_hi and pin_lo take about 9 minutes against the plan's 6, on the
-       schematic too (design note "The power sweeps take 9 CPU minutes
-       against a budget of 6"; pending). CI stays within 30 minutes.
+       pin_hi and pin_lo took about 9 minutes against the plan's 6 in 22
+       steps of 100 ns; in 22 steps of 70 ns on settled lines pin_hi takes
+       about 4 (R20). CI stays within 30 minutes.
    * - R10
      - The PAE line did not follow from the plan's own efficiency.
      - minor
@@ -292,20 +292,18 @@ from the design notes named in each row and the README's results.
        feed the time constant is 62 to 83 ns, so 100 ns steps leave a
        quarter of the shift.
      - major
-     - In progress with the settled power steps: remove the disturbance
-       at its source (the driver's drain DC held against drive), or drive
-       each line from a follower of about 1 mA behind a feed of at most
-       200 ohm (about 12 ns), its current counted in both quiescent rows;
-       pin's steps are sized from the measured time constant. Today the
-       lines return with 107 ns (VBA), 130 ns (VBB) and 150 ns (VBP) at
-       ss_hot after the driver's DC level kicks the main gates (design
-       note "The power steps end before the main-stage bias lines
-       settle").
-     - A copy of pin_hi with the bias lines held, figures within 0.03 dB.
-       On today's circuit (hand runs E and F of that note, ss_hot) the
-       held copies give 11.19 and 11.22 dBm of P1dB against pin_hi's
-       11.45 dBm, so the present lines miss it by 0.26 dB. On the fixed
-       lines or settled steps: not yet run.
+     - Each line is driven from its own replica of pa_main's finger at
+       pa_main's idle density behind a 100 ohm filter: three units for VBA
+       (both ranges) and five for VBB (high range only, so VBB has no
+       range switch), 1.4 mA more in the high range and 130 uA more in the
+       low range, counted in both quiescent rows. VBA and VBB now settle
+       with 11 to 12 ns at ss_hot (design note "The power steps end before
+       the main-stage bias lines settle").
+     - A copy of pin_hi with VBA, VBB and VBP held, on the extracted core
+       at tt and ss_hot (2026-12-21): P1dB within 0.022 dB, small-signal
+       gain within 0.006 dB and PAE within 0.016 dB of the sign-off run's
+       pin_hi. The quiescent rows stay met (99.2 and 29.2 mW in the worst
+       of 10 samples, README).
    * - R20
      - The power sweeps move away from their CPU budget. pin_hi takes
        9 CPU minutes on the extracted 3200 um core; a 4800 to 6400 um
@@ -319,12 +317,10 @@ from the design notes named in each row and the README's results.
        any schedule of levels reads alike; it refuses a sweep with fewer
        than five steps, fewer than four below the crossing, no
        small-signal first step, or a meta whose steps disagree with the
-       table (tests/test_measure.py). The present benches keep 22 steps
-       of 100 ns.
-     - CPU minutes of pin_hi at tt in the README: 9.25 (make results) and
-       9.0 run alone, against the plan's 6 (design note "The power sweeps
-       take 9 CPU minutes against a budget of 6"; pending). The whole CI
-       run by ``.ci/run``: 28.4 minutes of wall time and 119.1 CPU minutes
-       on 8 cores (README). Steps of 400 ns would take about 36 CPU
-       minutes a pin run at tt (estimate in the settling note). The
-       shorter schedule: not yet run.
+       table (tests/test_measure.py). The benches take 22 steps of 70 ns:
+       -20 and -12 dBm, then 0.5 dB steps from -6 to +3.5 dBm, each step
+       five of the lines' time constants and the 16-period window.
+     - pin_hi's held-lines copy took about 4.0 CPU minutes a corner on the
+       extracted core (design note "The power sweeps took 9 CPU minutes
+       against a budget of 6"). The whole CI run's time is printed by
+       ``.ci/run`` and given in the README.

@@ -34,9 +34,9 @@ root:
 
 The core is drawn as one cell, clean in DRC and LVS, and every bench runs on
 its extracted netlist. The macro meets the function, stability, quiescent,
-AM-PM, peak-voltage and input-match rows at every corner. The high range's
-output P1dB, PAE and band-edge gain and the low range's output P1dB are not
-met at the slow, hot corner, and each stands on `signoff/pending` with its
+AM-PM, PAE, peak-voltage and input-match rows at every corner. The high
+range's output P1dB and band-edge gain and the low range's output P1dB are
+not met at the slow, hot corner, and each stands on `signoff/pending` with its
 recorded attempts (`doc/attempts/`). A behavioural model of the high range,
 fitted to block sweeps of the extracted core at each corner, agrees with
 the transistors' output P1dB within the specification's 1 dB at every
@@ -63,69 +63,77 @@ Power figures count the reference currents: P = VDD (I_VDD + I_IREF_D + I_IREF_M
 All figures are from the extracted core (the drawn sutarc_core, Magic's
 netlist with its fingers joined back into the drawn cells, inside the
 macro's passives), or from the model fitted to its sweeps where the row
-says model, made by `signoff run signoff/sutarc.toml` on 2026-12-21
-on the circuit and layout of commit df0e0f8, at the corners tt (1.5 V, 27 C),
-ss_hot (1.35 V, 85 C), ss_cold (1.35 V, -40 C) and ff_cold (1.65 V,
--40 C). Worst is the worst corner's figure.
+says model, made by `signoff run signoff/sutarc.toml` on 2026-12-21 on the
+circuit and layout of this commit, at the corners tt (1.5 V, 27 C), ss_hot
+(1.35 V, 85 C), ss_cold (1.35 V, -40 C) and ff_cold (1.65 V, -40 C). Worst
+is the worst corner's figure.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Function, 1.7 GHz gain at -15 dBm, high range (func) | at least 10 dB | 15.0 dB | 12.3 dB | ss_hot | met |
-| High-range output P1dB, 1.7 GHz | at least 13 dBm | 13.2 dBm | 11.5 dBm | ss_hot | not met (pending) |
-| Low-range output P1dB, 1.7 GHz | at least 8 dBm | 3.3 dBm | 0.7 dBm | ss_hot | not met (pending) |
-| High-range gain, least from 0.4 to 2.8 GHz | at least 10 dB | 9.8 dB | 7.4 dB | ss_hot | not met (pending) |
-| High-range S11, greatest from 0.4 to 2.8 GHz | at most -7 dB | -7.6 dB | -7.2 dB | ss_hot | met |
-| High-range AM-PM deviation to P1dB | at most 5 deg | 0.8 deg | 1.0 deg | ff_cold | met |
-| High-range PAE at P1dB | at least 15% | 18.2% | 14.3% | ss_hot | not met (pending) |
-| K, high range, 0.1 to 10 GHz | above 1 | 11.3 | 10.4 | ff_cold | met |
+| Function, 1.7 GHz gain at -15 dBm, high range (func) | at least 10 dB | 15.9 dB | 13.3 dB | ss_hot | met |
+| High-range output P1dB, 1.7 GHz | at least 13 dBm | 13.65 dBm | 11.73 dBm | ss_hot | not met (pending) |
+| Low-range output P1dB, 1.7 GHz | at least 8 dBm | 4.43 dBm | 2.07 dBm | ss_hot | not met (pending) |
+| High-range gain, least from 0.4 to 2.8 GHz | at least 10 dB | 10.7 dB | 8.28 dB | ss_hot | not met (pending) |
+| High-range S11, greatest from 0.4 to 2.8 GHz | at most -7 dB | -8.04 dB | -7.72 dB | ss_hot | met |
+| High-range AM-PM deviation to P1dB | at most 5 deg | 0.85 deg | 1.02 deg | ff_cold | met |
+| High-range PAE at P1dB | at least 15% | 20.4% | 15.8% | ss_hot | met |
+| K, high range, 0.1 to 10 GHz | above 1 | 12.0 | 11.0 | ff_cold | met |
 | Delta, high range, 0.1 to 10 GHz | below 1 | 0.885 | 0.887 | ff_cold | met |
-| K, low range | above 1 | 14.2 | 12.0 | ff_cold | met |
-| Delta, low range | below 1 | 0.885 | 0.887 | ff_cold | met |
-| Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.20 V | 2.53 V | ff_cold | met |
-| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.74 V | 1.98 V | ff_cold | met |
-| Quiescent power, high range | at most 120 mW | 94.4 mW | 97.4 mW | tt, 10 mismatch samples | met |
-| Quiescent power, low range | at most 30 mW | 27.9 mW | 28.8 mW | tt, 10 mismatch samples | met |
-| BPD loop phase margin, worse range | at least 45 deg | 73.6 deg | 69.3 deg | ff_cold | met |
-| Model P1dB against transistors, high range, 1.7 GHz | at most 1 dB | 0.07 dB | 0.84 dB | ss_hot | met |
+| K, low range | above 1 | 14.4 | 12.3 | ff_cold | met |
+| Delta, low range | below 1 | 0.884 | 0.886 | ff_cold | met |
+| Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.46 V | 2.85 V | ff_cold | met |
+| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.77 V | 1.99 V | ff_cold | met |
+| Quiescent power, high range | at most 120 mW | 96.8 mW | 99.2 mW | tt, 10 mismatch samples | met |
+| Quiescent power, low range | at most 30 mW | 28.1 mW | 29.2 mW | tt, 10 mismatch samples | met |
+| BPD loop phase margin, worse range | at least 45 deg | 73.2 deg | 69.6 deg | ff_cold | met |
+| Model P1dB against transistors, high range, 1.7 GHz | at most 1 dB | 0.22 dB | 0.46 dB | ss_cold | met |
 | IMD3, two tones 6 dB below P1dB (model, stretch) | at most -30 dBc | -38.4 dBc | | tt only | met |
-| Model's high-range output P1dB at tt | at least 13 dBm | 13.24 dBm | | tt only | met |
-| Spurs up to the step past P1dB, high / low range | at most -40 dBc | -72.3 / -70.6 dBc | -72.3 / -67.8 dBc | tt / ss_cold | met |
-| Output RMS after a 50 mV supply kick | at most 1 mV | 0.011 mV | 0.012 mV | ss_cold | met |
+| Model's high-range output P1dB at tt | at least 13 dBm | 13.43 dBm | | tt only | met |
+| Spurs up to the step past P1dB, high / low range | at most -40 dBc | -75.8 / -71.0 dBc | -75.8 / -70.3 dBc | tt / ss_cold | met |
+| Output RMS after a 50 mV supply kick | at most 1 mV | 0.0015 mV | 0.0019 mV | ss_cold | met |
 | VDD minus reference pin (idle, pin_hi, pin_lo) | at least 0.3 V | 0.71 V | 0.48 V | ss_cold | met |
 
-The same rows on the schematic with estimated wire loads (the sign-off run
-of 2026-12-20) gave 11.6 dBm, 2.1 dBm, 7.5 dB and 14.7 % for the four unmet
-rows at ss_hot. The drawn core's wiring costs 0.1 dB of high-range P1dB and
-1.4 dB of low-range P1dB there; `doc/attempts/gain_hi.md` shows where the
-band-edge gain goes. The planted faults, each made in the schematic and
-drawn the same way, are all caught: a BPD wiring slip by the function row,
-a RANGE-logic slip by the low-range quiescent row, and bias_m's high-range
-mirror side drawn at the low-range side's width by the model's P1dB at tt
-(12.45 dBm against 13).
+The power sweeps read settled figures: with the main-stage and load-pair
+bias lines held by ideal sources in a copy of pin_hi, the figures stay
+within 0.03 dB (design note "The power steps end before the main-stage bias
+lines settle"). Against the sign-off run of commit df0e0f8, the output
+ladder at 18 ohm on a 3 nH choke (the frontier study's best point, design
+note "The high range's output power against its quiescent budget") and the
+core drawn again raise the high range's P1dB at ss_hot from 11.45 dBm
+(11.19 dBm settled) to 11.73 dBm, its PAE from 14.3 % (13.7 % settled) to
+15.8 %, which meets the row, and its band-edge gain from 7.42 to 8.28 dB.
+The low range's P1dB rises from 0.75 to 2.07 dBm. The planted faults, each
+made in the schematic and drawn the same way, are all caught: a BPD wiring
+slip by the function row (1.25 dB at tt), RANGE and RANGE_B swapped on the
+switches of bias_m's high-range mirror sides by the low-range quiescent row
+(49.7 mW), and both high-range mirror sides drawn at the low-range side's
+width by the model's P1dB at tt (12.41 dBm against 13).
 
 The model rows are on the behavioural model (section Behavioural model).
 The last four rows are our own: the model's P1dB at tt, spurs, output after
 a supply kick, and the reference-pin headroom. The reasons for each unmet
 row are in `signoff/pending`, and its attempts with their figures in `doc/attempts/`.
-The crossings are in `doc/crossings.md`.
+The crossings in `doc/crossings.md` are from an earlier circuit and were
+not run again on this one.
 
 ### Stage gains
 
 Voltage ratios from `make stages` (AC, high range, extracted core,
-2026-12-21). Input is the driver gate against a matched source's voltage,
-driver is the main gate over the driver gate, and main is RFOUT over the
-main gate, so their product is |S21|.
+2026-12-21, this commit). Input is the driver gate against a matched
+source's voltage, driver is the main gate over the driver gate, and main is
+RFOUT over the main gate, so their product is |S21|.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Input at 0.4 / 1.7 / 2.8 GHz | 0.63 / 0.76 / 0.75 | 0.64 / 0.77 / 0.76 | 0.66 / 0.76 / 0.74 | 0.62 / 0.75 / 0.73 |
-| Driver at 0.4 / 1.7 / 2.8 GHz | 4.96 / 1.18 / 0.66 | 4.41 / 1.08 / 0.60 | 5.29 / 1.28 / 0.70 | 5.41 / 1.25 / 0.71 |
-| Main at 0.4 / 1.7 / 2.8 GHz | 5.19 / 6.13 / 6.28 | 4.29 / 4.86 / 5.15 | 5.72 / 6.37 / 6.57 | 6.37 / 7.82 / 7.68 |
-| S21 at 0.4 / 1.7 / 2.8 GHz (dB) | 24.2 / 14.8 / 9.8 | 21.6 / 12.1 / 7.4 | 26.1 / 15.8 / 10.7 | 26.7 / 17.3 / 12.0 |
+| Input at 0.4 / 1.7 / 2.8 GHz | 0.62 / 0.79 / 0.76 | 0.63 / 0.80 / 0.77 | 0.65 / 0.79 / 0.75 | 0.60 / 0.78 / 0.74 |
+| Driver at 0.4 / 1.7 / 2.8 GHz | 6.01 / 1.14 / 0.68 | 5.17 / 1.05 / 0.62 | 6.57 / 1.24 / 0.72 | 6.80 / 1.20 / 0.74 |
+| Main at 0.4 / 1.7 / 2.8 GHz | 2.38 / 6.91 / 6.64 | 1.95 / 5.49 / 5.48 | 2.63 / 7.16 / 6.99 | 2.96 / 8.78 / 8.13 |
+| S21 at 0.4 / 1.7 / 2.8 GHz (dB) | 19.0 / 15.9 / 10.7 | 16.1 / 13.3 / 8.28 | 21.0 / 16.9 / 11.5 | 21.6 / 18.2 / 12.9 |
 
-On the schematic with estimated wire loads (2026-12-20) the driver gave
-0.64 at 2.8 GHz at ss_hot; the drawn core's wiring on the main gates and the
-driver output takes it to 0.60.
+The drawing of commit df0e0f8 gave a driver gain of 0.60 at 2.8 GHz at
+ss_hot; with the driver's drains turned away from its gate and the coupling
+capacitors beside the cells it is 0.62. The 3 nH choke takes 5 dB off the
+gain at 0.4 GHz, where the band has it to spare.
 
 The driver's gain into the main gate's Miller capacitance is what falls
 across the band. The input ladder is within 0.05 of the bound that the
@@ -365,21 +373,20 @@ waveform and S-parameter measurements are in `sutarc/measure.py`.
 | idle | start-up from zero, both ranges, supply kicks, 4.5 us | 1.43 |
 | sp_hi, sp_lo | S-parameters 0.1 to 10 GHz, 100 points a decade plus 0.4 and 2.8 GHz | 0.69, 0.71 |
 | bpd_loop | driver loop broken at its gate, both ranges | 1.64 |
-| pin_hi, pin_lo | 22 power steps of 100 ns at 1.7 GHz, -20 to +8 dBm available | 9.25, 8.52 |
+| pin_hi, pin_lo | 22 power steps of 70 ns at 1.7 GHz: -20 and -12 dBm available, then 0.5 dB steps from -6 to +3.5 dBm | see below |
 | model | the whole amplifier in 10 steps of 50 ns and the main stage alone in 8 steps of 35 ns at 1.7 GHz, then the fit and the model's figures | 3.9 at ss_cold |
 
-The CPU minutes are on the extracted core, from `make results` on
-2026-12-21 (the seven benches at once on the 8 cores, one thread a run, no
-mismatch samples, nothing else running). The model bench's are from
-`signoff sim signoff/sutarc.toml model --corner ss_cold -j 1`, its slowest
-corner, within the architecture plan's 4 minutes. Run alone, pin_hi took 9.0 CPU
-minutes on the extracted core and 9.3 on the schematic, so the drawing does
-not slow it; the power sweeps are over the architecture plan's budget of 6
-minutes (design note "The power sweeps take 9 CPU minutes against a budget
-of 6", and `signoff/pending`). The func row of `signoff/core.toml` runs on
-Magic's own netlist, 1,741 transistors on this drawing, and took 296 s of
-wall time in `signoff run signoff/core.toml` on 2026-12-21 (about 7 CPU
-minutes on the 1,589 transistors of the drawing of commit df0e0f8).
+The CPU minutes of func, idle, sp_hi, sp_lo and bpd_loop are on the
+extracted core of an earlier drawing, from `make results` on 2026-12-21 (the
+seven benches at once on the 8 cores, one thread a run, no mismatch
+samples), and were not measured again on this one. pin_hi's held-lines copy,
+which costs the same as pin_hi, took about 4.0 CPU minutes a corner at tt
+and ss_hot on this drawing (design note "The power sweeps took 9 CPU minutes
+against a budget of 6"), within the architecture plan's 6. The model
+bench's figure is from `signoff sim signoff/sutarc.toml model --corner
+ss_cold -j 1` on an earlier drawing, its slowest corner, within the plan's
+4 minutes. The func row of `signoff/core.toml` runs on Magic's own netlist
+(1,975 transistors on this drawing).
 
 Design runs that gate nothing are make targets on the design configuration
 `benches/design.toml`, which includes the sign-off configuration and adds

@@ -1,4 +1,4 @@
-# The power sweeps take 9 CPU minutes against a budget of 6
+# The power sweeps took 9 CPU minutes against a budget of 6
 
 ## What happened
 
@@ -50,3 +50,9 @@ old sweep's 9.0 minutes of 2026-12-21 would scale to 6.0 minutes, so the
 machine's load moves these figures by as much as the budget's margin. The
 ss_hot run of the old sweep on the schematic shared the machine with about
 ten other runs.
+
+On the drawn core with the new bias blocks, the held-lines copy of pin_hi
+(the same 22 steps of 70 ns, with three ideal hold sources added) took
+476 CPU seconds for tt and ss_hot together (`/usr/bin/time -v signoff sim
+... --corner tt,ss_hot -j 2`, extracted, 2026-12-21), about 4.0 CPU
+minutes a corner, within the budget of 6.

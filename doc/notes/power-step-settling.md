@@ -133,7 +133,7 @@ other corners were not run then.
 ## Fix
 
 We now drive the main-stage lines from a low impedance and step the
-sweeps faster (design note "The power sweeps take 9 CPU minutes against a
+sweeps faster (design note "The power sweeps took 9 CPU minutes against a
 budget of 6").
 
 bias_m gives each line its own replica, made of units. A unit is a 16 um
@@ -267,3 +267,20 @@ at tt.
   ss_hot and tt.
 - The extracted core of the new bias blocks is not drawn yet. The figures
   above are from the schematic.
+
+## Check on the drawn core
+
+With the new bias blocks drawn and the output ladder at 18 ohm on a 3 nH
+choke, a diagnostic copy of pin_hi (in `build/`, not committed) holds VBA,
+VBB and VBP by ideal sources at their operating-point levels and runs on
+the extracted core (`signoff sim` of that copy, tt and ss_hot, 2026-12-21).
+Against pin_hi in the sign-off run of the same circuit:
+
+| Figure | tt, sign-off | tt, held | ss_hot, sign-off | ss_hot, held |
+|---|---|---|---|---|
+| Small-signal gain (dB) | 15.948 | 15.954 | 13.332 | 13.337 |
+| Output P1dB (dBm) | 13.650 | 13.650 | 11.731 | 11.709 |
+| PAE at P1dB (%) | 20.35 | 20.35 | 15.78 | 15.73 |
+
+Every figure is within 0.03 dB (the PAE difference at ss_hot is 0.016 dB),
+so the sweeps read settled figures on the extracted core as well.
