@@ -189,14 +189,14 @@ run's whole-amplifier sweep):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Output P1dB, transistors | 13.17 dBm | 11.76 dBm | 12.65 dBm | 14.39 dBm |
-| Output P1dB, model | 13.24 dBm | 10.92 dBm | 12.56 dBm | 14.49 dBm |
-| Difference (p1db_err_db, at most 1 dB) | 0.07 dB | 0.84 dB | 0.09 dB | 0.10 dB |
-| Gain at -20 dBm, transistors / model | 15.00 / 15.01 dB | 12.28 / 12.30 dB | 15.97 / 16.00 dB | 17.48 / 17.49 dB |
-| IMD3, total output 6 dB below P1dB (model) | -38.4 dBc | -38.1 dBc | -38.2 dBc | -38.7 dBc |
-| Level a tone for it | -10.49 dBm | -10.08 dBm | -12.15 dBm | -11.73 dBm |
-| Largest misfit, driver / main law | 0.005 / 0.037 dB | 0.002 / 0.038 dB | 0.016 / 0.065 dB | 0.007 / 0.033 dB |
-| Third-order term b3/b1 against the EMF, driver / main (1/V^2) | -0.08 / -0.23 | -0.12 / -0.18 | -0.03 / -0.45 | -0.08 / -0.29 |
+| Output P1dB, transistors | 13.64 dBm | 11.79 dBm | 13.20 dBm | 14.87 dBm |
+| Output P1dB, model | 13.43 dBm | 11.42 dBm | 12.74 dBm | 14.67 dBm |
+| Difference (p1db_err_db, at most 1 dB) | 0.21 dB | 0.38 dB | 0.46 dB | 0.19 dB |
+| Gain at -20 dBm, transistors / model | 15.95 / 15.99 dB | 13.33 / 13.37 dB | 16.92 / 16.99 dB | 18.31 / 18.34 dB |
+| IMD3, total output 6 dB below P1dB (model) | -38.4 dBc | -38.1 dBc | -38.1 dBc | -38.5 dBc |
+| Level a tone for it | -11.28 dBm | -10.66 dBm | -12.96 dBm | -12.40 dBm |
+| Largest misfit, driver / main law | 0.007 / 0.080 dB | 0.003 / 0.068 dB | 0.018 / 0.125 dB | 0.009 / 0.087 dB |
+| Third-order term b3/b1 against the EMF, driver / main (1/V^2) | -0.09 / -0.29 | -0.12 / -0.23 | -0.05 / -0.55 | -0.11 / -0.35 |
 
 Both third-order terms are negative at every corner: both stages compress,
 so the AM-AM does not cancel. The condition A_v,bpd,3 = -A_v,main,3 ("An
@@ -206,23 +206,18 @@ Section II.B) asks for terms of opposite sign, and this circuit does not
 reach it, as the block sweeps above show. IMD3 is within the stretch row's -30 dBc at every corner.
 
 The transistors' P1dB in this bench comes from 50 ns steps, against
-pin_hi's 100 ns: 13.17 against 13.23 dBm at tt, and 11.76 against
-11.45 dBm at ss_hot. Neither sweep waits for the main stage's bias lines,
-which settle with 110 to 130 ns after the driver's DC level kicks the main
-gates; held 700 ns a level, the transistors' P1dB at ss_hot is 11.19 dBm
-(design note "The power steps end before the main-stage bias lines
-settle"). The main stage driven alone gets no such kick. At ss_hot the model
-stays 0.84 dB below this bench's transistor figure, within the
-specification's 1 dB but with little margin, and 0.27 dB below the settled
-11.19 dBm (note "The model's P1dB is low at ss_hot").
+pin_hi's settled 70 ns: 13.64 against 13.65 dBm at tt, and 11.79 against
+11.73 dBm at ss_hot. The model is within 0.46 dB of this bench's transistor
+figure at every corner (0.84 dB at ss_hot before the bias lines were made
+fast, note "The model's P1dB is low at ss_hot").
 
 The own row model_p1db_tt holds the model's P1dB at tt to the
-specification's 13 dBm. Its planted fault gives bias_m's high-range mirror
-side the low-range side's width (52 um for 108 um), in the schematic and in
-the drawing, so the main stage idles at 65 % of its high-range current;
-the model's P1dB at tt falls to 12.44 dBm and the row fails (hand run of the
-model bench on a patched copy, 2026-12-21; the fault run of `signoff run`
-repeats it).
+specification's 13 dBm. Its planted fault gives both high-range mirror
+sides of bias_m (Xhigh into the VBA replica, Xhigh_b into the VBB replica)
+the low-range side's line (156 um, 48 fingers), in the schematic and in
+the drawing, so both segments idle well below their high-range current;
+the model's P1dB at tt falls to 12.41 dBm and the row fails (fault run of
+`signoff run signoff/sutarc.toml`, 2026-12-21).
 
 `make model_sweeps` runs the model bench and the stages bench at tt and
 ss_hot and writes the model's power sweep and two-tone at 1.7 GHz and its
@@ -279,11 +274,11 @@ fingers back into the drawn cells with `sutarc/merge.py`.
 
 | Figure | Value | Source |
 |---|---|---|
-| Core size | 411.2 x 359.3 um (0.148 mm2) | GDS bounding box; signoff's sutarc_core.area_um2 = 147,721 |
-| MOS fingers from Magic | 1,741 | `make layout` |
+| Core size | 448.0 x 390.8 um (0.175 mm2) | GDS bounding box; signoff's sutarc_core.area_um2 = 175,076 |
+| MOS fingers from Magic | 1,975 | `make layout` |
 | MOS devices simulated | 35, one per schematic device with its m cells | `sutarc/merge.py` |
-| Wiring capacitance | 4,259 fF in all | signoff's sutarc_core.wiring_fF (pex) |
-| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml`, 2026-12-21 |
+| Wiring capacitance | 4,923 fF in all | signoff's sutarc_core.wiring_fF (pex) |
+| DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml`, 2026-12-21, this commit |
 | LVS (Magic and netgen) | 60 devices and 8 ports match | same run |
 
 Every device size is read from `ip/*.spice` (`sutarc/schematic.py`), and
@@ -302,7 +297,8 @@ the middle of every row. Rows go in pairs, the upper one mirrored, so that
 both rows' gate straps face one channel with the GA and GB lines 2 um apart,
 and the drains of two pairs face each other across a ptap row. Segments A
 and B are interleaved point-symmetric about the array's centre, and the
-replica finger of bias_m sits in the middle column at the centre. Segment
+replicas of bias_m (three units for VBA, five for VBB, each a copy of the
+array's finger) sit in the middle column at the centre. Segment
 A's coupling capacitors stand left of the array and B's right, each with its
 feed resistor and trunk between them and the cells, and the driver's output
 meets the capacitors' top plates on a TopMetal1 bar above. The driver is
@@ -328,9 +324,8 @@ Couplings between nets, from the extracted netlists of `make layout`
 | X to GA, X to GB (besides the capacitors) | 36.6, 46.8 fF | 36.8, 49.6 fF |
 | All wiring on X, GA, GB | 695, 612, 735 fF | 598, 468, 589 fF |
 
-The Results and Stage gains above come from the drawing of commit df0e0f8.
-On this drawing the function row of `signoff/core.toml` reads 16.0 dB at tt
-(15.5 dB before).
+The couplings were read before bias_m's new replicas were drawn. On this
+drawing the function row of `signoff/core.toml` reads 16.5 dB at tt.
 
 The drain bus and the source return are TopMetal1, sized for the main
 stage's 200 mA design current at the kit's 15 mA/um (the sizing's 185 mA
@@ -351,12 +346,12 @@ can break the loop; the macro joins it to IN.
 
 `signoff/core.toml` signs off the core as one drawn cell: DRC, LVS,
 extraction and the function row at tt on Magic's own netlist inside the
-macro's passives (core_function_tt, 15.5 dB against 10 dB in the CI run of
-commit df0e0f8). Its planted fault swaps the bias lines of segments A and B
+macro's passives (core_function_tt, 16.5 dB against 10 dB in `signoff run
+signoff/core.toml` on this commit). Its planted fault swaps the bias lines of segments A and B
 between bias_m and the array in the layout script; LVS catches it. `signoff/sutarc.toml` lists the core
 alone, with its layout and the merged netlist (`extracted =`), so every
 bench simulates the extracted core. Magic extracts one transistor a finger
-(1,741 in all); at that count a pin run would take far over the CPU budget
+(1,975 in all); at that count a pin run would take far over the CPU budget
 (design note "Magic extracts one transistor a finger"), and the merged
 netlist keeps each drawn cell as one instance because the kit's model adds a
 gate resistance to each.
