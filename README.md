@@ -41,7 +41,7 @@ recorded attempts (`doc/attempts/`). A behavioural model of the high range,
 fitted to block sweeps of the extracted core at each corner, agrees with
 the transistors' output P1dB within the specification's 1 dB at every
 corner and puts two-tone IMD3 6 dB below P1dB at -38 dBc at tt, which a
-two-tone run on the transistors confirms. The datasheet is
+two-tone run on the transistors of an earlier drawing confirmed. The datasheet is
 `doc/datasheet.md`.
 
 ## Pins
@@ -225,6 +225,9 @@ gain and P1dB from 0.4 to 2.8 GHz into `build/model/` as CSV files; the
 datasheet draws them.
 
 ### Two tones
+
+The runs of this section are on the drawing of commit df0e0f8 (choke 6 nH,
+14 ohm ladder) and were not made again on this circuit.
 
 The specification's stretch row on IMD3 is judged on the behavioural model,
 and `make two_tone` checks that figure once on the transistors. It drives the
