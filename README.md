@@ -454,12 +454,12 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
 and ends with its own wall and CPU minutes. On a clean clone of commit
-df0e0f8 with an empty HOME, on an otherwise idle machine, it ended with
-SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for
-`signoff/sutarc.toml` (23 of 27 spec items, the four unmet rows on the
-pending list, all three faults caught), exit 0, and took 28.4 minutes of
-wall time and 119.1 CPU minutes on 8 cores, of which the model bench at
-four corners and its fault take about 20.
+c1eab41 with an empty HOME (no shared folder beside it, so signoff's lock
+check was not applicable there; `signoff lock` passed in the working
+tree), it ended with SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN
+for `signoff/sutarc.toml` (24 of 27 spec items, the three unmet rows on
+the pending list, all three faults caught), 169 unit tests passed, exit 0,
+and took 24.2 minutes of wall time and 95.3 CPU minutes on 8 cores.
 
 ## Documents
 
