@@ -1,4 +1,4 @@
-Sutarc bpd_sweep: driver AM-AM and AM-PM at 1.7 GHz in the steps of pin_hi
+Sutarc bpd_sweep: driver AM-AM and AM-PM at 1.7 GHz
 * The driver sits in the whole high-range amplifier, so it sees in_match from
 * a 50 ohm source and pa_main's own input with the drain on the choke and
 * out_match. Block input is the driver gate, block output the node X.

@@ -399,14 +399,16 @@ needs no layout.
 | `make two_tone` | two tones 1 MHz apart about 1.7 GHz on the extracted core at tt, at the model's level a tone or at `TWO_TONE_DBM` (section Two tones) |
 | `make crossings` | each block's shortest bench at the crossings, RANGE at VDD/2, RANGE switched under RF, and 3 dB of overdrive at ff_cold (`doc/crossings.md`) |
 
-The block sweeps run each block alone at 1.7 GHz in the power steps of
-pin_hi, from `benches/blocks.toml`, and print one AM-AM and AM-PM table a
+The block sweeps run each block alone at 1.7 GHz in 22 power steps of
+100 ns (the earlier schedule of pin_hi, -20 to +8 dBm available, shifted by
+drive_db in main_sweep), from `benches/blocks.toml`, and print one AM-AM and AM-PM table a
 block (gain and phase against the first step) with a fitted third-order
 term. bpd_sweep keeps the driver in the whole amplifier, from a 50 ohm source
 through in_match into pa_main's own input, and also prints the main stage in
 place (X to RFOUT) and the whole amplifier. main_sweep drives pa_main through
-37 ohm, the driver's output resistance at 1.7 GHz, once into the choke and
-out_match and once with its drain held at VDD, which parts the transfer
+37 ohm in parallel with 1.8 pF, the driver's output impedance at 1.7 GHz
+(rdrv, cdrv, drive_db), once into the choke and out_match and once with its
+drain held at VDD, which parts the transfer
 curve from the knee. The measurement is `sutarc/sweep.py`.
 
 At tt and ss_hot on this circuit (`make bpd_sweep main_sweep
