@@ -15,12 +15,12 @@ nothing and are left out. Every other line is copied unchanged.
     python3 -m sutarc.merge EXTRACTED.spice SCHEMATIC.spice CELL OUT.spice
 """
 import os
-import re
 import sys
 from collections import OrderedDict
 
+from sutarc import schematic
+
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class MergeError(Exception):
@@ -28,10 +28,10 @@ class MergeError(Exception):
 
 
 def value(text):
-    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not m:
-        raise MergeError(f"cannot read the value {text!r}")
-    return float(m.group(1)) * SCALE[m.group(2)]
+    try:
+        return schematic.value(text, "merge")
+    except schematic.SchematicError as error:
+        raise MergeError(str(error)) from None
 
 
 def logical_lines(text):

@@ -17,7 +17,7 @@ CELL_UM = 100.0
 SEGMENT_A_SHARE = 14 / 32
 REPLICA_UM = 16.0
 MIRROR_UA_PER_UM = 1.25          # bias_m's PMOS mirror, 80 um per 100 uA
-LOW_MIRROR_UM = 52.0             # Xlow, both ranges
+LOW_MIRROR_UM = 52.0             # Xlow per replica unit, both ranges
 COUPLING_PF_PER_CELL = 22.2 / 14  # today's ratio, about 3.3 times the gate's input capacitance
 FEED_OHM_CELLS = 750 * 14         # gate feed times cells: 18 ns with the coupling and gate
 Z_2G8_OHM = 24.7                  # drain impedance kept at 2.8 GHz
@@ -54,18 +54,29 @@ def pa_main_text(cells):
 
 
 def bias_m_text(density, cells, source="ip/bias_m.spice"):
-    # the low range keeps segment A's idle current, so Xlow follows A's width
-    low_um = LOW_MIRROR_UM * 14 / int(round(cells * SEGMENT_A_SHARE))
-    high_um = density * REPLICA_UM / MIRROR_UA_PER_UM - low_um
+    # Each replica is made of 16 um units, and each unit takes its mirror
+    # current at the density. The low range keeps segment A's idle current,
+    # so Xlow follows A's width.
+    text = open(source).read()
+
+    def width(name):
+        found = re.search(rf"^{name} \S+ \S+ \S+ \S+ sg13_hv_\w+ w=([0-9.]+)u", text, re.M)
+        if not found:
+            raise ValueError(f"{name} not found in bias_m")
+        return float(found.group(1))
+
+    units_a = width("Xreplica") / REPLICA_UM
+    units_b = width("Xreplica_b") / REPLICA_UM
+    low_um = LOW_MIRROR_UM * units_a * 14 / int(round(cells * SEGMENT_A_SHARE))
+    high_um = units_a * density * REPLICA_UM / MIRROR_UA_PER_UM - low_um
+    high_b_um = units_b * density * REPLICA_UM / MIRROR_UA_PER_UM
     if high_um < 1:
         raise ValueError(f"density {density} uA/um is below the low range's mirror")
-    text = open(source).read()
-    text, count = re.subn(r"(Xhigh replica high_gate VDD VDD sg13_hv_pmos w=)[0-9.]+u",
-                          rf"\g<1>{high_um:.2f}u", text)
-    text, found = re.subn(r"(Xlow replica mirror_gate VDD VDD sg13_hv_pmos w=)[0-9.]+u",
-                          rf"\g<1>{low_um:.2f}u", text)
-    if count != 1 or found != 1:
-        raise ValueError("Xhigh or Xlow not found in bias_m")
+    for name, um in (("Xlow", low_um), ("Xhigh", high_um), ("Xhigh_b", high_b_um)):
+        text, count = re.subn(rf"^({name} \S+ \S+ \S+ \S+ sg13_hv_pmos w=)[0-9.]+u( l=\S+ ng=\S+)( m=\S+)?",
+                              rf"\g<1>{um:.2f}u\g<2>", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"{name} not found in bias_m")
     return text
 
 
@@ -205,14 +216,11 @@ def figures(run, cells, density, r_load):
                              meta["f0"], meta["r0"], meta["step"], meta["steps"])
     drain = sweep.block_steps(table, sweep.Block("drain", "vemf", "vemf", "vdrain"),
                               meta["f0"], meta["r0"], meta["step"], meta["steps"])
-    pout = measure.dbm(steps["out_amp"] ** 2 / (2 * 50))
-    gain = steps["gain_db"]
-    below = np.nonzero(gain <= -1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise measure.MeasureError(f"{run}: no 1 dB crossing")
-    k = below[0]
-    share = (-1 - gain[k - 1]) / (gain[k] - gain[k - 1])
-    p1db = pout[k - 1] + share * (pout[k] - pout[k - 1])
+    # the stage's P1dB is read as pin_hi reads it, from the EMF to the 50 ohm load
+    pav = measure.watts(steps["pav_dbm"])
+    gain = 10 * np.log10(steps["out_amp"] ** 2 / (2 * 50) / pav)
+    crossing = measure.compression_point({"pav_w": pav, "gain_db": gain})
+    k, share, p1db = crossing.index, crossing.fraction, crossing.pout_dbm
     vgate = gate["out_amp"][k - 1] + share * (gate["out_amp"][k] - gate["out_amp"][k - 1])
     vdrain = drain["out_amp"][k - 1] + share * (drain["out_amp"][k] - drain["out_amp"][k - 1])
 
@@ -236,7 +244,7 @@ def figures(run, cells, density, r_load):
         "r_load": r_load,
         "idle_ma": idc[0] * 1e3,
         "p1db_dbm": p1db,
-        "gain_peak_db": gain.max(),
+        "gain_peak_db": gain.max() - gain[0],
         "vgate_pk": vgate,
         "vdrain_pk": vdrain,
         "cin_1g7_pf": c_in[F0] * 1e12,

@@ -11,6 +11,9 @@ within the other rows, or to show that none reaches 13 dBm.
 
 Every figure in this note is from the schematic (no wire loads), made on
 2026-12-21 by `python3 -m sutarc.study` on copies of `ip/` in `build/study/`.
+The runs were made on bias_m as it was then, with one 16 um replica unit
+for both lines; the study now scales the mirrors of the present bias_m
+(three units for VBA, five for VBB) by the same rule.
 
 ## The main stage alone
 
