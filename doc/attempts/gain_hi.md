@@ -189,18 +189,40 @@ gate lines in the channels.
 
 From the frontier study (design note "The high range's output power
 against its quiescent budget"), schematic, sp_hi at ss_hot
-(`python3 -m sutarc.study amplifier ...`, 2026-12-21). The least gain sits
-at 2.8 GHz in every run. The point before gives 7.66 dB.
+(`python3 -m sutarc.study amplifier POINT`, 2026-12-21), one change each.
+The least gain sits at 2.8 GHz in every run. The point before gives
+7.66 dB.
 
-| Attempt | Change | Before (dB) | After (dB) | Kept |
-|---|---|---|---|---|
-| 5 | array 4000 um at 11 uA/um (44 mA), ladder refitted | 7.66 | 6.45 | no |
-| 6 | drain impedance at 2.8 GHz from 24.7 to 30 ohm | 7.66 | 7.70 | no |
-| 7 | choke 6 to 4 nH, ladder refitted | 7.66 | 7.91 | yes |
-| 8 | load line 14 to 18 ohm | 7.91 | 8.02 | yes |
-| 9 | choke 4 to 3 nH | 8.02 | 8.18 | yes |
+## Attempt 5
 
-A wider array loses more at the driver than it gains at the main stage
-(4800 um gave 5.2 to 5.6 dB and 6400 um 2.2 dB), and a larger driver
-loses too (7.43 dB at 1.25 times), because the driver's Miller input
-conductance grows with it. The row stays unmet.
+Change: the array widened to 4000 um at 11 uA/um (44 mA), ladder refitted
+(`40:11:14:1:24.7:6`). 7.66 to 6.45 dB. Not kept. 4800 um gave 5.2 to
+5.6 dB and 6400 um 2.2 dB: a wider array loses more at the driver than it
+gains at the main stage.
+
+## Attempt 6
+
+Change: the drain impedance at 2.8 GHz from 24.7 to 30 ohm
+(`32:12.5:14:1:30:6`). 7.66 to 7.70 dB, with P1dB 0.06 dB lower. Not kept.
+
+## Attempt 7
+
+Change: the choke from 6 to 4 nH, ladder refitted (`32:12.5:14:1:24.7:4`).
+7.66 to 7.91 dB. Kept.
+
+## Attempt 8
+
+Change: the load line from 14 to 18 ohm (`32:12.5:18:1:24.7:4`). 7.91 to
+8.02 dB. Kept.
+
+## Attempt 9
+
+Change: the choke from 4 to 3 nH (`32:12.5:18:1:24.7:3`). 8.02 to
+8.18 dB. Kept and built.
+
+A larger driver loses too (7.43 dB at 1.25 times, `32:12.5:14:1.25:24.7:6`),
+because the driver's Miller input conductance grows with it. On the
+extracted core of the built point, with the input ladder moved for S11
+(attempts record for s11_hi), `signoff run signoff/sutarc.toml` gives
+8.28 dB at ss_hot, 10.69 at tt, 11.53 at ss_cold and 12.90 at ff_cold
+(2026-12-21). The row stays unmet.

@@ -290,3 +290,10 @@ Kept, and built. At 16 ohm, 2.5 and 2 nH gave 11.95 and 11.93 dBm against
 corners this point gives 13.63 dBm (tt), 13.15 (ss_cold) and 14.83
 (ff_cold), with 2.72 V of peak Vds at ff_cold (16 ohm, 3 nH, same study
 folder, `signoff sim config.toml pin_hi sp_hi --corner ff_cold,tt,ss_cold`).
+
+## On the drawn core of the built point
+
+With the settled power steps and the core drawn again, `signoff run
+signoff/sutarc.toml` (extracted, 2026-12-21) gives 11.73 dBm at ss_hot,
+13.65 at tt, 13.19 at ss_cold and 14.88 at ff_cold. The row stays unmet,
+with 11.73 dBm on the netlist that signs it.

@@ -108,18 +108,42 @@ settle").
 ## Attempts 6 to 10
 
 Each is the same run as p1db_hi's attempt of that number (frontier study,
-schematic, pin_hi at ss_hot with 100 ns steps, 2026-12-21), one change each
-from the one before.
+`python3 -m sutarc.study amplifier POINT`, schematic, pin_hi at ss_hot in
+22 steps of 100 ns, 2026-12-21), one change each from the one before; the
+points are written out under p1db_hi's attempts.
 
-| Attempt | Change | PAE before (%) | PAE after (%) | Kept |
-|---|---|---|---|---|
-| 6 | array 4000 um at 11 uA/um | 14.8 | 14.2 | no |
-| 7 | driver scaled by 1.25 | 14.8 | 14.6 | no |
-| 8 | choke 6 to 4 nH, ladder refitted | 14.8 | 15.3 | yes |
-| 9 | load line 14 to 18 ohm | 15.3 | 16.4 | yes |
-| 10 | choke 4 to 3 nH | 16.4 | 16.8 | yes |
+## Attempt 6
+
+Change: the array widened from 3200 to 4000 um at 11 uA/um, ladder
+refitted to 14 ohm. PAE 14.8 to 14.2 %. Not kept.
+
+## Attempt 7
+
+Change: the driver scaled by 1.25. PAE 14.8 to 14.6 %. Not kept.
+
+## Attempt 8
+
+Change: the choke from 6 to 4 nH, ladder refitted. PAE 14.8 to 15.3 %.
+Kept.
+
+## Attempt 9
+
+Change: the load line from 14 to 18 ohm on the 4 nH choke. PAE 15.3 to
+16.4 % (16.0 % at 16 ohm, 16.6 % at 20 ohm). Kept.
+
+## Attempt 10
+
+Change: the choke from 4 to 3 nH at 18 ohm. PAE 16.4 to 16.8 %. Kept and
+built.
 
 A lower idle density was also run: 3200 um at 10 uA/um on 14 ohm gave
 14.6 %, and at 11 uA/um on 16 ohm with 4 nH 15.9 % against 16.0 % at
 12.5 uA/um, because the output power falls with the current. The higher
 load line takes most of the gain, as in attempt 5.
+
+## Met on the extracted core
+
+With the built point, the settled power steps and the core drawn again,
+`signoff run signoff/sutarc.toml` (extracted, 2026-12-21) gives 15.78 % at
+ss_hot, 20.35 at tt, 21.61 at ss_cold and 23.29 at ff_cold. The row is met
+at every corner.

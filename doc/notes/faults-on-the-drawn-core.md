@@ -32,3 +32,17 @@ drawing`). The stages bench probes `v(xdut.xcore.xpa_ga)`.
 The drawing now reads every device size from the schematic, so a fault that
 only resizes a device (main_mirror_width, bias_m's Xhigh at Xlow's width)
 patches `ip/bias_m.spice` alone and is drawn by the same `make layout`.
+
+## After the bias lines got their own replicas
+
+bias_m's VBB line lost its range switch (Xgate_n, Xgate_p) when each line
+got its own replica, so the RANGE-logic fault that swapped RANGE and
+RANGE_B there no longer had a place. Its first rewrite swapped them on
+Xpulldown alone, which would not have raised the low range's quiescent
+power: Xhigh_b is off in the low range, so VBB falls either way. The fault
+now swaps RANGE and RANGE_B on the three switches of high_gate (Xpass_n,
+Xpass_p, Xpullup), so the high-range mirror sides run in the low range;
+pq_lo reads 49.7 mW at tt and the row fails (fault run of `signoff run
+signoff/sutarc.toml`, 2026-12-21). The mirror-width fault now gives both
+high-range sides (Xhigh and Xhigh_b) the low-range side's line, and the
+model's P1dB at tt falls to 12.41 dBm.
