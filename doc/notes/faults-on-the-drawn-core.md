@@ -38,8 +38,8 @@ patches `ip/bias_m.spice` alone and is drawn by the same `make layout`.
 bias_m's VBB line lost its range switch (Xgate_n, Xgate_p) when each line
 got its own replica, so the RANGE-logic fault that swapped RANGE and
 RANGE_B there no longer had a place. Its first rewrite swapped them on
-Xpulldown alone, which would not have raised the low range's quiescent
-power: Xhigh_b is off in the low range, so VBB falls either way. The fault
+Xpulldown alone, which by the circuit cannot raise the low range's quiescent
+power (reasoned, not run): Xhigh_b is off in the low range, so VBB falls either way. The fault
 now swaps RANGE and RANGE_B on the three switches of high_gate (Xpass_n,
 Xpass_p, Xpullup), so the high-range mirror sides run in the low range;
 pq_lo reads 49.7 mW at tt and the row fails (fault run of `signoff run
