@@ -41,7 +41,7 @@ recorded attempts (`doc/attempts/`). A behavioural model of the high range,
 fitted to block sweeps of the extracted core at each corner, agrees with
 the transistors' output P1dB within the specification's 1 dB at every
 corner and puts two-tone IMD3 6 dB below P1dB at -38 dBc at tt, which a
-two-tone run on the transistors of an earlier drawing confirmed. The datasheet is
+two-tone run on the transistors confirms (-39.7 dBc). The datasheet is
 `doc/datasheet.md`.
 
 ## Pins
@@ -226,8 +226,12 @@ datasheet draws them.
 
 ### Two tones
 
-The runs of this section are on the drawing of commit df0e0f8 (choke 6 nH,
-14 ohm ladder) and were not made again on this circuit.
+On this circuit `make two_tone` on a fresh clone of commit 13b3839
+(extracted core at tt, 2026-12-21) took the model's level of -11.28 dBm a
+tone and gave 7.43 dBm of total output, 15.70 dB of gain and an IMD3 of
+-39.67 dBc (worse product; -39.80 dBc for the other), against the model's
+-38.35 dBc. The table below and the 3 dB lower run are on the drawing of
+commit df0e0f8 (choke 6 nH, 14 ohm ladder) and were not made again.
 
 The specification's stretch row on IMD3 is judged on the behavioural model,
 and `make two_tone` checks that figure once on the transistors. It drives the

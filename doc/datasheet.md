@@ -96,8 +96,8 @@ the quiescent and S11 rows above 12.1 dBm on the schematic (design note
 the driver's gain into the main gates' Miller capacitance falls. The low
 range has 2.6 dB of small-signal gain at ss_hot within its 30 mW. The IMD3
 figure on the transistors, from a two-tone run at tt at the model's level
-on an earlier drawing, was -38.45 dBc (the Sutarc README, section Two
-tones); it was not run again on this one.
+(`make two_tone`, extracted core, this circuit), is -39.67 dBc (the Sutarc
+README, section Two tones).
 
 The power sweeps step the drive every 70 ns, and the bias lines settle
 within each step: with VBA, VBB and VBP held by ideal sources, P1dB, gain
