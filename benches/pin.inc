@@ -1,15 +1,16 @@
 * Input-power sweep at 1.7 GHz in steps of 70 ns (119 periods), so every
-* step starts on a zero crossing of the carrier. Two coarse steps at -20 and
-* -12 dBm available, then 0.5 dB steps from -6 to +3.5 dBm.
-* A step holds five of the main-stage lines' high-range time constants
-* (12 ns at ss_hot) and the 16-period window. The last step is 1.7 dB past
-* the latest crossing on the schematic (pin_lo at ss_hot).
+* step starts on a zero crossing of the carrier. Coarse steps of 8 dB from
+* -20 dBm available, then nfine steps of 0.5 dB from pfine, all set by the
+* deck that includes this file. A step holds five of the main-stage lines'
+* high-range time constants (12 ns at ss_hot) and the 16-period window.
 .include benches/board.spice
 .include ip/sutarc.spice
 
-.param f0=1.7e9 r0=50 tstep=70e-9 ncoarse=2 nfine=20
+.param f0=1.7e9 r0=50 tstep=70e-9
 .param nstep={ncoarse + nfine}
-.func pdbm(k) {k < ncoarse ? -20 + 8*k : -6 + 0.5*(k - ncoarse)}
+* ngspice 45 took k < 3 as true at k = 3 in this B source, so the
+* comparison keeps half a step of room.
+.func pdbm(k) {k < ncoarse - 0.5 ? -20 + 8*k : pfine + 0.5*(k - ncoarse)}
 .func vpeak(p) {2*sqrt(2*r0*1e-3*pow(10, p/10))}
 .csparam f0={f0}
 .csparam r0={r0}

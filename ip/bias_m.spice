@@ -26,27 +26,31 @@ Xpullup high_gate RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * REPLICAS
 * pa_main hangs 24 pF (segment A) and 33 pF (segment B) of gate and coupling capacitance on these lines behind its feeds.
 * Each line has its own replica of 16 um units, each a copy of pa_main's finger at its idle current:
-* 200 uA in the high range and 65 uA in the low range (segment A at 6 mA at ss_hot, which leaves room
-* for a 10 mA driver within the low range's quiescent power). The PMOS sources take 80 um per 100 uA,
-* so a unit needs 52 um of Xlow, 160 um of Xlow and Xhigh together, or 160 um of Xhigh_b.
-* A unit is about 0.9 kohm at ss_hot, and with the 100 ohm filters both lines settle with about 12 ns.
+* 200 uA in the high range and 46 uA in the low range (segment A at 4.7 mA at ss_hot, which leaves the
+* low range's current to an 11 mA driver). The PMOS sources take 80 um per 100 uA, so a unit needs
+* 37 um of Xlow, 160 um of Xlow and Xhigh together, or 160 um of Xhigh_b.
+* A unit is about 0.9 kohm at ss_hot in the high range, and with the 100 ohm filters both lines settle with about 12 ns.
 * Literal widths, so that LVS reads them as drawn.
 
 * VBA LINE
 * Three units in both ranges. One unit would leave the low range's line at about 56 ns, which the
-* 70 ns power steps do not settle; the other two cost 130 uA there.
-Xlow replica mirror_gate VDD VDD sg13_hv_pmos w=156u l=1u ng=48          ; 3.25 um fingers, with which the low range's density was set
-Xhigh replica high_gate VDD VDD sg13_hv_pmos w=324u l=1u ng=60          ; 5.4 um fingers, the nearest the PCell draws
+* 70 ns power steps do not settle; the other two cost 92 uA there.
+Xlow replica mirror_gate VDD VDD sg13_hv_pmos w=110.5u l=1u ng=34        ; 3.25 um fingers
+Xhigh replica high_gate VDD VDD sg13_hv_pmos w=369.6u l=1u ng=66        ; 5.6 um fingers, so Xlow and Xhigh keep 480 um together
 Xreplica replica replica VSS VSS sg13_hv_nmos w=48u l=0.45u ng=12        ; three units
 Xfilter_a replica VBA VSS rppd w=2u l=0.5u                               ; 100 ohm
 Xcap_a VBA VSS cap_cmim w=52u l=52u                                      ; 4 pF
 
 * VBB LINE
-* Five units, fed in the high range only, so no switch sits between the replica and the line.
+* Five units in the high range. In the low range Xlow_b alone feeds the
+* replica at 0.12 uA/um, and the array's drain at VDD lifts that to about
+* 0.2 uA/um in segment B at tt, 0.15 V under its threshold, so segment B
+* conducts on the peaks only (class B). Xlow_b stays on in the high range,
+* where it adds 1 %.
 Xhigh_b replica_b high_gate VDD VDD sg13_hv_pmos w=400u l=1u ng=80 m=2
+Xlow_b replica_b mirror_gate VDD VDD sg13_hv_pmos w=30u l=4u ng=12     ; about 10 uA
 Xreplica_b replica_b replica_b VSS VSS sg13_hv_nmos w=80u l=0.45u ng=20  ; five units
 Xfilter_b replica_b VBB VSS rppd w=2u l=0.5u                             ; 100 ohm
 Xcap_b VBB VSS cap_cmim w=52u l=52u                                      ; 4 pF
-Xpulldown VBB RANGE_B VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2            ; holds segment B off, discharges its 33 pF in 0.2 us
 
 .ends bias_m

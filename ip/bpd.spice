@@ -23,12 +23,12 @@ XSU SHG RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1             ; holds XSH off 
 * LOAD PAIR
 * Each PMOS gate sits at VBP through its feed and follows the input through
 * its coupling capacitor, so the load pushes current on the up-swing.
-XMP1 OUT PG1 VDD VDD sg13_hv_pmos w=50u l=0.4u ng=10 m=19      ; 950 um, with the shift 10 mA in the low range
+XMP1 OUT PG1 VDD VDD sg13_hv_pmos w=50u l=0.4u ng=10 m=21      ; 1050 um, with the shift 11 mA in the low range
 XRP1 VBP PG1 VSS rppd w=0.5u l=8u                                ; gate feed, about 4 kohm, tau 18 ns
-XCP1 IN PG1 cap_cmim w=46u l=46u                                 ; 3.2 pF, about 2 x the gate
-XMP2 OUT PG2 VDD VDD sg13_hv_pmos w=100u l=0.4u ng=20 m=8      ; 800 um, off in low range
+XCP1 IN PG1 cap_cmim w=48.4u l=48.4u                             ; 3.5 pF, about 2 x the gate
+XMP2 OUT PG2 VDD VDD sg13_hv_pmos w=100u l=0.4u ng=20 m=7      ; 700 um, off in low range
 XRP2 PG2F PG2 VSS rppd w=0.5u l=10u
-XCP2 IN PG2 cap_cmim w=43u l=43u                                 ; 2.8 pF
+XCP2 IN PG2 cap_cmim w=40.2u l=40.2u                             ; 2.4 pF
 XTN VBP RANGE PG2F VSS sg13_hv_nmos w=4u l=0.45u ng=1          ; feed gate, high range
 XTP VBP RANGE_B PG2F VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XPU PG2 RANGE VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2              ; holds PG2 at VDD in low range

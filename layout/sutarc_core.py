@@ -889,6 +889,8 @@ def bpd(d, sch, x, y):
                 stubs.append((nets["G"], gx, m.G.bottom))
             column += slots * 6
 
+    control_end = xm + column
+
     # load replica at the end of the first load row, clear of the control
     # row's slots, so that its drain and gate rise straight to their pads
     replica = mos(replica_dev, max(rights[0], xm + column + 1.0), row1_y)
@@ -1050,7 +1052,9 @@ def bpd(d, sch, x, y):
             tap(db.DBox(xm + 2.5, driver[0].S.bottom, load_cap.S.right, driver[0].S.top), c0, c1)
 
         # VDD from the load sources up into the rail
-        if s in dropped or c1 > row_span["row1"][1] - 0.1:
+        # Past the control row the last resistor's stubs and the replica's
+        # pads take the room, so the row's end is fed along its source strap.
+        if s in dropped or c1 > min(row_span["row1"][1] - 0.1, control_end - 0.4):
             continue
         c0, c1 = c0 - (BPD_VDD_COLUMN - BPD_COLUMN) / 2, c1 + (BPD_VDD_COLUMN - BPD_COLUMN) / 2
         metal3["VDD"] += BPD_VDD_COLUMN
@@ -1427,7 +1431,7 @@ PMOS_GAP = 3.1          # pmos mirror to its switches
 PMOS_STEP = 5.5         # between the pmos switches
 SWITCH_CLEAR = 7.4      # last pmos switch to the first nmos switch
 PMOS_ROWS = 3
-MIRROR = ("Xdiode", "Xhigh_b", "Xhigh", "Xlow")   # from the middle of a row outwards
+MIRROR = ("Xdiode", "Xlow_b", "Xhigh_b", "Xhigh", "Xlow")   # from the middle of a row outwards
 BUS_RISER = 2.0         # VDD from a bus up to the rail
 RISER_SPACE = 0.3       # between risers of one row and risers passing it
 SOURCE_SPLIT = 12.0     # parts wider than this take three VDD risers, others one
@@ -1580,7 +1584,7 @@ def bias_m(d, sch, x, y, height):
                                   "RANGE_B", "replica", "replica_b", "VBB"], WIDE)
     middle_y = ch.top + 0.8
     switches = {name: sch.take("bias_m", name) for name in (
-        "Xpass_n", "Xinv_n", "Xpulldown", "Xpass_p", "Xpullup", "Xinv_p")}
+        "Xpass_n", "Xinv_n", "Xpass_p", "Xpullup", "Xinv_p")}
 
     # mirrors
     nmos_right = nmos_mirror(d, sch, "bias_m", ("Xin", "Xout", "Xsink"), x + 1.0, y, ch)[1]
@@ -1598,9 +1602,7 @@ def bias_m(d, sch, x, y, height):
     row_y = y + ROW_Y
     xpass_n = place_mos(d, switches["Xpass_n"], switch_x, row_y, drain="near")
     xinv_n = place_mos(d, switches["Xinv_n"], switch_x + 4.5, row_y, drain="near")
-    xpulldown = place_mos(d, switches["Xpulldown"], switch_x + 14.5, row_y, drain="near")
-    for m in (xinv_n, xpulldown):
-        source_drop(d, m, y + RAIL_H)
+    source_drop(d, xinv_n, y + RAIL_H)
     width = switch_x + 55.0 - x
 
     # ports
@@ -1628,8 +1630,6 @@ def bias_m(d, sch, x, y, height):
     ch.riser("high_gate", side(d, xpass_n.D, xpass_n.D.right + 1.0), xpass_n.D.right + 1.0)
     ch.riser("RANGE", side(d, xinv_n.G, xinv_n.S.left - 1.0), xinv_n.S.left - 1.0)
     ch.riser("RANGE_B", xinv_n.D, centre(xinv_n.D))
-    ch.riser("VBB", xpulldown.D, centre(xpulldown.D))
-    ch.riser("RANGE_B", side(d, xpulldown.G, xpulldown.D.right + 1.0), xpulldown.D.right + 1.0)
 
     ch.riser("mirror_gate", side(d, xpass_p.S, xpass_p.S.left - 1.0), xpass_p.S.left - 1.0)
     ch.riser("RANGE_B", xpass_p.G, centre(xpass_p.G))
