@@ -44,44 +44,55 @@ build/results/%.md:
 	mv $@.part $@
 
 # CROSSINGS
-# Each block's shortest bench once at the crossings, outside CI. The
-# overdrive level is the available input at P1dB from pin_hi at ff_cold,
-# plus 3 dB. signoff sim exits 1 on a missed row, which is a result here.
-CROSS_CORNERS := x_ss_bcs,x_ff_wcs,x_ff_hot_low,x_sf,x_fs
-CROSS_RUNS := short power range_mid range_switch overdrive
+# Each block's shortest bench once at the crossings, outside CI, as one
+# signoff sim a group of benches and a corner, each with one simulator, so
+# that JOBS bounds the simulators at once. The overdrive level is the
+# available input at P1dB from pin_hi at ff_cold, plus 3 dB. signoff sim
+# exits 1 on a missed row, which is a result here, but also on a failed run,
+# so its summary lines are read as well. doc/crossings.md is written from the
+# runs at the end.
+CROSS_short := func idle sp_hi sp_lo bpd_loop
+CROSS_power := pin_hi pin_lo
+CROSS_p1db := pin_hi
+CROSS_range_mid := range_mid
+CROSS_range_switch := range_switch
+CROSS_overdrive := overdrive
+CROSS_CORNERS := x_ss_bcs x_ff_wcs x_ff_hot_low x_sf x_fs
+
+# Longest first, so that the range_switch runs start at once
+CROSS_RUNS := range_switch.ss_cold range_switch.ff_cold p1db.ff_cold \
+  power.x_ss_bcs power.x_ff_wcs $(CROSS_CORNERS:%=short.%) \
+  range_mid.tt range_mid.ss_cold range_mid.ff_cold \
+  overdrive.ff_cold overdrive.x_ff_wcs
 
 crossings: deps layout
 	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@commit=$$(git rev-parse --short HEAD 2>/dev/null) || { echo "crossings: not a git checkout, so the run can't name its commit" >&2; exit 1; }; \
+	changes=$$(git status --porcelain | grep -q . && echo uncommitted || echo none); \
+	printf 'command = make crossings\ncommit = %s\nchanges = %s\ndate = %s\n' $$commit $$changes $$(date -u +%F) > build/crossings/source.txt
 	@$(MAKE) --no-print-directory -j $(JOBS) $(CROSS_RUNS:%=build/crossings/%.log)
-	@for run in $(CROSS_RUNS); do echo "## $$run"; grep -v '^row ' build/crossings/$$run.log; echo; done
+	$(PYTHON) -m sutarc.crossings build/crossings --out doc/crossings.md
 
-build/crossings/short.log:
-	@mkdir -p build/crossings
-	signoff sim $(DESIGN) func idle sp_hi sp_lo bpd_loop --corner $(CROSS_CORNERS) -j 4 --samples 0 --out build/crossings/short > $@.part 2>&1 || [ $$? -le 1 ]
+build/crossings/overdrive.ff_cold.log build/crossings/overdrive.x_ff_wcs.log: build/crossings/overdrive.dbm
+
+build/crossings/overdrive.dbm: build/crossings/p1db.ff_cold.log
+	@$(PYTHON) -c 'import re, sys; text = open(sys.argv[1]).read(); \
+	  found = [re.search(r"\b" + name + r"=([-0-9.e+]+)", text) for name in ("op1db_dbm", "gain_ss_db")]; \
+	  sys.exit("crossings: no op1db_dbm or gain_ss_db in " + sys.argv[1]) if not all(found) else \
+	  print(round(float(found[0].group(1)) - float(found[1].group(1)) + 1 + 3, 2))' $< > $@.part
 	@mv $@.part $@
 
-build/crossings/power.log:
-	@mkdir -p build/crossings
-	signoff sim $(DESIGN) pin_hi pin_lo --corner x_ss_bcs,x_ff_wcs -j 4 --out build/crossings/power > $@.part 2>&1 || [ $$? -le 1 ]
-	@mv $@.part $@
-
-build/crossings/range_mid.log:
-	@mkdir -p build/crossings
-	signoff sim $(DESIGN) range_mid --corner tt,ss_cold,ff_cold -j 1 --out build/crossings/range_mid > $@.part 2>&1
-	@mv $@.part $@
-
-build/crossings/range_switch.log:
-	@mkdir -p build/crossings
-	signoff sim $(DESIGN) range_switch --corner ss_cold,ff_cold -j 2 --out build/crossings/range_switch > $@.part 2>&1
-	@mv $@.part $@
-
-build/crossings/overdrive.log:
-	@mkdir -p build/crossings
-	signoff sim $(CONFIG) pin_hi --corner ff_cold -j 1 --out build/crossings/pin_ff > build/crossings/pin_ff.log 2>&1 || [ $$? -le 1 ]
-	level=$$($(PYTHON) -c 'import re, sys; text = open(sys.argv[1]).read(); \
-	  fig = lambda n: float(re.search(n + r"=([-0-9.e+]+)", text).group(1)); \
-	  print(round(fig("op1db_dbm") - fig("gain_ss_db") + 1 + 3, 2))' build/crossings/pin_ff.log) && \
-	signoff sim $(DESIGN) overdrive --corner ff_cold,x_ff_wcs --at pav_dbm=$$level -j 2 --out build/crossings/overdrive > $@.part 2>&1
+build/crossings/%.log:
+	@signoff sim $(DESIGN) $(CROSS_$(basename $*)) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 -j 1 \
+	  $(if $(filter overdrive,$(basename $*)),--at pav_dbm=$$(cat build/crossings/overdrive.dbm)) \
+	  --out build/crossings/$* > $@.part 2>&1; \
+	status=$$?; table=build/crossings/$*/spec/table.md; \
+	[ $$status -le 1 ] || { echo "crossings: $* ended with status $$status ($@.part)" >&2; exit 1; }; \
+	failed=$$(grep -v '^row ' $@.part | grep -m 1 -e '; see ' -e '=none'); \
+	[ -z "$$failed" ] || { echo "crossings: $* failed: $$failed" >&2; exit 1; }; \
+	[ -s $$table ] || { echo "crossings: $* gave no table ($@.part)" >&2; exit 1; }; \
+	! grep -q 'not measured' $$table || { echo "crossings: $* left a row not measured ($@.part)" >&2; exit 1; }
 	@mv $@.part $@
 
 # DATASHEET
