@@ -69,7 +69,7 @@ crossings: deps layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@commit=$$(git rev-parse --short HEAD 2>/dev/null) || { echo "crossings: not a git checkout, so the run can't name its commit" >&2; exit 1; }; \
-	changes=$$(git status --porcelain | grep -q . && echo uncommitted || echo none); \
+	changes=$$(git status --porcelain -- . ':!doc/crossings.md' | grep -q . && echo uncommitted || echo none); \
 	printf 'command = make crossings\ncommit = %s\nchanges = %s\ndate = %s\n' $$commit $$changes $$(date -u +%F) > build/crossings/source.txt
 	@$(MAKE) --no-print-directory -j $(JOBS) $(CROSS_RUNS:%=build/crossings/%.log)
 	$(PYTHON) -m sutarc.crossings build/crossings --out doc/crossings.md
@@ -84,6 +84,7 @@ build/crossings/overdrive.dbm: build/crossings/p1db.ff_cold.log
 	@mv $@.part $@
 
 build/crossings/%.log:
+	@mkdir -p build/crossings
 	@signoff sim $(DESIGN) $(CROSS_$(basename $*)) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 -j 1 \
 	  $(if $(filter overdrive,$(basename $*)),--at pav_dbm=$$(cat build/crossings/overdrive.dbm)) \
 	  --out build/crossings/$* > $@.part 2>&1; \

@@ -1,0 +1,3 @@
+* The cells of bench range_mid
+* sutarc_core, extracted by the project
+* sutarc_core
