@@ -162,6 +162,14 @@ def fixed(value, digits=2):
     return f"{value:.{digits}f}"
 
 
+def tenths(value):
+    return fixed(value, 1)
+
+
+def thousandths(value):
+    return fixed(value, 3)
+
+
 def significant(value, digits=2):
     return f"{value:.{digits}g}"
 
@@ -216,12 +224,14 @@ def generate(root):
     range_mid = {corner: Bench(root, "range_mid", "range_mid", corner) for corner in RANGE_MID_CORNERS}
     range_switch = {corner: Bench(root, "range_switch", "range_switch", corner) for corner in RANGE_SWITCH_CORNERS}
 
+    # Every run's table is read, so that a row not measured fails here too
     short_rows = [row for corner in CROSSINGS for row in read_rows(root, f"short.{corner}")]
     power_rows = [row for corner in POWER_CORNERS for row in read_rows(root, f"power.{corner}")]
-    for run in ["p1db.ff_cold"] + [f"{group}.{corner}" for group, corners in
-                                   (("overdrive", OVERDRIVE_CORNERS), ("range_mid", RANGE_MID_CORNERS),
-                                    ("range_switch", RANGE_SWITCH_CORNERS)) for corner in corners]:
-        read_rows(root, run)
+    p1db_rows = read_rows(root, "p1db.ff_cold")
+    for group, corners in (("overdrive", OVERDRIVE_CORNERS), ("range_mid", RANGE_MID_CORNERS),
+                           ("range_switch", RANGE_SWITCH_CORNERS)):
+        for corner in corners:
+            read_rows(root, f"{group}.{corner}")
 
     # The drive levels are read from the decks as they ran
     levels = {corner: bench.drive() for corner, bench in overdrive.items()}
@@ -246,12 +256,12 @@ def generate(root):
         figure_row("sp_hi least gain, 0.4 to 2.8 GHz (dB)", short, CROSSINGS, ("sp_hi", "gain_min_db", fixed)),
         figure_row("sp_hi greatest S11 (dB)", short, CROSSINGS, ("sp_hi", "s11_max_db", fixed)),
         figure_row("sp_hi least K / greatest delta", short, CROSSINGS,
-                   ("sp_hi", "k_min", lambda value: fixed(value, 1)), ("sp_hi", "delta_max", lambda value: fixed(value, 3))),
+                   ("sp_hi", "k_min", tenths), ("sp_hi", "delta_max", thousandths)),
         figure_row("sp_lo least K / greatest delta", short, CROSSINGS,
-                   ("sp_lo", "k_min", lambda value: fixed(value, 1)), ("sp_lo", "delta_max", lambda value: fixed(value, 3))),
-        figure_row("bpd_loop phase margin (deg)", short, CROSSINGS, ("bpd_loop", "loop_pm_deg", lambda value: fixed(value, 1))),
+                   ("sp_lo", "k_min", tenths), ("sp_lo", "delta_max", thousandths)),
+        figure_row("bpd_loop phase margin (deg)", short, CROSSINGS, ("bpd_loop", "loop_pm_deg", tenths)),
         figure_row("idle pq_hi / pq_lo (mW)", short, CROSSINGS,
-                   ("idle", "pq_hi_mw", lambda value: fixed(value, 1)), ("idle", "pq_lo_mw", lambda value: fixed(value, 1))),
+                   ("idle", "pq_hi_mw", tenths), ("idle", "pq_lo_mw", tenths)),
         figure_row("idle output RMS after the supply kick (mV)", short, CROSSINGS, ("idle", "vout_rms_mv", significant)),
         figure_row("idle reference-pin headroom (V)", short, CROSSINGS, ("idle", "iref_headroom_v", fixed)),
     ])
@@ -266,7 +276,7 @@ def generate(root):
         figure_row("pin_lo output P1dB (dBm)", power, POWER_CORNERS, ("pin_lo", "op1db_dbm", fixed)),
         figure_row("pin_lo peak Vds (V)", power, POWER_CORNERS, ("pin_lo", "vds_peak_v", fixed)),
         figure_row("spurs, high / low range (dBc)", power, POWER_CORNERS,
-                   ("pin_hi", "spur_dbc", lambda value: fixed(value, 1)), ("pin_lo", "spur_dbc", lambda value: fixed(value, 1))),
+                   ("pin_hi", "spur_dbc", tenths), ("pin_lo", "spur_dbc", tenths)),
     ])
 
     overdrive_table = table(["Corner", "Output (dBm)", "Peak Vds (V)", "Main drain", "Driver NMOS", "Driver PMOS"], [
@@ -293,7 +303,7 @@ def generate(root):
     repeat = max(bench["repeat_hi_db"] for bench in range_switch.values())
 
     commit = source["commit"] + (" with uncommitted changes" if source["changes"] == "uncommitted" else "")
-    vds_limit = next((row["limit"] for row in read_rows(root, "p1db.ff_cold") if row["name"] == "vds_hi"), None)
+    vds_limit = next((row["limit"] for row in p1db_rows if row["name"] == "vds_hi"), None)
     if vds_limit is None:
         raise MeasureError(f"{root}/p1db.ff_cold/spec/table.md: no row vds_hi")
 
