@@ -2,8 +2,8 @@
 
 The row asks for at least 8 dBm of output P1dB in the low range at every
 corner, and ss_hot binds. The low range must also stay within 30 mW of
-quiescent power at tt, in each of the 10 mismatch samples. All figures below
-are from the schematic.
+quiescent power at tt, in each of the 10 mismatch samples. Attempts 1 to 3
+are on the schematic, and each later section names the netlist it ran on.
 
 ## Budget
 
@@ -180,9 +180,9 @@ We did not keep attempt 3. Its cost at 2.8 GHz falls on gain_hi, and its
 values are tied to the present L-match. The circuit
 stands as after attempt 2.
 
-## Where it stands
+## Where it stood after attempt 3
 
-p1db_lo stays unmet. The best figure kept is +1.44 dBm at ss_hot (attempt
+p1db_lo stayed unmet. The best figure kept was +1.44 dBm at ss_hot (attempt
 2); attempt 3 reached +2.76 dBm. The row is lost in two places:
 
 - Small-signal gain. The pin_lo sweep ends at +8 dBm of available power,
@@ -201,7 +201,7 @@ ladder, and then set segment A's low-range bias from the low range's own
 block sweep so that its expansion cancels the driver's compression, as the
 high range does.
 
-## Figures of the circuit as it stands
+## Figures after attempt 3
 
 Schematic, `signoff sim signoff/sutarc.toml BENCH --corner CORNER`, with
 the circuit after attempt 2.
@@ -251,3 +251,149 @@ capacitors still hang on the driver's output, so the whole gate wiring of
 the array loads a driver that runs at 10 mA. The row stays unmet, with
 2.13 dBm (schematic) as its best figure and 0.75 dBm on the netlist that
 signs it.
+
+## Budget at tt within 30 mW
+
+The row's quiescent limit is judged at tt in 10 mismatch samples, and the
+samples of the sign-off runs spread about 1.1 mW above the nominal figure
+(the worst of 10 is sample 3 or sample 10, set mostly by the driver's load
+mirror). With 1 mW of margin the nominal low range must therefore stay near
+27.9 mW, or 18.0 mA at the 1.55 V that the idle bench holds after its
+supply kick. The sum of the built point (hand op run of the idle deck at tt,
+RANGE low, on the extracted core of the new drawing) is:
+
+| Part | Current | Power at 1.55 V |
+|---|---|---|
+| Driver (load pair 10.9 mA, level shift 0.48 mA) | 11.34 mA | 17.6 mW |
+| Segment A, 1400 um at 3.7 uA/um | 5.15 mA | 8.0 mW |
+| Segment B, 1800 um at 0.17 uA/um (class B) | 0.30 mA | 0.5 mW |
+| Bias cells (bias_m 0.25 mA with the VBA replica's 141 uA and Xlow_b's 8 uA, bias_d 0.22 mA) | 0.47 mA | 0.7 mW |
+| References into IREF_D and IREF_M | 0.40 mA | 0.6 mW |
+| Sum | 17.66 mA | 27.38 mW |
+
+The worst of the 10 samples is 28.64 mW (`signoff sim signoff/sutarc.toml
+idle --corner tt`, extracted core), so the 1 mW margin holds.
+
+The driver's current follows from what it drives. At 1.7 GHz in the low
+range at tt, the driver's output sees 5.52 pF and 7.1 mS (hand AC run on the
+extracted core, with the coupling capacitors and the wiring of node X split
+off behind probe sources): 2.50 pF through segment A's coupling capacitors,
+2.50 pF through segment B's (its gate near cut-off and its gate lines
+included) and 0.52 pF of wiring on X. At the 0.44 V pk that segment A's
+gate needs at the low range's P1dB, w C V is 26 mA pk. The load pair pushes
+on the up-swing through its coupling capacitors, so the driver carries that
+swing from 11 mA of idle, but not from 10 mA with segment B's gate held off
+and unused, which is where the earlier attempts stopped.
+
+## Attempt 4
+
+Change: segment B is biased in the low range by its own replica about
+0.15 V under its threshold instead of being held off. Xlow_b feeds
+replica_b about 10 uA from the PMOS mirror in both ranges, and the pull-down
+on VBB is removed. The array's drain at VDD lifts the replica's 0.12 uA/um
+to about 0.2 uA/um in segment B (0.3 mA at tt), so segment B conducts on
+the peaks and shares the peak current with segment A (class B), as the
+architecture allows.
+
+Runs: `signoff sim signoff/sutarc.toml pin_lo --corner ss_hot` on the
+extracted core of the previous drawing, then copies of that run's deck with
+the change edited into the extracted netlist and the sweep carried on to
++6.5 dBm available (the sign-off deck stopped at +3.5 dBm, where this
+change no longer compresses by 1 dB). Quiescent power from a hand op run of
+the idle deck at tt with RANGE low.
+
+| Figure | Before | After |
+|---|---|---|
+| op1db_dbm, ss_hot | 2.07 | 6.01 |
+| gain_ss_db, ss_hot | 2.56 | 3.22 |
+| quiescent power at tt, nominal | 28.07 mW | 28.68 mW |
+
+Per-step fundamentals of the driver's input and output and of both
+segments' gates (a copy of the deck with those nodes saved) show where the
+row was lost. Before the change the driver's gain fell from 1.19 to 0.83
+over the sweep while the main stage stayed flat at 1.00 to 1.05, so nothing
+cancelled the driver's self-bias compression. With segment B in class B the
+main stage's gain rises from 1.08 to 1.33, which cancels part of it. The
+nominal power leaves no room for the 1.1 mW spread of the samples, so the
+change cannot stand alone.
+
+## Attempt 5
+
+Change: segment A's low-range replica current from 65 to 60 uA a unit
+(Xlow from 156 to 143 um), on top of attempt 4. Same runs.
+
+| Figure | Before | After |
+|---|---|---|
+| op1db_dbm, ss_hot | 6.01 | 6.43 |
+| gain_ss_db, ss_hot | 3.22 | 2.93 |
+| quiescent power at tt, nominal | 28.68 mW | 27.83 mW |
+| quiescent power at tt, mismatch sample 3 | | 28.92 mW |
+
+A lower segment A lets the main stage expand more, which lifts the P1dB
+while the small-signal gain falls.
+
+We then found that the board's reference mirror in `benches/board.spice`
+gave only 180 uA at ss_hot and 196 uA at tt with the pin at 0.88 V, because
+its 40/2 diode needed its gate below ground for 200 uA. The mirror was
+widened to 320/2 (199 uA at every corner, hand op runs), a correction of
+the bench and not an attempt. With it, the same copies read 2.45 dBm before
+attempt 4 and 6.63 dBm after attempt 5 at ss_hot, and 28.33 and 27.95 mW
+at tt.
+
+## Attempt 6
+
+Change: low-range current moves from segment A to the driver. The first
+load of the driver grows from 19 to 21 cells of 50 um (XMP1, 11 mA with the
+shift in the low range) and the second shrinks from 8 to 7 cells of 100 um
+(XMP2), so the high range keeps 1750 um of load. The coupling capacitors
+follow the widths (3.5 and 2.4 pF). Segment A's low-range replica current
+goes from 60 to 46 uA a unit (Xlow 110.5 um, Xhigh 369.6 um, which keeps
+480 um for the high range).
+
+The split was taken from a frontier table of design points, each a copy of
+the sign-off decks on the extracted core of the previous drawing with the
+corrected board mirror, pin_lo at ss_hot with the sweep carried to
++9.5 dBm, and a hand op run of the idle deck at tt:
+
+| Segment A (uA a unit) | Driver's first load | pq_lo at tt | op1db_dbm at ss_hot | gain_ss_db at ss_hot |
+|---|---|---|---|---|
+| 60 | 950 um | 27.95 mW | 6.63 | 3.21 |
+| 52 | 950 um | 26.66 mW | 7.66 (8.04 with VBB held) | 2.71 |
+| 52 | 1050 um | 28.25 mW | above 8.7, no crossing by +6.5 dBm | 3.12 |
+| 46 | 1050 um | 27.38 mW | 9.70 | 2.74 |
+| 39 | 1050 um | 26.28 mW | 10.60 (10.37 with VBB held) | 2.20 |
+| 39 | 1100 um | 27.07 mW | 10.62 | 2.42 |
+
+The fourth step of those copies came out at +4 dBm instead of 0 dBm,
+because ngspice 45 took the coarse-step comparison as true at the boundary.
+Their crossings were read from the other steps, and the bench now keeps
+half a step of room in that comparison. A larger driver share raises both
+the P1dB and the gain, and a smaller segment A trades gain for P1dB. We
+built the 46 uA and 1050 um point: it keeps about 2.7 dB of small-signal
+gain at ss_hot and 1.1 mW below the 29 mW that the mismatch samples allow.
+The same copies gave 12.70, 12.44 and 13.24 dBm at tt, ss_cold and ff_cold,
+and sp_lo's least K of 14.5 (tt) and 12.6 (ff_cold) with |Delta| at most
+0.886.
+
+## The built point on the drawn core
+
+Attempt 6 was drawn again (1,977 fingers in 35 devices, DRC and LVS clean
+in `signoff run signoff/core.toml`) and signed with `signoff run
+signoff/sutarc.toml` on 2026-12-21, extracted core:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| op1db_dbm (pin_lo) | 12.87 | 9.84 | 12.59 | 13.54 |
+| vds_peak_v (pin_lo) | 2.40 | 1.89 | 2.16 | 2.58 |
+| spur_dbc (pin_lo) | -71.1 | -68.7 | -68.5 | -71.2 |
+| k_min (sp_lo) | 14.5 | 16.9 | 13.1 | 12.7 |
+
+pq_lo is 27.38 mW at tt, and 28.64 mW in the worst of the 10 mismatch
+samples (sample 10). p1db_lo is met at every corner, and the row leaves the
+pending list. The gain rises by 0.2 to 0.3 dB before it falls, and the
+AM-PM of the low range (no row) reaches 6.8 deg at ss_hot.
+
+A copy of pin_lo with VBA, VBB and VBP held reads 9.68 dBm at ss_hot, so
+the bench reads 0.16 dB high. Segment B's low-range line is slower than a
+70 ns step, and that item stays on the pending list (design note "The low
+range's power steps end before VBB settles").
