@@ -28,15 +28,18 @@ from the design notes named in each row and the README's results.
        stay near 3 nH for its DC drop, and then shunts the drain at 0.4 GHz
        (gain about 1 dB there).
      - blocker
-     - ind_q10 holds Q = 10 at the analysis frequency and takes its 0.4 GHz
-       loss as DC resistance. The choke is 3 nH (7.5 ohm at 0.4 GHz,
+     - ind_q10 holds Q = 10 at the transient benches' frequency and takes
+       its 0.4 GHz loss as DC resistance. For AC it is a fixed ladder with
+       that DC resistance and Q from 8.5 to 11.5 across the band (design
+       note "Inductor DC resistance drifted in AC runs"). The choke is 3 nH (7.5 ohm at 0.4 GHz,
        0.75 ohm DC) and is the output ladder's shunt inductance; it was
        6 nH until the frontier study showed that a smaller choke gives more
        output power and band-edge gain (attempts record for p1db_hi,
        attempts 8 and 10).
      - sp_hi with exact points at 0.4 and 2.8 GHz at every corner. gain_hi
-       is unmet (pending, 7.5 dB at ss_hot); the shortfall is at 2.8 GHz,
-       and 0.4 GHz has 21.7 dB at ss_hot (stages bench).
+       is unmet (pending, 8.22 dB at ss_hot in the README's run); the
+       shortfall is at 2.8 GHz, and 0.4 GHz has more than 15 dB at ss_hot
+       (stages bench, README).
    * - R2
      - A quarter-width segment A cannot carry the low range's peak current on
        the fixed load line.
@@ -92,8 +95,9 @@ from the design notes named in each row and the README's results.
      - The first cut's trap was replaced by the output ladder, which leaves
        25 ohm at 3.4 GHz at ff_cold (sizing model) and bounds the peak
        drain voltage without a trap. See C4.
-     - pin_hi at ss_hot (p1db_hi), vds_hi at ff_cold: 2.49 V (met), and
-       2.75 V at 3 dB of overdrive (crossings).
+     - pin_hi at ss_hot (p1db_hi), vds_hi at ff_cold: 2.85 V (met, README),
+       and 3.08 V at 3 dB of overdrive (crossings document, extracted
+       core).
    * - R8
      - An oscillation of the driver's loop, a spur under drive or a narrow
        dip between sweep points fails no row.
@@ -277,13 +281,14 @@ from the design notes named in each row and the README's results.
      - Any low-range bias of segment B comes from a replica about 0.15 V
        under threshold (at most 0.2 uA/um, under 1 mA), the low range's
        budget is written as a sum at tt with 1 mW of margin, and the
-       driver's current is taken from w C_in V_g. In the present circuit
-       segment B is off in the low range: bias_m pulls VBB to VSS, so it
-       idles at nothing.
-     - idle with 10 mismatch samples (pq_lo): 27.9 mW at tt, 28.8 mW at
-       worst against 30 mW (met, README). pin_lo at ss_hot: p1db_lo
-       0.7 dBm against 8 dBm (pending). A segment B biased in the low
-       range: not built, not yet run.
+       driver's current is taken from w C_in V_g. Segment B is now biased
+       so in the low range: Xlow_b feeds its replica about 8 uA, which puts
+       segment B at 0.17 uA/um (0.30 mA) at tt. The budget as a sum and
+       the driver's load of 5.5 pF at 1.7 GHz are in the attempts record
+       for p1db_lo.
+     - ``signoff run signoff/sutarc.toml`` (extracted core, 2026-12-21):
+       pq_lo 27.4 mW at tt and 28.6 mW in the worst of 10 samples against
+       30 mW (met), p1db_lo 9.71 dBm at ss_hot (met at every corner).
    * - R19
      - A bias line settled to 0.02 dB in 30 ns needs a source near
        250 ohm. 0.02 dB is about 0.5 mV of gate bias at 40 to 48 dB/V; the
@@ -294,16 +299,21 @@ from the design notes named in each row and the README's results.
      - major
      - Each line is driven from its own replica of pa_main's finger at
        pa_main's idle density behind a 100 ohm filter: three units for VBA
-       (both ranges) and five for VBB (high range only, so VBB has no
-       range switch), 1.4 mA more in the high range and 130 uA more in the
-       low range, counted in both quiescent rows. VBA and VBB now settle
-       with 11 to 12 ns at ss_hot (design note "The power steps end before
-       the main-stage bias lines settle").
+       (both ranges) and five for VBB (fed in the high range, so VBB has
+       no range switch), 1.4 mA more in the high range and 92 uA more in
+       the low range, counted in both quiescent rows. VBA and VBB settle
+       with 11 to 12 ns at ss_hot in the high range (design note "The
+       power steps end before the main-stage bias lines settle"). In the
+       low range VBB comes from the same replica at about 8 uA for segment
+       B's class-B bias, and that line recovers with about 130 ns.
      - A copy of pin_hi with VBA, VBB and VBP held, on the extracted core
-       at tt and ss_hot (2026-12-21): P1dB within 0.022 dB, small-signal
-       gain within 0.006 dB and PAE within 0.016 dB of the sign-off run's
-       pin_hi. The quiescent rows stay met (99.2 and 29.2 mW in the worst
-       of 10 samples, README).
+       at tt and ss_hot (2026-12-21, the README's circuit): P1dB within
+       0.021 dB, small-signal gain within 0.006 dB and PAE within
+       0.014 dB of the sign-off run's pin_hi. The quiescent rows stay met (100.2 and 28.6 mW in the worst
+       of 10 samples, README). A held copy of pin_lo at ss_hot reads
+       9.68 dBm against the bench's 9.71 dBm, so the low range's sweep is
+       not settled (pending, design note "The low range's power steps end
+       before VBB settles").
    * - R20
      - The power sweeps move away from their CPU budget. pin_hi takes
        9 CPU minutes on the extracted 3200 um core; a 4800 to 6400 um
@@ -317,10 +327,12 @@ from the design notes named in each row and the README's results.
        any schedule of levels reads alike; it refuses a sweep with fewer
        than five steps, fewer than four below the crossing, no
        small-signal first step, or a meta whose steps disagree with the
-       table (tests/test_measure.py). The benches take 22 steps of 70 ns:
+       table (tests/test_measure.py). pin_hi takes 22 steps of 70 ns:
        -20 and -12 dBm, then 0.5 dB steps from -6 to +3.5 dBm, each step
-       five of the lines' time constants and the 16-period window.
-     - pin_hi's held-lines copy took about 4.0 CPU minutes a corner on the
-       extracted core (design note "The power sweeps took 9 CPU minutes
-       against a budget of 6"). The whole CI run's time is printed by
+       five of the lines' time constants and the 16-period window. pin_lo
+       takes 15: -20, -12, -4 and +4 dBm, then 0.5 dB steps from +4.5 to
+       +9.5 dBm.
+     - ``make results`` on the README's commit: pin_hi 5.12 and pin_lo
+       5.23 CPU minutes at tt on the extracted core (README, section
+       Benches). The whole CI run's time is printed by
        ``.ci/run`` and given in the README.

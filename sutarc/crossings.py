@@ -1,12 +1,11 @@
 import csv
-import math
 import os
 import re
 import sys
 import textwrap
 
 from sutarc.command import Parser, guarded
-from sutarc.measure import MeasureError
+from sutarc.measure import MeasureError, finite_number
 
 PROG = "python3 -m sutarc.crossings"
 CROSSINGS = ("x_ss_bcs", "x_ff_wcs", "x_ff_hot_low", "x_sf", "x_fs")
@@ -38,13 +37,7 @@ def read_text(path):
 
 
 def number(path, name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{path}: {name} = {text} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}: {name} = {text} is not finite")
-    return value
+    return finite_number(text, f"{path}: {name} = {text}")
 
 
 class Bench:

@@ -98,6 +98,16 @@ def read_table(path, scale_name):
 META_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 
 
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where} is not finite")
+    return value
+
+
 def read_meta(path, keys):
     _check_readable(path)
     found = {}
@@ -113,13 +123,7 @@ def read_meta(path, keys):
                 continue
             if key in found:
                 raise MeasureError(f"{path}: key {key} given twice")
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasureError(f"{path}: key {key} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}: key {key} is not finite")
-            found[key] = value
+            found[key] = finite_number(text, f"{path}: key {key}")
     missing = [key for key in keys if key not in found]
     if missing:
         raise MeasureError(f"{path}: missing key {', '.join(missing)}")

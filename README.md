@@ -5,8 +5,8 @@ multi-band radio, covering 0.4 to 2.8 GHz on IHP SG13G2 with one 1.5 V
 supply (1.35 to 1.65 V, -40 to 85 C). An inductor-less broadband
 pre-distorter (BPD) drives a class-AB common-source main stage whose output
 devices are split in two segments, so that the RANGE pin selects a high
-range for full-power bands and a low range with less quiescent current. The
-BPD compresses and leads in phase, and is set against a main stage that
+range for full-power bands and a low range with less quiescent current, in
+which segment B runs in class B. The BPD compresses and leads in phase, and is set against a main stage that
 lags, so that their third-order terms cancel. In the present circuit the
 main stage still compresses at its drain, so the AM-PM cancels and the AM-AM
 does not (block sweeps below). Only sg13_hv MOS, rppd resistors and
@@ -34,14 +34,15 @@ root:
 
 The core is drawn as one cell, clean in DRC and LVS, and every bench runs on
 its extracted netlist. The macro meets the function, stability, quiescent,
-AM-PM, PAE, peak-voltage and input-match rows at every corner. The high
-range's output P1dB and band-edge gain and the low range's output P1dB are
-not met at the slow, hot corner, and each stands on `signoff/pending` with its
-recorded attempts (`doc/attempts/`). A behavioural model of the high range,
+AM-PM, PAE, peak-voltage and input-match rows and the low range's output
+P1dB at every corner. The high range's output P1dB and band-edge gain are
+not met at the slow, hot corner, and each stands on `signoff/pending` with
+its recorded attempts (`doc/attempts/`), as does the low range's power
+sweep, which is not yet settled within its steps. A behavioural model of the high range,
 fitted to block sweeps of the extracted core at each corner, agrees with
 the transistors' output P1dB within the specification's 1 dB at every
 corner and puts two-tone IMD3 6 dB below P1dB at -38 dBc at tt, which a
-two-tone run on the transistors confirms (-39.7 dBc). The datasheet is
+two-tone run on the transistors confirms (-40.0 dBc). The datasheet is
 `doc/datasheet.md`.
 
 ## Pins
@@ -70,44 +71,59 @@ is the worst corner's figure.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Function, 1.7 GHz gain at -15 dBm, high range (func) | at least 10 dB | 15.9 dB | 13.3 dB | ss_hot | met |
-| High-range output P1dB, 1.7 GHz | at least 13 dBm | 13.65 dBm | 11.73 dBm | ss_hot | not met (pending) |
-| Low-range output P1dB, 1.7 GHz | at least 8 dBm | 4.43 dBm | 2.07 dBm | ss_hot | not met (pending) |
-| High-range gain, least from 0.4 to 2.8 GHz | at least 10 dB | 10.7 dB | 8.28 dB | ss_hot | not met (pending) |
-| High-range S11, greatest from 0.4 to 2.8 GHz | at most -7 dB | -8.04 dB | -7.72 dB | ss_hot | met |
-| High-range AM-PM deviation to P1dB | at most 5 deg | 0.85 deg | 1.02 deg | ff_cold | met |
-| High-range PAE at P1dB | at least 15% | 20.4% | 15.8% | ss_hot | met |
-| K, high range, 0.1 to 10 GHz | above 1 | 12.0 | 11.0 | ff_cold | met |
-| Delta, high range, 0.1 to 10 GHz | below 1 | 0.885 | 0.887 | ff_cold | met |
-| K, low range | above 1 | 14.4 | 12.3 | ff_cold | met |
-| Delta, low range | below 1 | 0.884 | 0.886 | ff_cold | met |
+| Function, 1.7 GHz gain at -15 dBm, high range (func) | at least 10 dB | 16.0 dB | 13.6 dB | ss_hot | met |
+| High-range output P1dB, 1.7 GHz | at least 13 dBm | 13.68 dBm | 11.83 dBm | ss_hot | not met (pending) |
+| Low-range output P1dB, 1.7 GHz | at least 8 dBm | 12.80 dBm | 9.71 dBm | ss_hot | met |
+| High-range gain, least from 0.4 to 2.8 GHz | at least 10 dB | 10.5 dB | 8.22 dB | ss_hot | not met (pending) |
+| High-range S11, greatest from 0.4 to 2.8 GHz | at most -7 dB | -8.04 dB | -7.75 dB | ss_hot | met |
+| High-range AM-PM deviation to P1dB | at most 5 deg | 0.87 deg | 1.03 deg | ff_cold | met |
+| High-range PAE at P1dB | at least 15% | 20.3% | 15.6% | ss_hot | met |
+| K, high range, 0.1 to 10 GHz | above 1 | 12.0 | 11.1 | ff_cold | met |
+| Delta, high range, 0.1 to 10 GHz | below 1 | 0.866 | 0.866 | ss_hot | met |
+| K, low range | above 1 | 14.5 | 12.7 | ff_cold | met |
+| Delta, low range | below 1 | 0.866 | 0.866 | ss_hot | met |
 | Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.46 V | 2.85 V | ff_cold | met |
-| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 1.77 V | 1.99 V | ff_cold | met |
-| Quiescent power, high range | at most 120 mW | 96.8 mW | 99.2 mW | tt, 10 mismatch samples | met |
-| Quiescent power, low range | at most 30 mW | 28.1 mW | 29.2 mW | tt, 10 mismatch samples | met |
-| BPD loop phase margin, worse range | at least 45 deg | 73.2 deg | 69.6 deg | ff_cold | met |
-| Model P1dB against transistors, high range, 1.7 GHz | at most 1 dB | 0.22 dB | 0.46 dB | ss_cold | met |
+| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 2.39 V | 2.57 V | ff_cold | met |
+| Quiescent power, high range | at most 120 mW | 97.9 mW | 100.2 mW | tt, 10 mismatch samples | met |
+| Quiescent power, low range | at most 30 mW | 27.4 mW | 28.6 mW | tt, 10 mismatch samples | met |
+| BPD loop phase margin, worse range | at least 45 deg | 73.4 deg | 69.5 deg | ff_cold | met |
+| Model P1dB against transistors, high range, 1.7 GHz | at most 1 dB | 0.22 dB | 0.48 dB | ss_cold | met |
 | IMD3, two tones 6 dB below P1dB (model, stretch) | at most -30 dBc | -38.4 dBc | | tt only | met |
-| Model's high-range output P1dB at tt | at least 13 dBm | 13.43 dBm | | tt only | met |
-| Spurs up to the step past P1dB, high / low range | at most -40 dBc | -75.8 / -71.0 dBc | -75.8 / -70.3 dBc | tt / ss_cold | met |
+| Model's high-range output P1dB at tt | at least 13 dBm | 13.45 dBm | | tt only | met |
+| Spurs up to the step past P1dB, high / low range | at most -40 dBc | -72.4 / -71.1 dBc | -72.4 / -66.8 dBc | tt / ss_hot | met |
 | Output RMS after a 50 mV supply kick | at most 1 mV | 0.0015 mV | 0.0019 mV | ss_cold | met |
-| VDD minus reference pin (idle, pin_hi, pin_lo) | at least 0.3 V | 0.71 V | 0.48 V | ss_cold | met |
+| VDD minus reference pin (idle, pin_hi, pin_lo) | at least 0.3 V | 0.71 V | 0.47 V | ss_cold | met |
 
-The power sweeps read settled figures: with the main-stage and load-pair
-bias lines held by ideal sources in a copy of pin_hi, the figures stay
-within 0.03 dB (design note "The power steps end before the main-stage bias
-lines settle"). Against the sign-off run of commit df0e0f8, the output
-ladder at 18 ohm on a 3 nH choke (the frontier study's best point, design
-note "The high range's output power against its quiescent budget") and the
-core drawn again raise the high range's P1dB at ss_hot from 11.45 dBm
-(11.19 dBm settled) to 11.73 dBm, its PAE from 14.3 % (13.7 % settled) to
-15.8 %, which meets the row, and its band-edge gain from 7.42 to 8.28 dB.
-The low range's P1dB rises from 0.75 to 2.07 dBm. The planted faults, each
-made in the schematic and drawn the same way, are all caught: a BPD wiring
-slip by the function row (1.25 dB at tt), RANGE and RANGE_B swapped on the
-switches of bias_m's high-range mirror sides by the low-range quiescent row
-(49.7 mW), and both high-range mirror sides drawn at the low-range side's
-width by the model's P1dB at tt (12.41 dBm against 13).
+Against the sign-off run of commit a8fdcc9, the low range now biases
+segment B in class B from its own replica (0.17 uA/um at tt), gives the
+driver 11 mA and segment A 46 uA a replica unit, and its sweep runs to
++9.5 dBm available. Its P1dB at ss_hot rises from 2.07 to 9.71 dBm, which
+meets the row at every corner, while its quiescent power at tt falls from
+28.1 to 27.4 mW (attempts record for p1db_lo, attempts 4 to 6). The board's
+reference mirror now gives 200 uA at every corner instead of 180 uA at
+ss_hot (design note "The board's reference mirror starved the bias pins"),
+which moves the high range's P1dB at ss_hot from 11.73 to 11.83 dBm and its
+PAE from 15.8 to 15.6 %. The AC benches' inductors keep their DC resistance
+at every frequency (design note "Inductor DC resistance drifted in AC
+runs"), which moves the band-edge gain from 8.28 to 8.22 dB, and the loop
+bench's operating points now converge directly at every corner.
+
+The high range's power sweep reads settled figures: with the main-stage and
+load-pair bias lines held by ideal sources in a copy of pin_hi (`signoff sim
+build/diag/held.toml pin_hi_held --corner tt,ss_hot`, extracted core of this
+commit, a diagnostic deck that is not committed), P1dB moves by at most
+0.021 dB, the small-signal gain by 0.006 dB and PAE by 0.014 dB (design
+note "The power steps end before the main-stage bias lines settle"). The low range's does not: a
+held copy of pin_lo reads 9.68 dBm at ss_hot against the bench's 9.71 dBm,
+0.032 dB apart, because segment B's low-range VBB line is slower than a
+step, and that item
+is on the pending list (design note "The low range's power steps end before
+VBB settles"). The planted faults, each made in the schematic and drawn the
+same way, are all caught: a BPD wiring slip by the function row (1.34 dB at
+tt), RANGE and RANGE_B swapped on the switches of bias_m's high-range mirror
+sides by the low-range quiescent row (90.7 mW), and both high-range mirror
+sides drawn at the low-range side's width by the model's P1dB at tt
+(12.56 dBm against 13).
 
 The model rows are on the behavioural model (section Behavioural model).
 The last four rows are our own: the model's P1dB at tt, spurs, output after
@@ -115,14 +131,16 @@ a supply kick, and the reference-pin headroom. The reasons for each unmet
 row are in `signoff/pending`, and its attempts with their figures in `doc/attempts/`.
 The crossings document (Crossings) is written by `make crossings` from its
 own runs on the extracted core, and names the run and commit that made it.
-The copy in this commit is from `make crossings JOBS=3` on a clean clone of
-commit cf06778 with an empty HOME on 2026-12-21, whose circuit and layout
-are those of this commit. It took 31.1 minutes of wall time and 84.4 CPU
-minutes, layout included, while other jobs shared the 8 cores. At the
-crossings the only specification rows missed are the three on the pending
-list: gain_hi at x_ss_bcs and x_ff_hot_low, p1db_hi at x_ss_bcs, and p1db_lo
-at x_ss_bcs and x_ff_wcs. The low range draws 33.2 mW at x_ff_wcs, above
-the 30 mW that pq_lo sets at the typical corner alone.
+The copy in this commit is from `make crossings JOBS=5` on a clean clone of
+commit ebc7b96 with an empty HOME on 2026-12-21, whose circuit and layout
+are those of this commit (its pin_lo then stepped 23 times, from 0 dBm in
+0.5 dB steps, to the same +9.5 dBm). It took about 17 minutes of wall time, layout
+included, while `make datasheet` shared the 8 cores. At the crossings the
+specification rows missed are gain_hi at x_ss_bcs and x_ff_hot_low and
+p1db_hi at x_ss_bcs, both on the pending list, and pq_lo at x_ff_wcs
+(32.2 mW), a row that the specification sets at the typical corner alone.
+The low range's P1dB is 8.06 dBm at x_ss_bcs, just above its 8 dBm, and the
+overdrive run's peak drain voltage is 3.08 V at ff_cold against 3.3 V.
 
 ### Stage gains
 
@@ -133,19 +151,21 @@ RFOUT over the main gate, so their product is |S21|.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Input at 0.4 / 1.7 / 2.8 GHz | 0.62 / 0.79 / 0.76 | 0.63 / 0.80 / 0.77 | 0.65 / 0.79 / 0.75 | 0.60 / 0.78 / 0.74 |
-| Driver at 0.4 / 1.7 / 2.8 GHz | 6.01 / 1.14 / 0.68 | 5.17 / 1.05 / 0.62 | 6.57 / 1.24 / 0.72 | 6.80 / 1.20 / 0.74 |
-| Main at 0.4 / 1.7 / 2.8 GHz | 2.38 / 6.91 / 6.64 | 1.95 / 5.49 / 5.48 | 2.63 / 7.16 / 6.99 | 2.96 / 8.78 / 8.13 |
-| S21 at 0.4 / 1.7 / 2.8 GHz (dB) | 19.0 / 15.9 / 10.7 | 16.1 / 13.3 / 8.28 | 21.0 / 16.9 / 11.5 | 21.6 / 18.2 / 12.9 |
+| Input at 0.4 / 1.7 / 2.8 GHz | 0.62 / 0.79 / 0.74 | 0.63 / 0.80 / 0.74 | 0.65 / 0.79 / 0.73 | 0.60 / 0.78 / 0.72 |
+| Driver at 0.4 / 1.7 / 2.8 GHz | 5.99 / 1.14 / 0.69 | 5.21 / 1.07 / 0.63 | 6.59 / 1.25 / 0.73 | 6.76 / 1.20 / 0.75 |
+| Main at 0.4 / 1.7 / 2.8 GHz | 2.44 / 7.04 / 6.58 | 2.03 / 5.69 / 5.50 | 2.72 / 7.35 / 6.97 | 3.02 / 8.92 / 8.08 |
+| S21 at 0.4 / 1.7 / 2.8 GHz (dB) | 19.2 / 16.1 / 10.5 | 16.5 / 13.7 / 8.22 | 21.3 / 17.2 / 11.4 | 21.8 / 18.4 / 12.7 |
 
 The drawing of commit df0e0f8 gave a driver gain of 0.60 at 2.8 GHz at
 ss_hot; with the driver's drains turned away from its gate and the coupling
-capacitors beside the cells it is 0.62. The 3 nH choke takes 5 dB off the
+capacitors beside the cells it was 0.62, and with the corrected board
+mirror and the fixed inductor ladder it is 0.63. The 3 nH choke takes 5 dB off the
 gain at 0.4 GHz, where the band has it to spare.
 
 The driver's gain into the main gate's Miller capacitance is what falls
-across the band. The input ladder is within 0.05 of the bound that the
-driver's input conductance sets at 2.8 GHz.
+across the band. The input ladder was within 0.05 of the bound that the
+driver's input conductance sets at 2.8 GHz with the previous inductor model,
+whose Q at 2.8 GHz was 10 against the ladder's 8.5 now.
 
 ## Behavioural model
 
@@ -197,14 +217,14 @@ run's whole-amplifier sweep):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Output P1dB, transistors | 13.64 dBm | 11.79 dBm | 13.20 dBm | 14.87 dBm |
-| Output P1dB, model | 13.43 dBm | 11.42 dBm | 12.74 dBm | 14.67 dBm |
-| Difference (p1db_err_db, at most 1 dB) | 0.21 dB | 0.38 dB | 0.46 dB | 0.19 dB |
-| Gain at -20 dBm, transistors / model | 15.95 / 15.99 dB | 13.33 / 13.37 dB | 16.92 / 16.99 dB | 18.31 / 18.34 dB |
+| Output P1dB, transistors | 13.67 dBm | 11.90 dBm | 13.32 dBm | 14.88 dBm |
+| Output P1dB, model | 13.45 dBm | 11.52 dBm | 12.84 dBm | 14.68 dBm |
+| Difference (p1db_err_db, at most 1 dB) | 0.22 dB | 0.39 dB | 0.48 dB | 0.19 dB |
+| Gain at -20 dBm, transistors / model | 16.01 / 16.05 dB | 13.60 / 13.64 dB | 17.09 / 17.17 dB | 18.33 / 18.37 dB |
 | IMD3, total output 6 dB below P1dB (model) | -38.4 dBc | -38.1 dBc | -38.1 dBc | -38.5 dBc |
-| Level a tone for it | -11.28 dBm | -10.66 dBm | -12.96 dBm | -12.40 dBm |
-| Largest misfit, driver / main law | 0.007 / 0.080 dB | 0.003 / 0.068 dB | 0.018 / 0.125 dB | 0.009 / 0.087 dB |
-| Third-order term b3/b1 against the EMF, driver / main (1/V^2) | -0.09 / -0.29 | -0.12 / -0.23 | -0.05 / -0.55 | -0.11 / -0.35 |
+| Level a tone for it | -11.32 dBm | -10.83 dBm | -13.03 dBm | -12.41 dBm |
+| Largest misfit, driver / main law | 0.006 / 0.080 dB | 0.002 / 0.069 dB | 0.019 / 0.128 dB | 0.009 / 0.088 dB |
+| Third-order term b3/b1 against the EMF, driver / main (1/V^2) | -0.09 / -0.29 | -0.12 / -0.23 | -0.05 / -0.56 | -0.11 / -0.35 |
 
 Both third-order terms are negative at every corner: both stages compress,
 so the AM-AM does not cancel. The condition A_v,bpd,3 = -A_v,main,3 ("An
@@ -214,17 +234,17 @@ Section II.B) asks for terms of opposite sign, and this circuit does not
 reach it, as the block sweeps above show. IMD3 is within the stretch row's -30 dBc at every corner.
 
 The transistors' P1dB in this bench comes from 50 ns steps, against
-pin_hi's settled 70 ns: 13.64 against 13.65 dBm at tt, and 11.79 against
-11.73 dBm at ss_hot. The model is within 0.46 dB of this bench's transistor
+pin_hi's 70 ns: 13.67 against 13.68 dBm at tt, and 11.90 against
+11.83 dBm at ss_hot. The model is within 0.48 dB of this bench's transistor
 figure at every corner (0.84 dB at ss_hot before the bias lines were made
 fast, note "The model's P1dB is low at ss_hot").
 
 The own row model_p1db_tt holds the model's P1dB at tt to the
 specification's 13 dBm. Its planted fault gives both high-range mirror
 sides of bias_m (Xhigh into the VBA replica, Xhigh_b into the VBB replica)
-the low-range side's line (156 um, 48 fingers), in the schematic and in
+the low-range side's line (110.5 um, 34 fingers), in the schematic and in
 the drawing, so both segments idle well below their high-range current;
-the model's P1dB at tt falls to 12.41 dBm and the row fails (fault run of
+the model's P1dB at tt falls to 12.56 dBm and the row fails (fault run of
 `signoff run signoff/sutarc.toml`, 2026-12-21).
 
 `make model_sweeps` runs the model bench and the stages bench at tt and
@@ -234,11 +254,10 @@ datasheet draws them.
 
 ### Two tones
 
-On this circuit `make two_tone` on a fresh clone of commit 13b3839
-(extracted core at tt, 2026-12-21) took the model's level of -11.28 dBm a
-tone and gave 7.43 dBm of total output, 15.70 dB of gain and an IMD3 of
--39.67 dBc (worse product; -39.80 dBc for the other), against the model's
--38.35 dBc. The table below and the 3 dB lower run are on the drawing of
+On this circuit `make two_tone` (extracted core at tt, 2026-12-21) took the
+model's level of -11.31 dBm a tone and gave 7.46 dBm of total output,
+15.76 dB of gain and an IMD3 of -39.96 dBc (worse product; -40.09 dBc for
+the other), against the model's -38.35 dBc. The table below and the 3 dB lower run are on the drawing of
 commit df0e0f8 (choke 6 nH, 14 ohm ladder) and were not made again.
 
 The specification's stretch row on IMD3 is judged on the behavioural model,
@@ -289,10 +308,10 @@ fingers back into the drawn cells with `sutarc/merge.py`.
 
 | Figure | Value | Source |
 |---|---|---|
-| Core size | 448.0 x 390.8 um (0.175 mm2) | GDS bounding box; signoff's sutarc_core.area_um2 = 175,076 |
-| MOS fingers from Magic | 1,975 | `make layout` |
+| Core size | 465.9 x 390.8 um (0.182 mm2) | GDS bounding box; signoff's sutarc_core.area_um2 = 182,050 |
+| MOS fingers from Magic | 1,977 | `make layout` |
 | MOS devices simulated | 35, one per schematic device with its m cells | `sutarc/merge.py` |
-| Wiring capacitance | 4,923 fF in all | signoff's sutarc_core.wiring_fF (pex) |
+| Wiring capacitance | 5,013 fF in all | signoff's sutarc_core.wiring_fF (pex) |
 | DRC (kit deck, main and extra rules) | no marker | `signoff run signoff/core.toml`, 2026-12-21, this commit |
 | LVS (Magic and netgen) | 60 devices and 8 ports match | same run |
 
@@ -319,11 +338,16 @@ feed resistor and trunk between them and the cells, and the driver's output
 meets the capacitors' top plates on a TopMetal1 bar above. The driver is
 mirrored so that its gate strap faces the VSS rail and its drains face the
 load rows' drains under its output bus. The load replica of bias_d (Xrep)
-sits at the end of the first load row, 4.3 um from the last load cell
-against 127 um before. The NMOS mirrors of both bias cells are one-finger
+abuts the last cell of the first load row (4.3 um away on the previous
+drawing, 127 um before that). The NMOS mirrors of both bias cells are one-finger
 units in common-centroid rows with a dummy at each end, and bias_m's PMOS
-mirror has the diode in the middle with the low-range and high-range sides
-split either side and a dummy at each end. Every gate strap keeps 1 um from
+mirror has the diode in the middle, Xlow_b's fingers beside it, the
+high-range and low-range sides split either side and a dummy at each end.
+The main-stage replicas have the cells' 4 um finger and length but 12 and
+20 fingers against a cell's 25. The kit's sg13_hv model cards set their
+layout-stress parameters (kvtho, kuo, kvsat and their length and width
+terms) to zero, so the simulator shows no stress difference between them,
+and none was computed by other means. Every gate strap keeps 1 um from
 the source and drain straps. Bias lines and RANGE run in the channel between
 the driver and the bias cells, the three lines to the array down the left
 side and under it. VSS comes down the left side, VDD down the right.
@@ -339,8 +363,9 @@ Couplings between nets, from the extracted netlists of `make layout`
 | X to GA, X to GB (besides the capacitors) | 36.6, 46.8 fF | 36.8, 49.6 fF |
 | All wiring on X, GA, GB | 695, 612, 735 fF | 598, 468, 589 fF |
 
-The couplings were read before bias_m's new replicas were drawn. On this
-drawing the function row of `signoff/core.toml` reads 16.5 dB at tt.
+The couplings were read before bias_m's replicas, Xlow_b and the driver's
+longer first load row were drawn, and were not read again. On this drawing
+the function row of `signoff/core.toml` reads 16.6 dB at tt.
 
 The drain bus and the source return are TopMetal1, sized for the main
 stage's 200 mA design current at the kit's 15 mA/um (the sizing's 185 mA
@@ -361,12 +386,12 @@ can break the loop; the macro joins it to IN.
 
 `signoff/core.toml` signs off the core as one drawn cell: DRC, LVS,
 extraction and the function row at tt on Magic's own netlist inside the
-macro's passives (core_function_tt, 16.5 dB against 10 dB in `signoff run
+macro's passives (core_function_tt, 16.6 dB against 10 dB in `signoff run
 signoff/core.toml` on this commit). Its planted fault swaps the bias lines of segments A and B
 between bias_m and the array in the layout script; LVS catches it. `signoff/sutarc.toml` lists the core
 alone, with its layout and the merged netlist (`extracted =`), so every
 bench simulates the extracted core. Magic extracts one transistor a finger
-(1,975 in all); at that count a pin run would take far over the CPU budget
+(1,977 in all); at that count a pin run would take far over the CPU budget
 (design note "Magic extracts one transistor a finger"), and the merged
 netlist keeps each drawn cell as one instance because the kit's model adds a
 gate resistance to each.
@@ -379,24 +404,23 @@ waveform and S-parameter measurements are in `sutarc/measure.py`.
 
 | Bench | What it runs | CPU minutes at tt |
 |---|---|---|
-| func | 1.7 GHz at -15 dBm available, high range, 40 ns | 0.59 |
-| idle | start-up from zero, both ranges, supply kicks, 4.5 us | 1.43 |
-| sp_hi, sp_lo | S-parameters 0.1 to 10 GHz, 100 points a decade plus 0.4 and 2.8 GHz | 0.69, 0.71 |
-| bpd_loop | driver loop broken at its gate, both ranges | 1.64 |
-| pin_hi, pin_lo | 22 power steps of 70 ns at 1.7 GHz: -20 and -12 dBm available, then 0.5 dB steps from -6 to +3.5 dBm | see below |
+| func | 1.7 GHz at -15 dBm available, high range, 40 ns | 0.60 |
+| idle | start-up from zero, both ranges, supply kicks, 4.5 us | 1.29 |
+| sp_hi, sp_lo | S-parameters 0.1 to 10 GHz, 100 points a decade plus 0.4 and 2.8 GHz | 0.48, 0.47 |
+| bpd_loop | driver loop broken at its gate, both ranges | 0.48 |
+| pin_hi | 22 power steps of 70 ns at 1.7 GHz: -20 and -12 dBm available, then 0.5 dB steps from -6 to +3.5 dBm | 5.12 |
+| pin_lo | 15 power steps of 70 ns at 1.7 GHz: -20, -12, -4 and +4 dBm available, then 0.5 dB steps from +4.5 to +9.5 dBm | 5.23 |
 | model | the whole amplifier in 10 steps of 50 ns and the main stage alone in 8 steps of 35 ns at 1.7 GHz, then the fit and the model's figures | 3.9 at ss_cold |
 
-The CPU minutes of func, idle, sp_hi, sp_lo and bpd_loop are on the
-extracted core of an earlier drawing, from `make results` on 2026-12-21 (the
-seven benches at once on the 8 cores, one thread a run, no mismatch
-samples), and were not measured again on this one. pin_hi's held-lines copy,
-which costs the same as pin_hi, took about 4.0 CPU minutes a corner at tt
-and ss_hot on this drawing (design note "The power sweeps took 9 CPU minutes
-against a budget of 6"), within the architecture plan's 6. The model
-bench's figure is from `signoff sim signoff/sutarc.toml model --corner
-ss_cold -j 1` on an earlier drawing, its slowest corner, within the plan's
-4 minutes. The func row of `signoff/core.toml` runs on Magic's own netlist
-(1,975 transistors on this drawing).
+The CPU minutes are from `make results` on 2026-12-21 on the extracted core
+of this commit (the seven benches at once on the 8 cores, one thread a run,
+no mismatch samples, with two block-sweep runs on the machine beside them),
+except pin_lo's, which is from `make build/results/pin_lo.md` alone on a
+quiet machine after its sweep was shortened to 15 steps. Both power sweeps
+are within the architecture plan's 6 minutes a corner. The model bench's
+figure is from `signoff sim signoff/sutarc.toml model --corner ss_cold -j 1`
+on an earlier drawing, its slowest corner, within the plan's 4 minutes. The func row of `signoff/core.toml` runs on Magic's own netlist
+(1,977 transistors on this drawing).
 
 Design runs that gate nothing are make targets on the design configuration
 `benches/design.toml`, which includes the sign-off configuration and adds
@@ -429,11 +453,11 @@ terms, out/in = g1 (1 + c3 |v_in|^2), are:
 
 | Block | c3 at tt (1/V^2) | c3 at ss_hot (1/V^2) |
 |---|---|---|
-| Driver, gate to X | -0.59 + 0.71j | -0.77 + 0.36j |
-| Main stage in place, X to RFOUT | -1.09 - 0.07j | -0.93 - 0.10j |
-| Whole amplifier | -0.34 + 0.04j | -0.29 + 0.02j |
-| Main stage alone into the choke and out_match | -1.06 - 0.04j | -0.98 - 0.07j |
-| Main stage alone on a stiff drain | -0.02 - 0.02j | -0.02 - 0.02j |
+| Driver, gate to X | -0.58 + 0.72j | -0.76 + 0.39j |
+| Main stage in place, X to RFOUT | -1.08 - 0.07j | -0.99 - 0.09j |
+| Whole amplifier | -0.34 + 0.04j | -0.32 + 0.02j |
+| Main stage alone into the choke and out_match | -1.05 - 0.04j | -1.00 - 0.07j |
+| Main stage alone on a stiff drain | -0.02 - 0.02j | -0.03 - 0.02j |
 
 Both stages compress (negative real parts), so their AM-PM cancels and their
 AM-AM adds. The main stage's transfer curve alone is almost linear; its

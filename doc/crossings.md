@@ -7,7 +7,7 @@ the supply, temperature and process ranges allow, with RANGE held at half
 the supply, RANGE switched under RF and the high range driven 3 dB past
 P1dB. Every figure here is from the extracted core of the drawn layout
 (Magic's netlist of sutarc_core with its fingers joined back into the drawn
-cells), made by `make crossings` on 2026-12-21 at commit cf06778, with no
+cells), made by `make crossings` on 2026-12-21 at commit ebc7b96, with no
 mismatch samples. The benches are those of `signoff/sutarc.toml`, run
 through the design configuration `benches/design.toml`.
 
@@ -25,50 +25,48 @@ through the design configuration `benches/design.toml`.
 
 | Figure | x_ss_bcs | x_ff_wcs | x_ff_hot_low | x_sf | x_fs |
 |---|---|---|---|---|---|
-| func gain (dB) | 13.22 | 18.34 | 14.11 | 15.89 | 15.93 |
-| sp_hi least gain, 0.4 to 2.8 GHz (dB) | 8.24 | 12.75 | 8.95 | 10.66 | 10.68 |
-| sp_hi greatest S11 (dB) | -8.06 | -8.11 | -8.09 | -8.04 | -8.05 |
-| sp_hi least K / greatest delta | 14.4 / 0.889 | 10.2 / 0.879 | 13.3 / 0.889 | 12.0 / 0.885 | 12.0 / 0.885 |
-| sp_lo least K / greatest delta | 18.0 / 0.889 | 11.8 / 0.879 | 16.3 / 0.889 | 14.5 / 0.884 | 14.3 / 0.884 |
-| bpd_loop phase margin (deg) | 73.8 | 76.8 | 74.9 | 72.7 | 74.1 |
-| idle pq_hi / pq_lo (mW) | 78.8 / 23.0 | 114.3 / 33.2 | 85.2 / 24.9 | 96.3 / 28.0 | 97.3 / 28.2 |
-| idle output RMS after the supply kick (mV) | 0.00062 | 0.0033 | 0.00084 | 0.0015 | 0.0015 |
-| idle reference-pin headroom (V) | 0.55 | 0.87 | 0.65 | 0.68 | 0.73 |
+| func gain (dB) | 13.47 | 18.37 | 14.22 | 15.95 | 15.98 |
+| sp_hi least gain, 0.4 to 2.8 GHz (dB) | 8.20 | 12.57 | 8.83 | 10.47 | 10.50 |
+| sp_hi greatest S11 (dB) | -8.12 | -8.09 | -8.12 | -8.04 | -8.05 |
+| sp_hi least K / greatest delta | 14.3 / 0.866 | 10.2 / 0.864 | 13.3 / 0.866 | 12.0 / 0.866 | 11.9 / 0.866 |
+| sp_lo least K / greatest delta | 17.8 / 0.866 | 12.0 / 0.864 | 16.3 / 0.866 | 14.6 / 0.866 | 14.4 / 0.866 |
+| bpd_loop phase margin (deg) | 75.0 | 76.2 | 75.2 | 72.8 | 74.0 |
+| idle pq_hi / pq_lo (mW) | 82.8 / 23.3 | 114.9 / 32.2 | 87.1 / 24.5 | 97.5 / 27.4 | 98.3 / 27.4 |
+| idle output RMS after the supply kick (mV) | 0.00064 | 0.0033 | 0.00086 | 0.0015 | 0.0015 |
+| idle reference-pin headroom (V) | 0.54 | 0.87 | 0.64 | 0.68 | 0.73 |
 
-These rows miss: gain_hi at x_ss_bcs (8.236 dB, at least 10), pq_lo at
-x_ff_wcs (33.15 mW, at most 30) and gain_hi at x_ff_hot_low (8.95 dB, at
+These rows miss: gain_hi at x_ss_bcs (8.204 dB, at least 10), pq_lo at
+x_ff_wcs (32.16 mW, at most 30) and gain_hi at x_ff_hot_low (8.834 dB, at
 least 10). `signoff sim` judges every row at the corners it is given, so the
 rows that the specification sets at the typical corner alone (the quiescent
 rows and function_tt) are judged here at each crossing too. The driver's
-loop keeps at least 72.7 deg of phase margin (at x_sf), and the low range
-draws at most 33.2 mW (at x_ff_wcs).
+loop keeps at least 72.8 deg of phase margin (at x_sf), and the low range
+draws at most 32.2 mW (at x_ff_wcs).
 
 ## Power sweeps
 
 | Figure | x_ss_bcs | x_ff_wcs |
 |---|---|---|
-| pin_hi output P1dB (dBm) | 11.53 | 14.76 |
-| pin_hi PAE at P1dB (%) | 15.61 | 21.90 |
-| pin_hi AM-PM deviation (deg) | 0.49 | 1.86 |
-| pin_hi peak Vds (V) | 2.17 | 2.61 |
-| pin_lo output P1dB (dBm) | 1.86 | 6.05 |
-| pin_lo peak Vds (V) | 1.57 | 1.98 |
-| spurs, high / low range (dBc) | -85.7 / -72.4 | -85.8 / -69.7 |
+| pin_hi output P1dB (dBm) | 11.63 | 14.78 |
+| pin_hi PAE at P1dB (%) | 15.38 | 21.90 |
+| pin_hi AM-PM deviation (deg) | 0.57 | 1.88 |
+| pin_hi peak Vds (V) | 2.20 | 2.61 |
+| pin_lo output P1dB (dBm) | 8.06 | 14.40 |
+| pin_lo peak Vds (V) | 1.76 | 2.86 |
+| spurs, high / low range (dBc) | -85.5 / -70.9 | -85.8 / -67.5 |
 
-These rows miss: p1db_hi at x_ss_bcs (11.53 dBm, at least 13), p1db_lo at
-x_ss_bcs (1.862 dBm, at least 8) and p1db_lo at x_ff_wcs (6.051 dBm, at
-least 8).
+These rows miss: p1db_hi at x_ss_bcs (11.63 dBm, at least 13).
 
 ## Overdrive
 
 The high range was held for 200 ns at 3 dB past its P1dB drive. pin_hi at
-ff_cold reaches its output P1dB of 14.88 dBm at -2.43 dBm available, so the
-overdrive runs were driven at 0.57 dBm.
+ff_cold reaches its output P1dB of 14.90 dBm at -2.44 dBm available, so the
+overdrive runs were driven at 0.56 dBm.
 
 | Corner | Output (dBm) | Peak Vds (V) | Main drain | Driver NMOS | Driver PMOS |
 |---|---|---|---|---|---|
-| ff_cold | 16.50 | 3.08 | 3.08 | 0.89 | 1.51 |
-| x_ff_wcs | 16.54 | 2.90 | 2.90 | 0.83 | 1.57 |
+| ff_cold | 16.51 | 3.08 | 3.08 | 0.89 | 1.51 |
+| x_ff_wcs | 16.55 | 2.90 | 2.90 | 0.83 | 1.57 |
 
 The greatest peak drain-source voltage is 3.08 V (at ff_cold), where vds_hi
 allows at most 3.3 V at P1dB drive.
@@ -80,11 +78,11 @@ ramp.
 
 | Corner | Quiescent power (mW) | RANGE pin current | Output RMS (mV) |
 |---|---|---|---|
-| tt | 24.9 | 1.7 pA | 1.2e-10 |
-| ss_cold | 22.5 | 360 pA | 3.8e-08 |
-| ff_cold | 23.7 | 7 pA | 9.3e-06 |
+| tt | 24.1 | 23 fA | 1.6e-07 |
+| ss_cold | 22.4 | 500 pA | 2.9e-06 |
+| ff_cold | 22.2 | 3.7 pA | 8.3e-06 |
 
-With the pin at VDD/2 the amplifier draws from 22.5 mW (at ss_cold) to 24.9
+With the pin at VDD/2 the amplifier draws from 22.2 mW (at ff_cold) to 24.1
 mW (at tt). This includes the current of the RANGE inverters with their
 inputs at mid-supply, which the bench does not separate.
 
@@ -98,10 +96,10 @@ return with the high range before the first edge.
 
 | Corner | Settled 1 us after high to low (dB) | Settled 1 us after low to high (dB) | Repeat (dB) | High over low (dB) | Drain maximum (V) |
 |---|---|---|---|---|---|
-| ss_cold | 0.00043 | 0.0016 | 0.0028 | 9.96 | 1.78 |
-| ff_cold | 0.00062 | 0.0014 | 2.6e-05 | 9.31 | 2.29 |
+| ss_cold | 0.003 | 0.0012 | 0.0021 | 9.56 | 1.79 |
+| ff_cold | 0.0019 | 0.0016 | 0.00032 | 8.94 | 2.29 |
 
-Both ranges settle within 0.0016 dB of their final output 1 us after each
-edge, and the high range comes back within 0.0028 dB of where it started.
+Both ranges settle within 0.003 dB of their final output 1 us after each
+edge, and the high range comes back within 0.0021 dB of where it started.
 This bench measures the output's RMS, not its spectrum, so oscillation under
 steady drive is judged by the spur rows of pin_hi and pin_lo.

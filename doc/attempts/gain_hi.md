@@ -226,3 +226,13 @@ extracted core of the built point, with the input ladder moved for S11
 (attempts record for s11_hi), `signoff run signoff/sutarc.toml` gives
 8.28 dB at ss_hot, 10.69 at tt, 11.53 at ss_cold and 12.90 at ff_cold
 (2026-12-21). The row stays unmet.
+
+## With the fixed inductor ladder
+
+The AC benches' inductor model now keeps its DC resistance at every
+frequency, with Q between 8.5 and 11.5 across the band instead of exactly
+10 (design note "Inductor DC resistance drifted in AC runs"), and the
+board's reference mirror gives 200 uA at every corner. `signoff run
+signoff/sutarc.toml` on 2026-12-21 (extracted core) gives gain_hi 8.22 dB at
+ss_hot (10.50 at tt, 11.42 at ss_cold, 12.74 at ff_cold). No design change
+was made for this row, so no attempt is counted.

@@ -297,3 +297,15 @@ With the settled power steps and the core drawn again, `signoff run
 signoff/sutarc.toml` (extracted, 2026-12-21) gives 11.73 dBm at ss_hot,
 13.65 at tt, 13.19 at ss_cold and 14.88 at ff_cold. The row stays unmet,
 with 11.73 dBm on the netlist that signs it.
+
+## With the corrected board mirror
+
+The board's reference mirror gave only 180 uA at ss_hot (design note "The
+board's reference mirror starved the bias pins"). With it corrected, and
+with the low range's changes of the attempts record for p1db_lo, which keep
+the high range's driver load at 1750 um and its main-stage replica at
+480 um, `signoff run signoff/sutarc.toml` on 2026-12-21 (extracted core)
+gives p1db_hi 11.83 dBm at ss_hot (13.68 at tt, 13.30 at ss_cold, 14.90 at
+ff_cold) and pae_hi 15.59 % at ss_hot. A copy of pin_hi with the bias lines
+held reads 11.81 dBm at ss_hot. No design change was made for this row, so
+no attempt is counted.

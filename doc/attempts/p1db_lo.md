@@ -383,17 +383,21 @@ signoff/sutarc.toml` on 2026-12-21, extracted core:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| op1db_dbm (pin_lo) | 12.87 | 9.84 | 12.59 | 13.54 |
-| vds_peak_v (pin_lo) | 2.40 | 1.89 | 2.16 | 2.58 |
-| spur_dbc (pin_lo) | -71.1 | -68.7 | -68.5 | -71.2 |
+| op1db_dbm (pin_lo) | 12.80 | 9.71 | 12.25 | 13.13 |
+| vds_peak_v (pin_lo) | 2.39 | 1.86 | 2.11 | 2.57 |
+| spur_dbc (pin_lo) | -71.1 | -66.8 | -68.5 | -69.6 |
 | k_min (sp_lo) | 14.5 | 16.9 | 13.1 | 12.7 |
 
 pq_lo is 27.38 mW at tt, and 28.64 mW in the worst of the 10 mismatch
 samples (sample 10). p1db_lo is met at every corner, and the row leaves the
 pending list. The gain rises by 0.2 to 0.3 dB before it falls, and the
-AM-PM of the low range (no row) reaches 6.8 deg at ss_hot.
+AM-PM of the low range (no row) reaches 6.6 deg at ss_hot and 12.1 deg at
+tt.
 
-A copy of pin_lo with VBA, VBB and VBP held reads 9.68 dBm at ss_hot, so
-the bench reads 0.16 dB high. Segment B's low-range line is slower than a
-70 ns step, and that item stays on the pending list (design note "The low
-range's power steps end before VBB settles").
+pin_lo's sweep now takes 15 steps (-20, -12, -4 and +4 dBm, then 0.5 dB
+steps to +9.5 dBm), 5.23 CPU minutes at tt. A copy of pin_lo with VBA, VBB
+and VBP held reads 9.68 dBm at ss_hot, so the bench reads 0.032 dB high
+(0.16 dB with the 23-step sweep the first run of this point used).
+Segment B's low-range line is slower than a 70 ns step, and that item stays
+on the pending list (design note "The low range's power steps end before
+VBB settles").

@@ -8,16 +8,19 @@ ideal sources at their operating-point levels (`signoff sim
 build/diag/held.toml pin_lo_held --corner ss_hot`, extracted core,
 2026-12-21, a diagnostic deck made from `benches/pin.inc` and not
 committed) reads a different P1dB from the bench itself (`signoff sim
-signoff/sutarc.toml pin_lo --corner ss_hot`, same core and date):
+signoff/sutarc.toml pin_lo --corner ss_hot`, same core and date), for both
+step schedules that pin_lo has had:
 
-| Figure at ss_hot | pin_lo | Lines held |
-|---|---|---|
-| op1db_dbm | 9.84 | 9.68 |
-| gain_ss_db | 2.794 | 2.805 |
-| ampm_dev_deg | 6.79 | 6.53 |
+| Figure at ss_hot | 23 steps (0.5 dB from 0 dBm) | held | 15 steps (0.5 dB from +4.5 dBm) | held |
+|---|---|---|---|---|
+| op1db_dbm | 9.84 | 9.68 | 9.71 | 9.68 |
+| gain_ss_db | 2.794 | 2.805 | 2.794 | 2.805 |
+| ampm_dev_deg | 6.79 | 6.53 | 6.62 | 6.53 |
 
-The bench reads the P1dB 0.16 dB high, against the 0.03 dB that the
-architecture allows a power sweep.
+With 23 steps the bench read the P1dB 0.16 dB high. The 15-step schedule,
+which jumps to +4 dBm and then takes eleven 0.5 dB steps, leaves less of
+the shift of earlier steps in the line at the crossing and reads 0.032 dB
+high, still above the 0.03 dB that the architecture allows a power sweep.
 
 ## Cause
 
