@@ -28,11 +28,13 @@ IINJ 0 IN dc 0 ac 0
 * operating point converge directly, where the kit's PSP models otherwise
 * need gmin stepping from a cold start at most corners. The bias_m mirror
 * gate is guessed at 0.45 V, not its typical 0.58 V, because the typical
-* value still steps at ss_cold.
+* value still steps at ss_cold. VBB is guessed between its two ranges'
+* levels, because its low-range replica runs at about 8 uA.
 .nodeset v(ird)=0.79 v(irm)=0.79 v(xird.diode)=0.56 v(xirm.diode)=0.56
 .nodeset v(xcore.vbp)=0.41 v(xcore.vbs)=0.65
 .nodeset v(xcore.xbd.gate)=0.41 v(xcore.xbd.drain)=0.89
 .nodeset v(xcore.xbm.mirror_gate)=0.45 v(xcore.xbm.diode_drain)=0.92
+.nodeset v(xcore.vbb)=0.6 v(xcore.xbm.replica_b)=0.6
 .nodeset v(in)=1.01 v(fb)=1.01 v(xcore.x)=0.60 v(d)=1.47
 
 .control

@@ -61,6 +61,7 @@ values, one set for every corner, except the bias_m mirror gate:
 | IN, FB | 1.01 | 1.008 (0.903 in the low range) |
 | driver output | 0.60 | 0.597 (0.572 in the low range) |
 | D | 1.47 | 1.467 (1.495 in the low range) |
+| VBB, bias_m replica_b | 0.6 | 0.81 (0.56 in the low range) |
 
 The bench names the nodes as in the schematic (for example
 xcore.xbm.mirror_gate), and signoff writes the extracted core's names
@@ -126,3 +127,24 @@ difference is what moves the margin.
 These four are every corner of the specification, and the loop row has no
 mismatch samples. The whole `signoff run` was not repeated. The other AC
 benches (sp_hi among them) still start cold and were not changed.
+
+## With segment B in class B
+
+The runs above are on the circuit before the low range's changes, when
+bias_m pulled VBB to VSS in the low range. With segment B biased in class B,
+VBB in the low range comes from replica_b at about 8 uA, and the CI run of
+commit dc9fef8 showed the two low-range solves stepping again at ss_cold
+(4 lines). A guess of 0.6 V on VBB and replica_b, between the two ranges'
+levels, clears it. `signoff sim signoff/sutarc.toml bpd_loop --corner
+tt,ss_hot,ss_cold,ff_cold -j 4 --samples 0`, with and without
+`--schematic`, and `signoff sim benches/design.toml bpd_loop` at the five
+crossings (2026-12-21) show no gmin-stepping line in any run:
+
+| Corner | Extracted, phase margin (deg) | Schematic, phase margin (deg) |
+|---|---|---|
+| tt | 73.35 | 79.89 |
+| ss_hot | 77.87 | 83.24 |
+| ss_cold | 73.60 (73.62 in the CI run) | 80.84 |
+| ff_cold | 69.51 | 77.95 |
+
+At the crossings the extracted core's margins are 72.8 to 76.2 deg.
