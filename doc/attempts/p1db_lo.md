@@ -370,7 +370,8 @@ Their crossings were read from the other steps, and the bench now keeps
 half a step of room in that comparison. A larger driver share raises both
 the P1dB and the gain, and a smaller segment A trades gain for P1dB. We
 built the 46 uA and 1050 um point: it keeps about 2.7 dB of small-signal
-gain at ss_hot and 1.1 mW below the 29 mW that the mismatch samples allow.
+gain at ss_hot, and its 27.38 mW at tt leaves 1.6 mW below 29 mW for the
+spread of the mismatch samples (1.1 to 1.3 mW in the sign-off runs).
 The same copies gave 12.70, 12.44 and 13.24 dBm at tt, ss_cold and ff_cold,
 and sp_lo's least K of 14.5 (tt) and 12.6 (ff_cold) with |Delta| at most
 0.886.
