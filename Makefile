@@ -13,6 +13,15 @@ CORE    := signoff/core.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# signoff sim exits 1 on a missed row, which is a result in the design runs,
+# but also on a failed run, so a run is judged by its status and by its
+# summary lines. Call right after the signoff sim whose output went to LOG:
+# $(call sim_ok,LOG,NAME).
+sim_ok = status=$$?; \
+  [ $$status -le 1 ] || { cat $(1); echo "$(2): signoff sim ended with status $$status ($(1))" >&2; exit 1; }; \
+  failed=$$(grep -v '^row ' $(1) | grep -m 1 -e '; see ' -e '=none'); \
+  [ -z "$$failed" ] || { echo "$(2): a run failed: $$failed" >&2; exit 1; }
+
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
 
@@ -47,10 +56,8 @@ build/results/%.md:
 # Each block's shortest bench once at the crossings, outside CI, as one
 # signoff sim a group of benches and a corner, each with one simulator, so
 # that JOBS bounds the simulators at once. The overdrive level is the
-# available input at P1dB from pin_hi at ff_cold, plus 3 dB. signoff sim
-# exits 1 on a missed row, which is a result here, but also on a failed run,
-# so its summary lines are read as well. doc/crossings.md is written from the
-# runs at the end.
+# available input at P1dB from pin_hi at ff_cold, plus 3 dB.
+# doc/crossings.md is written from the runs at the end.
 CROSS_short := func idle sp_hi sp_lo bpd_loop
 CROSS_power := pin_hi pin_lo
 CROSS_p1db := pin_hi
@@ -88,10 +95,8 @@ build/crossings/%.log:
 	@signoff sim $(DESIGN) $(CROSS_$(basename $*)) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 -j 1 \
 	  $(if $(filter overdrive,$(basename $*)),--at pav_dbm=$$(cat build/crossings/overdrive.dbm)) \
 	  --out build/crossings/$* > $@.part 2>&1; \
-	status=$$?; table=build/crossings/$*/spec/table.md; \
-	[ $$status -le 1 ] || { echo "crossings: $* ended with status $$status ($@.part)" >&2; exit 1; }; \
-	failed=$$(grep -v '^row ' $@.part | grep -m 1 -e '; see ' -e '=none'); \
-	[ -z "$$failed" ] || { echo "crossings: $* failed: $$failed" >&2; exit 1; }; \
+	$(call sim_ok,$@.part,crossings $*); \
+	table=build/crossings/$*/spec/table.md; \
 	[ -s $$table ] || { echo "crossings: $* gave no table ($@.part)" >&2; exit 1; }; \
 	! grep -q 'not measured' $$table || { echo "crossings: $* left a row not measured ($@.part)" >&2; exit 1; }
 	@mv $@.part $@
@@ -101,12 +106,11 @@ build/crossings/%.log:
 # at tt and ss_hot and from the model's sweeps, which model_sweeps writes
 # into build/model/ (power_tt.csv, imd3_CORNER.csv, band_CORNER.csv) with
 # the stages bench's runs beside them.
-# signoff sim exits 1 on a missed row, which is a result here.
 datasheet: deps layout model_sweeps
 	@rm -rf build/datasheet
 	@mkdir -p build/datasheet
-	signoff sim $(CONFIG) sp_hi sp_lo pin_hi pin_lo --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/datasheet/sim > build/datasheet/sim.log 2>&1 || \
-	  { status=$$?; [ $$status -le 1 ] || { cat build/datasheet/sim.log; exit $$status; }; }
+	signoff sim $(CONFIG) sp_hi sp_lo pin_hi pin_lo --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/datasheet/sim > build/datasheet/sim.log 2>&1; \
+	  $(call sim_ok,build/datasheet/sim.log,datasheet)
 	$(PYTHON) -m sutarc.datasheet --sim build/datasheet/sim --stages build/model/stages --model build/model --out doc/plots
 
 test: deps layout
@@ -160,7 +164,7 @@ bpd_sweep main_sweep: deps
 # Two tones 1 MHz apart about 1.7 GHz on the extracted core at tt, each at
 # TWO_TONE_DBM available. Unless the level is given, the model bench runs
 # first and gives the level at which its total two-tone output is 6 dB below
-# its P1dB. signoff sim exits 1 on a missed row, which is a result here.
+# its P1dB.
 TWO_TONE_DBM ?=
 
 two_tone: deps layout
@@ -168,7 +172,7 @@ two_tone: deps layout
 	@level='$(TWO_TONE_DBM)'; \
 	if [ -z "$$level" ]; then \
 	  signoff sim $(CONFIG) model --corner tt -j 1 --out build/two_tone/model > build/two_tone/model.log 2>&1; \
-	  status=$$?; [ $$status -le 1 ] || { cat build/two_tone/model.log; exit $$status; }; \
+	  $(call sim_ok,build/two_tone/model.log,two_tone); \
 	  level=$$($(PYTHON) -c 'import re, sys; text = open(sys.argv[1]).read(); \
 	    found = re.search(r"imd3_pav_tone_dbm=([-0-9.e+]+)", text); \
 	    sys.exit("two_tone: no imd3_pav_tone_dbm in " + sys.argv[1]) if not found else \
@@ -176,19 +180,20 @@ two_tone: deps layout
 	fi; \
 	echo "two_tone: $$level dBm available a tone, extracted core at tt"; \
 	signoff sim $(DESIGN) two_tone --corner tt -j 1 --at ptone_dbm=$$level --out build/two_tone/run > build/two_tone/run.log 2>&1; \
-	status=$$?; cat build/two_tone/run.log; exit $$status
+	$(call sim_ok,build/two_tone/run.log,two_tone); \
+	cat build/two_tone/run.log
 
 # MODEL SWEEPS
 # The model bench and the stages bench at each corner, then the model's power
 # sweep and two-tone at 1.7 GHz and its gain and P1dB across the band, as CSV
-# files in build/model and tables on the terminal. signoff sim exits 1 on a
-# missed row, which is a result here.
+# files in build/model and tables on the terminal.
 MODEL_CORNERS ?= tt,ss_hot
 
 model_sweeps: deps layout
 	@rm -rf build/model
 	@mkdir -p build/model
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model/sim > build/model/sim.log 2>&1 || [ $$? -le 1 ] || { cat build/model/sim.log; exit 1; }
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model/sim > build/model/sim.log 2>&1; \
+	  $(call sim_ok,build/model/sim.log,model_sweeps)
 	signoff sim $(DESIGN) stages --corner $(MODEL_CORNERS) -j 2 --out build/model/stages > build/model/stages.log 2>&1 || { cat build/model/stages.log; exit 1; }
 	@grep -v '^row ' build/model/sim.log
 	@for corner in $$(echo $(MODEL_CORNERS) | tr ',' ' '); do \

@@ -43,12 +43,12 @@ Xcap_a VBA VSS cap_cmim w=52u l=52u                                      ; 4 pF
 
 * VBB LINE
 * Five units in the high range. In the low range Xlow_b alone feeds the
-* replica at 0.12 uA/um, and the array's drain at VDD lifts that to about
-* 0.2 uA/um in segment B at tt, 0.15 V under its threshold, so segment B
+* replica at 0.1 uA/um, and the array's drain at VDD lifts that to about
+* 0.17 uA/um in segment B at tt, 0.15 V under its threshold, so segment B
 * conducts on the peaks only (class B). Xlow_b stays on in the high range,
-* where it adds 1 %.
+* where it adds 1 %. Its 4 um length gives the fingers room for their straps.
 Xhigh_b replica_b high_gate VDD VDD sg13_hv_pmos w=400u l=1u ng=80 m=2
-Xlow_b replica_b mirror_gate VDD VDD sg13_hv_pmos w=30u l=4u ng=12     ; about 10 uA
+Xlow_b replica_b mirror_gate VDD VDD sg13_hv_pmos w=30u l=4u ng=12     ; 8 uA at tt
 Xreplica_b replica_b replica_b VSS VSS sg13_hv_nmos w=80u l=0.45u ng=20  ; five units
 Xfilter_b replica_b VBB VSS rppd w=2u l=0.5u                             ; 100 ohm
 Xcap_b VBB VSS cap_cmim w=52u l=52u                                      ; 4 pF

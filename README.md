@@ -426,7 +426,12 @@ Design runs that gate nothing are make targets on the design configuration
 `benches/design.toml`, which includes the sign-off configuration and adds
 the crossing corners, and build the layout first. The block sweeps are on
 `benches/blocks.toml`, which lists the four leaf blocks as schematics and
-needs no layout.
+needs no layout. signoff sim exits 1 both on a missed row, which is a result
+in these runs, and on a failed run, so `make crossings`, `make datasheet`,
+`make model_sweeps` and `make two_tone` also read its summary lines and stop
+with one line on a failed run; `make stages` and the block sweeps stop on any
+exit above 0, and `make results` on a bench with no table or a row not
+measured.
 
 | Target | What it runs |
 |---|---|

@@ -23,6 +23,7 @@ schematic (`signoff run signoff/core.toml --only drc,lvs` and the faults'
 | Metal5 over 30 um in both directions needs slits (Slt.c.M5) | bias_d's bottom-plate extension to VDD once the bias groups grew taller for bias_m's mirror rows | the extension is at most 28 um wide |
 | Two risers of one net a little apart | Metal3 notches (M3.b) and merged Via2 cuts (V2.a) where risers from two mirror rows met on one track | a riser lands exactly on a passing riser of its net or keeps clear of it |
 | A finger that is no multiple of 10 nm | the first delivered bias_m with Xhigh at w=324u ng=65 (4.985 um) | none: the drawing stops with a LayoutError naming the device, and the schematic must give a drawable finger |
+| A mirror device with one finger a row half | no room for a riser on a 1 to 2 um strap when Xlow_b was first drawn with 2.5 um fingers (ng=3, then ng=9) and 1.35 um fingers that left no room for straps (ng=12 at w=16.2u), `make drawing`, 2026-12-21 | Xlow_b is w=30u l=4u ng=12, two fingers a row half at 2.5 um, and the drawing stops with a LayoutError naming the strap |
 
 Magic also reports one floating poly piece at the end of most rppd, tied to
 ground through 1e15 ohm in the extracted netlist (`make layout`, 2026-12-21), with at most 29 fF to
