@@ -497,14 +497,14 @@ signoff runs), and Python 3 with the packages in `requirements.txt`.
 
 `.ci/run` installs what it uses, runs `make test`, prints the pending list
 and ends with its own wall and CPU minutes. On a clean clone of commit
-2d677c7 in a `mktemp -d` folder with an empty HOME (no shared folder beside
+f19c480 in a `mktemp -d` folder with an empty HOME (no shared folder beside
 it, so signoff's lock check was not applicable there; `signoff lock` passed
 in the working tree), it ended with SIGNOFF PASS for `signoff/core.toml`
 and SIGNOFF OPEN for `signoff/sutarc.toml` (25 of 27 spec items, the two
 unmet rows and the low range's settling on the pending list, all three
 faults caught, no gmin stepping in the loop bench at any corner), 196 unit
-tests passed, exit 0, and took 23.5 minutes of wall time and 88.4 CPU
-minutes on 8 cores. The commits after 2d677c7 change documents only.
+tests passed, exit 0, and took 20.4 minutes of wall time and 74.2 CPU
+minutes on 8 cores. The commit after f19c480 only changes this paragraph.
 
 ## Documents
 
