@@ -336,3 +336,9 @@ from the design notes named in each row and the README's results.
        5.23 CPU minutes at tt on the extracted core (README, section
        Benches). The whole CI run's time is printed by
        ``.ci/run`` and given in the README.
+   * - R21
+     - At 0.4 GHz the drain's harmonics are in band: the low range's drain
+       passes 3.3 V at compression; the model's band P1dB reads high.
+     - minor
+     - None; no row binds there. README and datasheet say so.
+     - None run here.

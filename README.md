@@ -82,8 +82,8 @@ is the worst corner's figure.
 | Delta, high range, 0.1 to 10 GHz | below 1 | 0.866 | 0.866 | ss_hot | met |
 | K, low range | above 1 | 14.5 | 12.7 | ff_cold | met |
 | Delta, low range | below 1 | 0.866 | 0.866 | ss_hot | met |
-| Peak drain-source voltage at P1dB, high range | at most 3.3 V | 2.46 V | 2.85 V | ff_cold | met |
-| Peak drain-source voltage at P1dB, low range | at most 3.3 V | 2.39 V | 2.57 V | ff_cold | met |
+| Peak drain-source voltage at P1dB drive, 1.7 GHz, high range | at most 3.3 V | 2.46 V | 2.85 V | ff_cold | met |
+| Peak drain-source voltage at P1dB drive, 1.7 GHz, low range | at most 3.3 V | 2.39 V | 2.57 V | ff_cold | met |
 | Quiescent power, high range | at most 120 mW | 97.9 mW | 100.2 mW | tt, 10 mismatch samples | met |
 | Quiescent power, low range | at most 30 mW | 27.4 mW | 28.6 mW | tt, 10 mismatch samples | met |
 | BPD loop phase margin, worse range | at least 45 deg | 73.4 deg | 69.5 deg | ff_cold | met |
@@ -141,6 +141,10 @@ p1db_hi at x_ss_bcs, both on the pending list, and pq_lo at x_ff_wcs
 (32.2 mW), a row that the specification sets at the typical corner alone.
 The low range's P1dB is 8.06 dBm at x_ss_bcs, just above its 8 dBm, and the
 overdrive run's peak drain voltage is 3.08 V at ff_cold against 3.3 V.
+The peak drain-voltage figures, this one and the table's, hold at 1.7 GHz.
+At 0.4 GHz the drain's harmonics fall in the band, and the low range's main
+drain exceeds 3.3 V at its own 1 dB compression drive at tt and at ff_cold
+(extracted core).
 
 ### Stage gains
 
@@ -186,8 +190,12 @@ fed through that stage's small-signal response at the frequency over its
 response at 1.7 GHz, from the stages bench (AC), so each stage compresses
 with its own output swing. The product of the two responses is the
 amplifier's S21, and `sutarc/model_sweeps.py` checks it against the
-stages bench's S21 within 0.5 dB at every point. The model has no memory:
-two tones 1 MHz apart are far slower than the gate feeds' 18 ns.
+stages bench's S21 within 0.5 dB at every point. The model's P1dB away
+from 1.7 GHz is not confirmed on the transistors; at 0.4 GHz the transistors
+compress 1 dB well below the model's curve (high range, tt, extracted
+core), so the model's band P1dB is not to be used at the low band edge.
+The model has no memory: two tones 1 MHz apart are far slower than the
+gate feeds' 18 ns.
 
 The model bench (`model` in `signoff/sutarc.toml`, `sutarc/model_bench.py`)
 is a command bench on the core under test. It runs two decks through
@@ -249,8 +257,9 @@ the model's P1dB at tt falls to 12.56 dBm and the row fails (fault run of
 
 `make model_sweeps` runs the model bench and the stages bench at tt and
 ss_hot and writes the model's power sweep and two-tone at 1.7 GHz and its
-gain and P1dB from 0.4 to 2.8 GHz into `build/model/` as CSV files; the
-datasheet draws them.
+gain and P1dB from 0.4 to 2.8 GHz into `build/model/` as CSV files (the
+band P1dB not for use at the low band edge, as above); the datasheet draws
+them.
 
 ### Two tones
 

@@ -81,7 +81,7 @@ come first, then the project's own rows.
 | PAE at output P1dB, high range | at least 15 % | 20.3 % | 15.6 % | ss_hot | extracted | met |
 | Rollett K, least from 0.1 to 10 GHz, high / low range | above 1 | 12.0 / 14.5 | 11.1 / 12.7 | ff_cold | extracted | met |
 | \|Delta\|, greatest from 0.1 to 10 GHz, high / low range | below 1 | 0.866 / 0.866 | 0.866 / 0.866 | ss_hot | extracted | met |
-| Peak drain-source voltage at P1dB drive, high / low range | at most 3.3 V | 2.46 / 2.39 V | 2.85 / 2.57 V | ff_cold | extracted | met |
+| Peak drain-source voltage at P1dB drive, 1.7 GHz, high / low range | at most 3.3 V | 2.46 / 2.39 V | 2.85 / 2.57 V | ff_cold | extracted | met |
 | Quiescent power, high range | at most 120 mW | 97.9 mW | 100.2 mW | tt, 10 mismatch samples | extracted | met |
 | Quiescent power, low range | at most 30 mW | 27.4 mW | 28.6 mW | tt, 10 mismatch samples | extracted | met |
 | Gain at 1.7 GHz, -15 dBm, transient, high range | at least 10 dB | 16.0 dB | 13.6 dB | ss_hot | extracted | met |
@@ -163,6 +163,10 @@ coarse steps to +4 dBm and ends at +9.5 dBm. AM-PM stays within about 1 degree u
 In the low range the phase moves as segment B conducts, by 12.1 deg at tt
 and 6.6 deg at ss_hot at P1dB.
 
+The peak drain-voltage figures hold at 1.7 GHz. At 0.4 GHz the drain's
+harmonics fall in the band, and the low range's main drain exceeds 3.3 V
+at its own 1 dB compression drive at tt and at ff_cold (extracted core).
+
 ### Stage gains
 
 ![Stage voltage gains](plots/stages.png)
@@ -199,7 +203,10 @@ whole-amplifier sweep, whose 50 ns steps read 0.07 dB above the P1dB row's
 70 ns steps at ss_hot (11.90 against 11.83 dBm). Across the band
 the model's gain follows S21 (`make model_sweeps`); away from 1.7 GHz its
 figures rest on the 1.7 GHz laws, with each stage compressing at the same
-swing at its own output, and are not confirmed on the transistors.
+swing at its own output, and are not confirmed on the transistors; at
+0.4 GHz the transistors compress 1 dB well below the model's curve (high
+range, tt, extracted core), so the model's band P1dB is not to be used at
+the low band edge.
 
 ## Layout
 
